@@ -1,0 +1,50 @@
+# Irinc build and sign-off
+
+SIGNOFF ?= signoff
+CONFIG := signoff/irinc.toml
+MAIN_BENCHES := ac noise p1db power whole startup
+BUILD := build
+
+.PHONY: all typical test unit signoff iip3 crossings tester-constants clean
+
+all: typical
+
+# Run the main benches at the typical corner and print their figures
+typical:
+	@mkdir -p $(BUILD)
+	@for bench in $(MAIN_BENCHES); do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt | tee $(BUILD)/typical.$$bench.txt || exit 1; \
+	done
+	@echo
+	@echo "Figures at tt (schematic):"
+	@cat $(BUILD)/typical.*.txt | grep -E '^[a-z0-9_]+ tt:' | sed 's/^/  /'
+
+# Unit tests of the tester's measurement and decision code
+unit:
+	tclsh tests/run.tcl
+
+# Sign-off of every configuration
+signoff:
+	@status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+test: unit signoff
+
+# Two-tone intercept at typical, the stretch row
+iip3:
+	$(SIGNOFF) sim $(CONFIG) iip3 --corner tt
+
+# Shortest benches at the crossings of the specification's ranges
+crossings:
+	tclsh scripts/crossings.tcl
+
+# Tester constants at typical; rewrites tester/typical.tcl
+tester-constants:
+	$(SIGNOFF) sim $(CONFIG) characterise --corner tt
+	cp $(BUILD)/signoff/irinc.sim.characterise/spec/characterise/tt/typical.tcl tester/typical.tcl
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,107 @@
+Irinc noise figure over the band at the trimmed code
+
+.include benches/fixtures.spice
+.include cells/irinc.spice
+
+VDD vdd 0 {vdd}
+BTEMP tcorner 0 V=temper
+
+* antenna source, 50 ohm, noiseless: its 290 K noise is added in the figure
+VSRC src 0 dc 0 ac 1
+RSRC src drive 50 noisy=0
+XBOARD drive rfin rf_board
+
+* test port idle, normal mode
+RTEST testin 0 50
+VTEST_EN test_en 0 0
+
+* trim pins strapped to the supply, code set below
+ETRIM3 trim3 0 vdd 0 1
+ETRIM2 trim2 0 vdd 0 0
+ETRIM1 trim1 0 vdd 0 0
+ETRIM0 trim0 0 vdd 0 0
+
+XDUT rfin outp outn testin test_en trim3 trim2 trim1 trim0 detp detn detr vdd 0 irinc
+XLOADP outp 0 mixer_load
+XLOADN outn 0 mixer_load
+XMETERS detp detn detr detector_meters
+
+.control
+* read the corner
+op
+let corner_temp = v(tcorner)
+let corner_vdd = v(vdd)
+set corner_temp = "$&corner_temp"
+set corner_vdd = "$&corner_vdd"
+
+* trim at 27 C and 1.2 V with the corner's process, as the tester does
+option temp=27
+alter vdd dc = 1.2
+set best_code = 8
+set best_imbalance = 100
+set code8_imbalance = 100
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bit3 = floor($code/8)
+  let bit2 = floor($code/4) - 2*bit3
+  let bit1 = floor($code/2) - 4*bit3 - 2*bit2
+  let bit0 = $code - 8*bit3 - 4*bit2 - 2*bit1
+  set bit3 = "$&bit3"
+  set bit2 = "$&bit2"
+  set bit1 = "$&bit1"
+  set bit0 = "$&bit0"
+  alter etrim3 gain = $bit3
+  alter etrim2 gain = $bit2
+  alter etrim1 gain = $bit1
+  alter etrim0 gain = $bit0
+  ac lin 1 1e9 1e9
+  let imbalance = abs(db(v(outp)) - db(v(outn)))
+  echo "code $code: imbalance $&imbalance dB at 1 GHz"
+  if imbalance < $best_imbalance
+    set best_imbalance = "$&imbalance"
+    set best_code = $code
+  end
+  if $code = 8
+    set code8_imbalance = "$&imbalance"
+  end
+end
+
+* hold that code at the corner's temperature and supply
+let bit3 = floor($best_code/8)
+let bit2 = floor($best_code/4) - 2*bit3
+let bit1 = floor($best_code/2) - 4*bit3 - 2*bit2
+let bit0 = $best_code - 8*bit3 - 4*bit2 - 2*bit1
+set bit3 = "$&bit3"
+set bit2 = "$&bit2"
+set bit1 = "$&bit1"
+set bit0 = "$&bit0"
+alter etrim3 gain = $bit3
+alter etrim2 gain = $bit2
+alter etrim1 gain = $bit1
+alter etrim0 gain = $bit0
+option temp=$corner_temp
+alter vdd dc = $corner_vdd
+echo "trim_code = $best_code"
+
+* noise over the band, referred to a 50 ohm source at 290 K
+noise v(outp,outn) vsrc lin 27 0.2e9 1.5e9 1
+* the spectra sit in the plot before the integrated one
+setplot previous
+let source_density = 4*1.380649e-23*290*50
+let nf = 10*log10(1 + inoise_spectrum^2/source_density)
+let nf_max = vecmax(nf)
+let nf_low = nf[0]
+let nf_1g = nf[16]
+let nf_high = nf[26]
+let cg_share = {onoise_n.xdut.xcore.xcg.xmcg.nsg13_lv_nmos}^2/onoise_spectrum^2
+let cg_share_low = cg_share[0]
+let cg_share_1g = cg_share[16]
+let cg_share_high = cg_share[26]
+echo "cg_noise_share_0g2 = $&cg_share_low"
+echo "cg_noise_share_1g = $&cg_share_1g"
+echo "cg_noise_share_1g5 = $&cg_share_high"
+echo "nf_0g2_db = $&nf_low"
+echo "nf_1g_db = $&nf_1g"
+echo "nf_1g5_db = $&nf_high"
+echo "nf_max_db = $&nf_max"
+.endc
+.end

@@ -1,0 +1,99 @@
+Irinc whole macro from a supply ramp
+
+.include benches/fixtures.spice
+.include cells/irinc.spice
+
+VDD vdd 0 dc {vdd} pwl(0 0 1n {vdd})
+BTEMP tcorner 0 V=temper
+
+* antenna source, 50 ohm, 1 GHz tone at -30 dBm available once the supply has settled
+VSRC src 0 dc 0 ac 1 sin(0 20m 1e9 1.3u)
+RSRC src drive 50
+XBOARD drive rfin rf_board
+
+* test port idle, normal mode
+RTEST testin 0 50
+VTEST_EN test_en 0 0
+
+* trim pins strapped to the supply, code set below
+ETRIM3 trim3 0 vdd 0 1
+ETRIM2 trim2 0 vdd 0 0
+ETRIM1 trim1 0 vdd 0 0
+ETRIM0 trim0 0 vdd 0 0
+
+XDUT rfin outp outn testin test_en trim3 trim2 trim1 trim0 detp detn detr vdd 0 irinc
+XLOADP outp 0 mixer_load
+XLOADN outn 0 mixer_load
+XMETERS detp detn detr detector_meters
+
+.control
+* read the corner
+op
+let corner_temp = v(tcorner)
+let corner_vdd = v(vdd)
+set corner_temp = "$&corner_temp"
+set corner_vdd = "$&corner_vdd"
+
+* trim at 27 C and 1.2 V with the corner's process, as the tester does
+option temp=27
+alter vdd dc = 1.2
+set best_code = 8
+set best_imbalance = 100
+set code8_imbalance = 100
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bit3 = floor($code/8)
+  let bit2 = floor($code/4) - 2*bit3
+  let bit1 = floor($code/2) - 4*bit3 - 2*bit2
+  let bit0 = $code - 8*bit3 - 4*bit2 - 2*bit1
+  set bit3 = "$&bit3"
+  set bit2 = "$&bit2"
+  set bit1 = "$&bit1"
+  set bit0 = "$&bit0"
+  alter etrim3 gain = $bit3
+  alter etrim2 gain = $bit2
+  alter etrim1 gain = $bit1
+  alter etrim0 gain = $bit0
+  ac lin 1 1e9 1e9
+  let imbalance = abs(db(v(outp)) - db(v(outn)))
+  echo "code $code: imbalance $&imbalance dB at 1 GHz"
+  if imbalance < $best_imbalance
+    set best_imbalance = "$&imbalance"
+    set best_code = $code
+  end
+  if $code = 8
+    set code8_imbalance = "$&imbalance"
+  end
+end
+
+* hold that code at the corner's temperature and supply
+let bit3 = floor($best_code/8)
+let bit2 = floor($best_code/4) - 2*bit3
+let bit1 = floor($best_code/2) - 4*bit3 - 2*bit2
+let bit0 = $best_code - 8*bit3 - 4*bit2 - 2*bit1
+set bit3 = "$&bit3"
+set bit2 = "$&bit2"
+set bit1 = "$&bit1"
+set bit0 = "$&bit0"
+alter etrim3 gain = $bit3
+alter etrim2 gain = $bit2
+alter etrim1 gain = $bit1
+alter etrim0 gain = $bit0
+option temp=$corner_temp
+alter vdd dc = $corner_vdd
+echo "trim_code = $best_code"
+
+* ramp the supply from zero, then a -30 dBm tone from 1.3 us
+alter @vdd[pwl] = [ 0 0 200n $corner_vdd ]
+tran 10p 1.4u 0 1n
+linearize v(outp) v(outn) v(rfin)
+let omega = 2*pi*1e9
+let window = time ge 1.39e-6
+let output = v(outp) - v(outn)
+let output_amplitude = 2*sqrt((mean(output*cos(omega*time)*window)/mean(window))^2 + (mean(output*sin(omega*time)*window)/mean(window))^2)
+let input_amplitude = 2*sqrt((mean(v(rfin)*cos(omega*time)*window)/mean(window))^2 + (mean(v(rfin)*sin(omega*time)*window)/mean(window))^2)
+let gain = db(output_amplitude/input_amplitude)
+let supply_end = v(vdd)[length(v(vdd)) - 1]
+echo "supply_end_v = $&supply_end"
+echo "gain_db = $&gain"
+.endc
+.end

@@ -1,0 +1,32 @@
+* Common-gate matching stage
+
+.subckt cg_stage rfin outp vbp vdd vss
+* junction areas and perimeters are left to the kit model
+
+* matching device
+XMCG outp vbcg rfin vss sg13_lv_nmos w=300u l=0.2u ng=40    ; gm + gmb = 19.4 mS at 1 mA, L=0.2u for lower Vt than 0.13u
+
+* load
+XRL vdd outp vss rppd w=4u l=4u b=0    ; 280 ohm, 4u wide for 1 mA
+
+* DC sink at rfin
+XMSK rfin vbsk sdeg vss sg13_lv_nmos w=60u l=0.5u ng=20    ; L=0.5u for output resistance, small drain area for rfin capacitance
+XRDEG sdeg vss vss rppd w=20u l=13u b=0    ; 170 ohm, sets the sink noise near Rs/R
+
+* bias replica, 1/20 of the CG and the sink stacked
+XMU1 vbcg vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMU2 vbcg vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMCGR vbcg vbcg rfinr vss sg13_lv_nmos w=15u l=0.2u ng=2    ; 2 of the 40 CG fingers
+XMSKR rfinr vbcg sdegr vss sg13_lv_nmos w=3u l=0.5u ng=1    ; 1 of the 20 sink fingers
+XRDEGR sdegr vss vss rppd w=1u l=13u b=0    ; 20 x R_DEG
+
+* gate decoupling
+XCCG vbcg vss cap_cmim w=85u l=85u    ; 11 pF, holds the CG gate against its Cgs
+* Filter the sink gate because the sink noise is not cancelled.
+XRSKF vbcg vbsk vss rppd w=1u l=38u b=0    ; 10 kohm
+XCSK vbsk vss cap_cmim w=50u l=50u    ; 3.8 pF, 4 MHz corner
+
+* wire load estimate
+C1 rfin vss 30f
+C2 outp vss 20f
+.ends

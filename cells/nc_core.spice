@@ -1,0 +1,7 @@
+* Noise-cancelling core
+
+.subckt nc_core rfin outp outn trim3 trim2 trim1 trim0 vbp vdd vss
+XCG rfin outp vbp vdd vss cg_stage
+XCS rfin outn idac vbp vdd vss cs_stage
+XDAC trim3 trim2 trim1 trim0 vbp idac vdd vss trim_dac
+.ends

@@ -1,0 +1,30 @@
+* Test tone attenuator and tap
+
+.subckt test_atten testin rfin tap test_en vdd vss
+* vdd is not used because test_en drives the switch gate directly.
+* Junction areas are left to the kit model (as/ad unset).
+
+* injection resistor
+XRINJ testin inject vss rppd w=2u l=10.2u b=0      ; 1.36 kohm, -30 dBm at rfin with the switch and DC block
+
+* injection switch
+XMSW inject test_en blocked vss sg13_lv_nmos w=10u l=0.13u ng=2   ; about 60 ohm on, 4% of R_INJ, 20 fF at each side
+
+* DC block into rfin
+XCDC rfin blocked cap_cmim w=26u l=26u             ; 1 pF, 40 times the switch side load, top plate on rfin
+XRDC blocked vss vss rppd w=0.5u l=96u b=0          ; 50 kohm holds the switch at 0 V DC
+
+* tap divider, 5 units over 2 in parallel for 1/11
+XRT1 testin top1 vss rppd w=1u l=7.5u b=0          ; 2 kohm unit
+XRT2 top1 top2 vss rppd w=1u l=7.5u b=0
+XRT3 top2 top3 vss rppd w=1u l=7.5u b=0
+XRT4 top3 top4 vss rppd w=1u l=7.5u b=0
+XRT5 top4 tap vss rppd w=1u l=7.5u b=0
+XRB1 tap vss vss rppd w=1u l=7.5u b=0
+XRB2 tap vss vss rppd w=1u l=7.5u b=0
+
+* wire load estimate
+CWTEST testin vss 20f
+CWINJ blocked vss 5f
+CWTAP tap vss 10f
+.ends

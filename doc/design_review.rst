@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan of Irinc was reviewed before design work by reviewers who had no part in it and
+worked concrete failing cases through it by hand. A second review of the plan added cases
+S1 to S3. The table keeps each case that held, its severity, the fix, and the test or run
+that covers it. Figures quoted for a fix come from the runs named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With a plain 2 pF coupling capacitor and no cascode, the CS path ran 3.5 to 6 dB below
+       the CG path at code 8 (no body effect in M_CS, Miller capacitance against C_C), beyond
+       the reach of the trim.
+     - high
+     - Cascoded CS stage, C_C near 10 pF, M_CS sized so that code 8 balances at typical.
+     - ac bench prints the balancing code and the code 8 imbalance at every corner; trim
+       bench row imbalance_untrimmed.
+   * - R2
+     - A 300 ohm bias resistor at RFIN took part of the match, so balance and cancellation
+       needed different CS gains and 29% of the CG noise voltage stayed.
+     - high
+     - The CG source is fed by a degenerated NMOS sink of high output impedance, so the CG
+       alone sets the match.
+     - noise bench prints the CG device's share of output noise at 0.2, 1 and 1.5 GHz.
+   * - R3
+     - At ss, 1.08 V and 85 C the constant-gm bias raised the currents, the loads dropped
+       too much and M_CG left saturation on signal peaks. At -20 C the CG gate bias starved
+       its PMOS feed.
+     - high
+     - Load drop near 0.28 V at 27 C, CG at L of 0.2 um or more, CS at gm/Id of 15 or more,
+       gate bias checked at both temperatures.
+     - p1db row at every corner; the crossing runs.
+   * - R4
+     - The gain estimate from two output detectors missed 1 dB at ss_hot (detector slope over
+       temperature, test tone 5 dB too strong, injection ratio drift, all in one direction).
+     - high
+     - A third matched detector on a tap of the test tone so that the slope cancels in a
+       ratio, R_INJ near 1.5 kohm for -30 dBm at RFIN, RFIN terminated in 50 ohm in test.
+     - detector row at every corner.
+   * - R5
+     - The tester's search had no validity checks: a dead detector, a missing tone or a part
+       that balances beyond code 15 all passed.
+     - high
+     - Rise windows of 3 dB around typical, residual read again at the chosen code, reject
+       at an end code that still points outward, baselines read again at the end.
+     - tests of the tester procedure: dead detector, no tone, balance beyond either end,
+       baseline drift.
+   * - R6
+     - A read 50 ns after a code step saw 29% of the CS gate's settling, so the search could
+       end 2 to 4 LSB off.
+     - medium
+     - R_G near 10 kohm, a 1 us wait for each step in the test procedure, and a fresh
+       operating point for each code in simulation.
+     - trim bench (fresh operating point per read); the test procedure in the README.
+   * - R7
+     - The input carried 1.0 to 1.5 pF, not 0.5 pF, which left S11 near -9 dB at 1.5 GHz.
+     - medium
+     - Cascode removes the Miller term; input capacitance budgeted at 1.0 pF.
+     - s11 row at every corner.
+   * - R8
+     - The noise budget used the wrong source conductance and left out the residual CG noise
+       from the input capacitance; recomputed, NF reached 3.55 to 3.95 dB at ss_hot.
+     - medium
+     - Budget redone with the CG alone at 20 mS, n = 5 and the residual term.
+     - nf row at every corner; nf_typical stretch row.
+   * - R9
+     - The CPU time of the trim search was not known and could exceed the CI budget.
+     - medium
+     - One transient of the whole macro timed first; one ngspice run per read with a fresh
+       operating point; longer sweeps as make targets.
+     - the time of one transient in the design notes; the time of one CI run.
+   * - S1
+     - The trimmed imbalance was computed from the same detectors that steer the trim, so a
+       detector whose slope is 15% high hides a real 0.6 dB imbalance.
+     - high
+     - The tester still chooses the code from the detectors, but the trim bench computes
+       imbalance_db and imbalance_untrimmed_db from the 1 GHz amplitudes at OUTP and OUTN in
+       normal mode.
+     - trim bench (tester/trim.tcl, output amplitudes from an AC analysis with TEST_EN low);
+       tests of tester/measure.tcl.
+   * - S2
+     - The benches searched for a new code at each corner, so a part trimmed once at room
+       temperature and then heated was never judged.
+     - high
+     - Every bench searches at 27 C and 1.2 V with the corner's process and mismatch, then
+       holds the code at the corner's temperature and supply. At tt the trim bench also
+       judges the held code at -20 and 85 C with 1.08 and 1.32 V.
+     - ac, noise, p1db, power, whole and trim benches.
+   * - S3
+     - The noise figure's source temperature followed the circuit, so at 85 C a 4.1 dB part
+       read 3.5 dB.
+     - high
+     - The source resistor is noiseless in the noise bench and its noise at 290 K is added
+       in the figure, at every corner. A resistor's own temp parameter was tried first and
+       gave 317 K rather than 290 K in ngspice 45 (see the design notes).
+     - noise bench.
