@@ -5,7 +5,7 @@ CONFIG := signoff/irinc.toml
 MAIN_BENCHES := ac noise p1db power whole startup
 BUILD := build
 
-.PHONY: all typical test unit signoff iip3 crossings tester-constants clean
+.PHONY: all typical test unit signoff iip3 crossings mismatch tester-constants clean
 
 all: typical
 
@@ -40,6 +40,14 @@ iip3:
 # Shortest benches at the crossings of the specification's ranges
 crossings:
 	tclsh scripts/crossings.tcl
+
+# Trim bench with 20 mismatch samples at the slow and fast corners, outside sign-off
+mismatch:
+	@mkdir -p $(BUILD)/mismatch
+	@for corner in ss_hot ss_cold ff_cold; do \
+		$(SIGNOFF) sim $(CONFIG) trim --corner $$corner --out $(BUILD)/mismatch/$$corner \
+			| tee $(BUILD)/mismatch/$$corner.txt || exit 1; \
+	done
 
 # Tester constants at typical; rewrites tester/typical.tcl
 tester-constants:

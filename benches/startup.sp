@@ -1,39 +1,55 @@
-Irinc bias start-up under supply ramps
+Irinc start-up of both constant-gm loops under supply ramps
 
 * supply: dc value for the reference point, ramps for the transients
 VDD vdd 0 dc {vdd} pwl(0 0 1n {vdd})
 
-* bias with one unit into 0 V
+* bias with one unit into 0 V: the global constant-gm loop
 XBIAS vbp vdd 0 bias
 XMUNIT unit vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 VUNIT unit 0 0
 
-* intended state, for the reference point only
-.nodeset v(xbias.vpc)=0.6 v(xbias.vgn)=0.5 v(xbias.vcas)=0.65 v(vbp)=0.6
+* core at code 8 on its own supply branch: its current needs the CS stage's constant-gm loop
+VCORE vdd vddcore 0
+XCORE rfin outp outn vdd 0 0 0 vbp vddcore 0 nc_core
+CPAD rfin 0 200f
+
+* intended state of both loops (tt operating point), for the reference point only
+.nodeset v(xbias.vpc)=0.67 v(xbias.vgn)=0.5 v(xbias.vcas)=0.65 v(vbp)=0.58
+.nodeset v(xcore.vbpcs)=0.58 v(xcore.xcs.vgn)=0.55 v(xcore.xcs.vcas)=0.79
 
 .control
-* reference current at the intended state
+* reference currents at the intended state
 op
 let reference = i(vunit)
+let core_reference = i(vcore)
 let supply = v(vdd)
 set reference = "$&reference"
+set core_reference = "$&core_reference"
 set supply = "$&supply"
 let reference_ua = reference*1e6
+let core_reference_ma = core_reference*1e3
 echo "reference_current_ua = $&reference_ua"
+echo "core_reference_ma = $&core_reference_ma"
 
 * fast ramp, 1 ns from zero with every node discharged
 tran 5n 5u uic
 meas tran fast_end avg i(vunit) from=4u to=5u
+meas tran fast_core avg i(vcore) from=4u to=5u
 let fast_ratio = fast_end/$reference
-echo "fast ramp: ratio $&fast_ratio"
+let fast_core_ratio = fast_core/$core_reference
+echo "fast ramp: bias ratio $&fast_ratio, core ratio $&fast_core_ratio"
 echo "current_ratio = $&fast_ratio"
+echo "current_ratio = $&fast_core_ratio"
 
 * slow ramp, 100 us from zero
 alter @vdd[pwl] = [ 0 0 100u $supply ]
 tran 20n 105u uic
 meas tran slow_end avg i(vunit) from=104u to=105u
+meas tran slow_core avg i(vcore) from=104u to=105u
 let slow_ratio = slow_end/$reference
-echo "slow ramp: ratio $&slow_ratio"
+let slow_core_ratio = slow_core/$core_reference
+echo "slow ramp: bias ratio $&slow_ratio, core ratio $&slow_core_ratio"
 echo "current_ratio = $&slow_ratio"
+echo "current_ratio = $&slow_core_ratio"
 .endc
 .end

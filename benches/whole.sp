@@ -6,8 +6,9 @@ Irinc whole macro from a supply ramp
 VDD vdd 0 dc {vdd} pwl(0 0 1n {vdd})
 BTEMP tcorner 0 V=temper
 
-* antenna source, 50 ohm, 1 GHz tone at -30 dBm available once the supply has settled
-VSRC src 0 dc 0 ac 1 sin(0 20m 1e9 1.3u)
+* antenna source, 50 ohm, 1 GHz tone at -30 dBm available from 2.2 us
+* The CS gate settles through R_G and C_C with about 0.3 us at ss_cold, so the tone waits 2 us after the ramp.
+VSRC src 0 dc 0 ac 1 sin(0 20m 1e9 2.2u)
 RSRC src drive 50
 XBOARD drive rfin rf_board
 
@@ -82,18 +83,22 @@ option temp=$corner_temp
 alter vdd dc = $corner_vdd
 echo "trim_code = $best_code"
 
-* ramp the supply from zero, then a -30 dBm tone from 1.3 us
+* ramp the supply from zero, then the tone
 alter @vdd[pwl] = [ 0 0 200n $corner_vdd ]
-tran 10p 1.4u 0 1n
+tran 10p 2.3u 0 1n
+meas tran supply_end find v(vdd) at=2.29u
+meas tran current_early find i(vdd) at=1.7u
+meas tran current_late find i(vdd) at=2.19u
+echo "supply_end_v = $&supply_end"
+let settled_ratio = current_early/current_late
+echo "supply current at 1.7 us over 2.19 us = $&settled_ratio"
 linearize v(outp) v(outn) v(rfin)
 let omega = 2*pi*1e9
-let window = time ge 1.39e-6
+let window = time ge 2.29e-6
 let output = v(outp) - v(outn)
 let output_amplitude = 2*sqrt((mean(output*cos(omega*time)*window)/mean(window))^2 + (mean(output*sin(omega*time)*window)/mean(window))^2)
 let input_amplitude = 2*sqrt((mean(v(rfin)*cos(omega*time)*window)/mean(window))^2 + (mean(v(rfin)*sin(omega*time)*window)/mean(window))^2)
 let gain = db(output_amplitude/input_amplitude)
-let supply_end = v(vdd)[length(v(vdd)) - 1]
-echo "supply_end_v = $&supply_end"
 echo "gain_db = $&gain"
 .endc
 .end

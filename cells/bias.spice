@@ -32,7 +32,7 @@ XMP3 vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2      ; exactly the unit
 * start-up
 XMS1 st vss vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1    ; weak pull-up, 0.5 to 1.3 uA once running
 XMS2 st vgn vss vss sg13_lv_nmos w=2u l=1u ng=1       ; overpowers MS1 once vgn is up
-XMS3 vpc st vgn vss sg13_lv_nmos w=1u l=0.5u ng=1     ; pulls vpc into vgn while st is high, reverse biased after
+XMS3 vpc st vss vss sg13_lv_nmos w=1u l=0.5u ng=1     ; pulls vpc to ground while st is high, off once vgn is up
 
 * decoupling to vdd so supply steps keep Vsg
 XC1 vbp vdd cap_cmim w=30u l=30u                      ; about 1.35 pF

@@ -1,10 +1,10 @@
 * Scaled common-source stage
 
-.subckt cs_stage rfin outn idac vbp vdd vss
+.subckt cs_stage rfin outn idac vbp vdd vss vbpcs
 * junction areas and perimeters are left to the kit model
 
 * input coupling, 20 pF
-* Use 20 pF rather than 10 pF because the M_CS gate is about 2 pF with its Miller term.
+* Use 20 pF rather than 10 pF so the divider to the M_CS gate stays above 0.97.
 XCC1 rfin gcs cap_cmim w=41u l=41u
 XCC2 rfin gcs cap_cmim w=41u l=41u
 XCC3 rfin gcs cap_cmim w=41u l=41u
@@ -16,29 +16,59 @@ XCC8 rfin gcs cap_cmim w=41u l=41u
 XRG idac gcs vss rppd w=1u l=38u b=0    ; 10 kohm, 0.2 us settling after a code step
 
 * amplifier and cascode
-XMCS cas gcs vss vss sg13_lv_nmos w=720u l=0.13u ng=72    ; balances the CG path at code 8, narrower costs gain, wider costs S11
-XMCAS outn vcas cas vss sg13_lv_nmos w=720u l=0.13u ng=72    ; same width keeps OUTN's pole near OUTP's
+* M_CS runs near 13.5 uA/um because its input capacitance is n G/wT, which sets S11 at 1.5 GHz.
+XMCS cas gcs vss vss sg13_lv_nmos w=310u l=0.13u ng=31    ; n = 3 at code 8, about 4 mA; 31 fingers to the replica's 6 centre code 8
+XMCAS outn vcas cas vss sg13_lv_nmos w=310u l=0.13u ng=31    ; same width keeps OUTN's pole near OUTP's
 
-* load, five R_L units
+* load, three R_L units
 XRL1 vdd outn vss rppd w=4u l=4u b=0
 XRL2 vdd outn vss rppd w=4u l=4u b=0
 XRL3 vdd outn vss rppd w=4u l=4u b=0
-XRL4 vdd outn vss rppd w=4u l=4u b=0
-XRL5 vdd outn vss rppd w=4u l=4u b=0
-XCOUT outn vss cap_cmim w=19u l=19u    ; 0.55 pF, matches the OUTN time constant to OUTP
+XCOUT outn vss cap_cmim w=14u l=14u    ; 0.3 pF, matches the OUTN time constant to OUTP
 
-* replica, 1/8 of the CS and cascode
-XMCSR casr idac vss vss sg13_lv_nmos w=90u l=0.13u ng=9
-XMCASR idac vcas casr vss sg13_lv_nmos w=90u l=0.13u ng=9    ; holds the replica drain at the CS drain level
+* replica, 1/5 of the CS and cascode
+XMCSR casr idac vss vss sg13_lv_nmos w=60u l=0.13u ng=6
+XMCASR idac vcas casr vss sg13_lv_nmos w=60u l=0.13u ng=6    ; holds the replica drain at the CS drain level
 
 * cascode gate
-XMU1 vcas vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+* Feed it from vbpcs so the CS drain stays near 0.24 V over temperature, because its gds moved the gain.
+XMU1 vcas vbpcs vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMVC vcas vcas vcasr vss sg13_lv_nmos w=3u l=0.13u ng=1    ; near the cascode current density at one unit
-XRVC vcasr vss vss rppd w=1u l=31u b=0    ; 8 kohm, puts the CS drain near 0.2 V
+XRVC vcasr vss vss rppd w=1u l=40u b=0    ; 10.5 kohm, puts the CS drain near 0.24 V
 XCVC vcas vss cap_cmim w=50u l=50u
+
+* constant-gm loop of CS-type devices for the trim DAC gate
+* The loop holds gm of a CS slice against an rppd resistor, so the CS gain tracks R_L/R over temperature.
+XMP1A vgn vbpcs vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMP1B vgn vbpcs vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMP1C vgn vbpcs vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMP1D vgn vbpcs vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMP2A vbpcs vbpcs vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMP2B vbpcs vbpcs vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMP2C vbpcs vbpcs vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMP2D vbpcs vbpcs vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMN1 loop1 vgn vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1    ; replica density at four units, 1/8 of the replica
+XMC1 vgn vcas loop1 vss sg13_lv_nmos w=7.5u l=0.13u ng=1    ; drain at the CS drain level, like the replica
+XMN2A loop2 vgn nr vss sg13_lv_nmos w=7.5u l=0.13u ng=1    ; four copies of MN1
+XMN2B loop2 vgn nr vss sg13_lv_nmos w=7.5u l=0.13u ng=1
+XMN2C loop2 vgn nr vss sg13_lv_nmos w=7.5u l=0.13u ng=1
+XMN2D loop2 vgn nr vss sg13_lv_nmos w=7.5u l=0.13u ng=1
+XMC2A vbpcs vcas loop2 vss sg13_lv_nmos w=7.5u l=0.13u ng=1
+XMC2B vbpcs vcas loop2 vss sg13_lv_nmos w=7.5u l=0.13u ng=1
+XMC2C vbpcs vcas loop2 vss sg13_lv_nmos w=7.5u l=0.13u ng=1
+XMC2D vbpcs vcas loop2 vss sg13_lv_nmos w=7.5u l=0.13u ng=1
+XRLOOP nr vss vss rppd w=1u l=3u b=0    ; about 0.85 kohm, 25 uA a unit at tt
+
+* loop start-up
+XMS1 st vss vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1    ; weak pull-up
+XMS2 st vcas vss vss sg13_lv_nmos w=2u l=1u ng=1    ; overpowers MS1 once vcas is up
+XMS3 vbpcs st vss vss sg13_lv_nmos w=1u l=0.5u ng=1    ; pulls vbpcs down while st is high
+* Sense vcas, not vgn, because the loop cascodes block all current until vcas is up.
+XCP vbpcs vdd cap_cmim w=30u l=30u
 
 * wire load estimate
 C1 gcs vss 20f
 C2 cas vss 30f
 C3 outn vss 30f
+C4 vbpcs vss 40f
 .ends

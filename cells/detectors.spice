@@ -10,8 +10,8 @@ XRB gate vbias vss rppd w=0.5u l=38u b=0           ; 20 kohm, far above 1/(omega
 * detecting follower
 XMD1 vdd gate source vss sg13_lv_nmos w=4u l=0.25u ng=1   ; gm/Id near 24 at 5 uA, weak inversion
 XMD2 vdd gate source vss sg13_lv_nmos w=4u l=0.25u ng=1
-XMS1 source vsink vss vss sg13_lv_nmos w=2u l=1u ng=1     ; two of five sink units, 10 uA
-XMS2 source vsink vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMS1 source vsink vss vss sg13_lv_nmos w=2u l=8u ng=1     ; two of five sink units, 10 uA; long so its Vt spread stays under 1% of slope
+XMS2 source vsink vss vss sg13_lv_nmos w=2u l=8u ng=1
 XCH source vss cap_cmim w=16u l=16u                ; 0.39 pF hold, C/gm about 2 ns
 
 * output filter
@@ -34,11 +34,11 @@ XCB vbias vss cap_cmim w=12u l=12u                 ; 0.2 pF decoupling
 * sink reference, five copies of the sink at 25 uA
 XMU2 unit2 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMEN2 unit2 enable_b vsink vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XMK1 vsink vsink vss vss sg13_lv_nmos w=2u l=1u ng=1
-XMK2 vsink vsink vss vss sg13_lv_nmos w=2u l=1u ng=1
-XMK3 vsink vsink vss vss sg13_lv_nmos w=2u l=1u ng=1
-XMK4 vsink vsink vss vss sg13_lv_nmos w=2u l=1u ng=1
-XMK5 vsink vsink vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMK1 vsink vsink vss vss sg13_lv_nmos w=2u l=8u ng=1    ; same unit as the sinks, 16 um2 each for matching
+XMK2 vsink vsink vss vss sg13_lv_nmos w=2u l=8u ng=1
+XMK3 vsink vsink vss vss sg13_lv_nmos w=2u l=8u ng=1
+XMK4 vsink vsink vss vss sg13_lv_nmos w=2u l=8u ng=1
+XMK5 vsink vsink vss vss sg13_lv_nmos w=2u l=8u ng=1
 
 * off-state clamps
 XMOFF1 vbias enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1

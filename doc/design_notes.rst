@@ -20,3 +20,93 @@ Poly resistor noise
 Before trusting any noise figure, an rppd resistor (w = 1 um, l = 4 um, 1.098 kohm at tt) was
 run alone in ``.noise``: its output noise gave T = 300.15 K at 27 C, so the kit's r3_cmc
 resistors make thermal noise in ngspice.
+
+Cost of one transient of the whole macro
+----------------------------------------
+
+Before the trim bench was written, one 60 ns test-mode transient of the first-cut macro
+(108 MOS devices, 20 ps largest step, tone at TESTIN, detectors enabled) was timed at tt: 6.5 s
+of CPU and 45 MB. A trim sample needs eight or nine such ngspice runs (baselines, rises at
+code 8, four binary-search reads, the residual and the baselines again) plus the AC analyses
+of the outputs, about 35 s of CPU. The 20 samples at tt therefore run as one ngspice process
+each, and ``signoff run signoff/irinc.toml`` took 3 min 36 s of wall time and 25.4 min of CPU
+on 8 cores for the whole configuration (run of the reworked core with the detector fix).
+
+Imbalance drift of the first-cut core over temperature
+------------------------------------------------------
+
+The first-cut core (n = 5, CS stage and trim DAC fed from the global constant-gm bias) missed
+the 0.5 dB imbalance limit once the code chosen at 27 C and 1.2 V was held at -20 and 85 C:
+the trim bench gave 0.91 to 1.21 dB at tt over 20 mismatch samples. The CS path gain rose
+1.7 dB over the temperature range while the CG path stayed nearly flat. The global reference
+current rose 62% from -20 to 85 C. M_CS, at a gm/Id near 14, gained 23% of gm from that,
+while M_CG gained 9%, and the CS cascode gate, also taken from the global bias, moved the CS
+drain and so its output conductance.
+
+The CS stage now has its own constant-gm loop built from slices of the CS device (same
+length and current density) against an rppd resistor, and the trim DAC and the CS cascode
+gate take their current from that loop. The CS gain then follows R_L/R_loop, a ratio of
+rppd resistors, as the CG path's gain does. With the code held, the trim bench gives 0.09 to
+0.37 dB at tt over 20 samples, judged at -20 and 85 C with 1.08 and 1.32 V.
+
+Input reflection of the first cut
+---------------------------------
+
+The first cut reached only -6.96 dB of S11 at 1.5 GHz (ac bench at tt). Its input carried
+about 1.9 pF against the 1.0 pF budget, mostly the gate of the n = 5 CS device behind the
+coupling capacitor. The CS stage was rebuilt at n = 3, with M_CS at about 13.5 uA/um (about
+4 mA, 310 um at 0.13 um) and a load of three R_L units, so that its gate capacitance, which
+scales with n gm/wT, fell. S11 is now -9.50 dB at tt and -8.77 dB at ss_hot, the worst of the
+full sign-off run. The noise figure at tt rose from 2.69 to 2.86 dB, inside the 3.0 dB goal.
+
+Code 8 off centre after the rework
+----------------------------------
+
+After the rework the ac bench at tt chose code 9 with 0.19 dB of imbalance at code 8, so the
+trim range was no longer centred. M_CS and its cascode were widened from 300 um (30 fingers)
+to 310 um (31 fingers) against the unchanged 60 um replica, which raises the CS current by
+3.3% at a given code. The ac bench at tt now chooses code 8 with 0.06 dB, and codes 8 to 9
+balance at every corner.
+
+Detector mismatch
+-----------------
+
+The first-cut detectors met their load, settling and current figures, but a mismatch run of
+the three detectors alone showed up to 4.55% difference of slope between twins (seed 8),
+against the 1% that the trim residual allows. Turning off the mismatch of one device group at
+a time showed that the sink devices (two sinks of 2 um by 1 um in each detector and the five
+reference units) caused nearly all of it: they run in weak inversion, where the current
+follows their threshold spread exponentially, and the follower's slope moves with its
+current. The sinks and their reference units are now 2 um by 8 um. The same seeds then gave
+spreads of 0.97, 0.50, 0.16 and 0.66% (seeds 1, 4, 7 and 8). A shorter option of 1 um by 4 um
+left 1.35% at seed 8.
+
+Slow start of the global bias at ss_cold
+----------------------------------------
+
+In the whole-macro bench at ss_cold the global constant-gm bias started about 1.1 us after the
+supply ramp, so the first version of the bench, which measured at 1.39 us, read 12.1 dB of
+gain against 17 dB. The start-up device pulled vpc into vgn. With vgn stuck near 0.31 V in the
+zero state, that device saw only about 0.35 V of gate drive at -20 C and slow process and
+discharged the 1.5 pF of PMOS gates on vpc with nanoamperes. A stronger device of the same
+kind made it worse, because vgn rose with it. The start-up device now pulls vpc to ground, so
+the PMOS mirror turns on within 0.2 us at ss_cold, and it turns off once vgn lifts the sense
+device. The startup bench shows 1.000 of the intended reference and core currents after
+1 ns and 100 us ramps at every corner.
+
+Settling of the CS gate after power-up
+--------------------------------------
+
+After the supply ramp the RFIN node rises to its bias and kicks the CS gate through C_C, so
+the CS current overshoots and settles through R_G and C_C (about 0.3 us at ss_cold). The supply
+current at 1.7 us is still 2.8% (ss_cold) and 3.3% (ss_hot) above its value at 2.19 us. The
+whole-macro bench therefore starts its tone 2 us after the ramp. The same time constant sets
+the 1 us wait per code step of the test procedure.
+
+Bench reading lost after a conversion
+-------------------------------------
+
+The first whole-macro bench read the supply at the end of the transient after ``linearize``,
+which replaces the plot and drops the transient's vectors, so every run gave no value and the
+function rows failed. The bench now takes the reading with ``meas`` before ``linearize`` and
+echoes it at once.
