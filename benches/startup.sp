@@ -13,9 +13,10 @@ VCORE vdd vddcore 0
 XCORE rfin outp outn vdd 0 0 0 vbp vddcore 0 nc_core
 CPAD rfin 0 200f
 
-* intended state of both loops (tt operating point), for the reference point only
-.nodeset v(xbias.vpc)=0.67 v(xbias.vgn)=0.5 v(xbias.vcas)=0.65 v(vbp)=0.58
-.nodeset v(xcore.vbpcs)=0.58 v(xcore.xcs.vgn)=0.55 v(xcore.xcs.vcas)=0.79
+* intended state of both loops, for the reference point only
+* PMOS gate nodes are given from the supply because a tt value left ss_cold without a solution.
+.nodeset v(xbias.vpc)={vdd-0.53} v(xbias.vgn)=0.5 v(xbias.vcas)=0.65 v(vbp)={vdd-0.62}
+.nodeset v(xcore.vbpcs)={vdd-0.62} v(xcore.xcs.vgn)=0.55 v(xcore.xcs.vcas)={vdd-0.41}
 
 .control
 * reference currents at the intended state
@@ -30,6 +31,16 @@ let reference_ua = reference*1e6
 let core_reference_ma = core_reference*1e3
 echo "reference_current_ua = $&reference_ua"
 echo "core_reference_ma = $&core_reference_ma"
+
+* refuse a reference point that is not the intended state
+if reference < 5e-6
+  echo "error: the reference point has no bias current, so the ratios would mean nothing"
+  quit
+end
+if core_reference < 1e-3
+  echo "error: the reference point has no core current, so the ratios would mean nothing"
+  quit
+end
 
 * fast ramp, 1 ns from zero with every node discharged
 tran 5n 5u uic

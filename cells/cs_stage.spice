@@ -39,30 +39,30 @@ XCVC vcas vss cap_cmim w=50u l=50u
 
 * constant-gm loop of CS-type devices for the trim DAC gate
 * The loop holds gm of a CS slice against an rppd resistor, so the CS gain tracks R_L/R over temperature.
-XMP1A vgn vbpcs vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMP1B vgn vbpcs vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMP1C vgn vbpcs vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMP1D vgn vbpcs vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMP2A vbpcs vbpcs vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMP2B vbpcs vbpcs vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMP2C vbpcs vbpcs vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMP2D vbpcs vbpcs vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMN1 loop1 vgn vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1    ; replica density at four units, 1/8 of the replica
-XMC1 vgn vcas loop1 vss sg13_lv_nmos w=7.5u l=0.13u ng=1    ; drain at the CS drain level, like the replica
-XMN2A loop2 vgn nr vss sg13_lv_nmos w=7.5u l=0.13u ng=1    ; four copies of MN1
-XMN2B loop2 vgn nr vss sg13_lv_nmos w=7.5u l=0.13u ng=1
-XMN2C loop2 vgn nr vss sg13_lv_nmos w=7.5u l=0.13u ng=1
-XMN2D loop2 vgn nr vss sg13_lv_nmos w=7.5u l=0.13u ng=1
-XMC2A vbpcs vcas loop2 vss sg13_lv_nmos w=7.5u l=0.13u ng=1
-XMC2B vbpcs vcas loop2 vss sg13_lv_nmos w=7.5u l=0.13u ng=1
-XMC2C vbpcs vcas loop2 vss sg13_lv_nmos w=7.5u l=0.13u ng=1
-XMC2D vbpcs vcas loop2 vss sg13_lv_nmos w=7.5u l=0.13u ng=1
-XRLOOP nr vss vss rppd w=1u l=3u b=0    ; about 0.85 kohm, 25 uA a unit at tt
+XMP1A vgn vbpcs vdd vdd sg13_lv_pmos w=32u l=1u ng=8    ; four DAC units in one device, 100 uA
+XMP1B vgn vbpcs vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+XMP1C vgn vbpcs vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+XMP1D vgn vbpcs vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+XMP2A vbpcs vbpcs vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+XMP2B vbpcs vbpcs vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+XMP2C vbpcs vbpcs vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+XMP2D vbpcs vbpcs vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+XMN1 loop1 vgn vss vss sg13_lv_nmos w=30u l=0.13u ng=4    ; replica density at 400 uA; its Vt spread set the untrimmed spread at 7.5 um
+XMC1 vgn vcas loop1 vss sg13_lv_nmos w=30u l=0.13u ng=4    ; drain at the CS drain level, like the replica
+XMN2A loop2 vgn nr vss sg13_lv_nmos w=30u l=0.13u ng=4    ; four copies of MN1
+XMN2B loop2 vgn nr vss sg13_lv_nmos w=30u l=0.13u ng=4
+XMN2C loop2 vgn nr vss sg13_lv_nmos w=30u l=0.13u ng=4
+XMN2D loop2 vgn nr vss sg13_lv_nmos w=30u l=0.13u ng=4
+XMC2A vbpcs vcas loop2 vss sg13_lv_nmos w=30u l=0.13u ng=4
+XMC2B vbpcs vcas loop2 vss sg13_lv_nmos w=30u l=0.13u ng=4
+XMC2C vbpcs vcas loop2 vss sg13_lv_nmos w=30u l=0.13u ng=4
+XMC2D vbpcs vcas loop2 vss sg13_lv_nmos w=30u l=0.13u ng=4
+XRLOOP nr vss vss rppd w=4u l=3u b=0    ; about 0.21 kohm, 25 uA a DAC unit at tt
 
 * loop start-up
 XMS1 st vss vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1    ; weak pull-up
 XMS2 st vcas vss vss sg13_lv_nmos w=2u l=1u ng=1    ; overpowers MS1 once vcas is up
-XMS3 vbpcs st vss vss sg13_lv_nmos w=1u l=0.5u ng=1    ; pulls vbpcs down while st is high
+XMS3 vbpcs st vss vss sg13_lv_nmos w=4u l=0.13u ng=1    ; pulls vbpcs down while st is high, strong against the 128 um diode
 * Sense vcas, not vgn, because the loop cascodes block all current until vcas is up.
 XCP vbpcs vdd cap_cmim w=30u l=30u
 

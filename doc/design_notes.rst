@@ -98,8 +98,9 @@ Settling of the CS gate after power-up
 --------------------------------------
 
 After the supply ramp the RFIN node rises to its bias and kicks the CS gate through C_C, so
-the CS current overshoots and settles through R_G and C_C (about 0.3 us at ss_cold). The supply
-current at 1.7 us is still 2.8% (ss_cold) and 3.3% (ss_hot) above its value at 2.19 us. The
+the CS current overshoots and settles through R_G and C_C (0.3 to 0.5 us at the slow corners).
+The supply current at 1.7 us is still 3.4% (ss_cold) and 3.6% (ss_hot) above its value at
+2.19 us (whole bench, final core). The
 whole-macro bench therefore starts its tone 2 us after the ramp. The same time constant sets
 the 1 us wait per code step of the test procedure.
 
@@ -110,3 +111,33 @@ The first whole-macro bench read the supply at the end of the transient after ``
 which replaces the plot and drops the transient's vectors, so every run gave no value and the
 function rows failed. The bench now takes the reading with ``meas`` before ``linearize`` and
 echoes it at once.
+
+Untrimmed spread from the CS bias loop
+--------------------------------------
+
+The trim bench with mismatch chose codes from 1 to 15 at ss_hot (20 samples, ``make
+mismatch``), and the untrimmed imbalance reached 1.17 dB at tt, against 0.64 dB for the first
+cut. Switching off the mismatch of one device group at a time in the ac bench (seeds 1 to 6,
+tt) showed that the NMOS pair of the CS constant-gm loop caused it: with their mismatch off,
+the balancing code stayed between 7 and 9 and the code 8 imbalance under 0.17 dB. Each loop
+device was one 7.5 um slice at 0.13 um, about 1 um2, and the loop current follows the
+difference of their gate voltages, only some 50 mV, so a few millivolts of threshold spread
+moved the CS current by about 10%.
+
+A longer loop device (15 um by 0.26 um at the same current) was tried first. It moved the
+balance to code 15 at tt and brought back 0.40 dB of drift at -20 and 85 C with the code held,
+because the loop no longer tracks the short-channel CS device. The loop now runs at four
+times the current with four times the device area at the same density and length (30 um by
+0.13 um, 400 uA a side, resistor a quarter), which costs about 0.7 mW. In the ac bench at tt
+the balance is at code 8 with 0.004 dB, the held code gives 0.06 dB at -20 C and 0.005 dB at
+85 C, and mismatch seeds 1 to 8 balance between codes 6 and 10 with at most 0.38 dB at code 8.
+
+The larger loop also started late. Its start-up device, 1 um by 0.5 um, could pull the gate
+of the four times wider PMOS diode only to about 0.4 V below the supply at ss_cold, so the
+cascode gate behind it charged its 3.75 pF slowly and the loop came up 1.5 us after the supply
+ramp. The start-up device is now 4 um by 0.13 um and the loop is up within 0.8 us at ss_cold.
+
+The larger loop left the startup bench's reference operating point without a solution at
+ss_cold, because its node set gave the PMOS gate nodes their tt voltages. The node set now
+follows the supply, and the bench stops without a figure when the reference point carries no
+current.
