@@ -3,7 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set passed 0
 set failed 0
-foreach test [lsort [glob [file join $root tests tester test_*.tcl]]] {
+foreach test [lsort [glob [file join $root tests * test_*.tcl]]] {
     puts "running [file tail $test]"
     set status [catch {exec tclsh $test 2>@1} output]
     puts $output

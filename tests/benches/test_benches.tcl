@@ -1,0 +1,211 @@
+# Tests of the benches' measurements on known-answer stand-ins
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set work [file join $root build bench-tests]
+set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+set models [file join $pdk ihp-sg13g2 libs.tech ngspice models]
+set osdi [file join $pdk ihp-sg13g2 libs.tech ngspice osdi]
+
+set passed 0
+set failed 0
+
+proc check {name condition} {
+    global passed failed
+    if {[uplevel 1 [list expr $condition]]} {
+        incr passed
+        puts "pass: $name"
+    } else {
+        incr failed
+        puts "FAIL: $name"
+    }
+}
+
+proc near {value expected tolerance} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# build a deck of the kit header, a stand-in and one bench, run it, return its figures
+proc run_bench {name bench standins {edits {}}} {
+    global root work models osdi
+    set folder [file join $work $name]
+    file delete -force $folder
+    file mkdir $folder
+
+    # write the simulator set-up, one thread
+    set handle [open [file join $folder .spiceinit] w]
+    foreach model {psp103 psp103_nqs r3_cmc} {
+        set path [file join $osdi $model.osdi]
+        if {![file exists $path]} {
+            error "kit model $path is missing"
+        }
+        puts $handle "osdi $path"
+    }
+    puts $handle "set num_threads=1"
+    close $handle
+
+    # replace the bench's includes of cells by the stand-ins
+    set body [read_file [file join $root benches $bench.sp]]
+    set lines [split $body \n]
+    set title [lindex $lines 0]
+    set kept {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+cells/} $line]} {
+            continue
+        }
+        if {[regexp {^\.include\s+(benches/\S+)} $line -> path]} {
+            set line ".include [file join $root $path]"
+        }
+        lappend kept $line
+    }
+    set body [join $kept \n]
+    foreach {from to} $edits {
+        set count [regsub -all -- $from $body $to body]
+        if {$count == 0} {
+            error "edit '$from' found nothing in the $bench bench"
+        }
+    }
+
+    set deck [open [file join $folder run.sp] w]
+    puts $deck $title
+    puts $deck ".lib $models/cornerMOSlv.lib mos_tt"
+    puts $deck ".lib $models/cornerRES.lib res_typ"
+    puts $deck ".lib $models/cornerCAP.lib cap_typ"
+    puts $deck ".option seed=1 reltol=1e-4 method=gear"
+    puts $deck ".temp 27"
+    puts $deck ".param vdd=1.2"
+    foreach standin $standins {
+        puts $deck ".include [file join $root tests cases $standin]"
+    }
+    puts $deck $body
+    close $deck
+
+    # run and collect every 'name = number' line
+    catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"}
+    set figures [dict create]
+    foreach line [split [read_file [file join $folder run.log]] \n] {
+        if {[regexp {^([A-Za-z0-9_]+) = (\S+)$} $line -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+
+proc figure {figures key} {
+    if {![dict exists $figures $key]} {
+        return missing
+    }
+    return [dict get $figures $key]
+}
+
+# complex helpers for the input network
+proc complex_divide {ar ai br bi} {
+    set denominator [expr {$br*$br + $bi*$bi}]
+    list [expr {($ar*$br + $ai*$bi)/$denominator}] [expr {($ai*$br - $ar*$bi)/$denominator}]
+}
+
+# input impedance of the board block, the pad and a resistive pin
+proc board_impedance {frequency resistance} {
+    set omega [expr {2*acos(-1)*$frequency}]
+    # resistance in parallel with the 200 fF pad
+    set pad [list [expr {1.0/($omega*200e-15)}]]
+    lassign [complex_divide 0 [expr {-$resistance/($omega*200e-15)}] $resistance [expr {-1.0/($omega*200e-15)}]] real imag
+    # series 1 nF block
+    list $real [expr {$imag - 1.0/($omega*1e-9)}]
+}
+
+proc s11_db {frequency resistance} {
+    lassign [board_impedance $frequency $resistance] real imag
+    lassign [complex_divide [expr {$real - 50}] $imag [expr {$real + 50}] $imag] gamma_r gamma_i
+    expr {20*log10(hypot($gamma_r, $gamma_i))}
+}
+
+# fundamental of tanh(x sin t) over its small-signal value x
+proc tanh_compression_db {x} {
+    set steps 2000
+    set sum 0.0
+    for {set i 0} {$i < $steps} {incr i} {
+        set angle [expr {2*acos(-1)*($i + 0.5)/$steps}]
+        set sum [expr {$sum + tanh($x*sin($angle))*sin($angle)}]
+    }
+    set fundamental [expr {2.0*$sum/$steps}]
+    expr {20*log10($x/$fundamental)}
+}
+
+puts "case: ac bench on a part that balances at code 10"
+set ac [run_bench ac ac known_irinc.spice]
+check "ac chooses code 10" {[figure $ac trim_code] eq "10"}
+check "ac code 8 imbalance 0.915 dB" {[near [figure $ac imbalance_code8_db] 0.91515 0.002]}
+check "ac imbalance at the chosen code near 0" {[near [figure $ac imbalance_corner_db] 0 0.002]}
+check "ac gain 16.90 dB from the pin" {[near [figure $ac gain_1g_db] 16.902 0.01]}
+check "ac lowest gain 16.90 dB" {[near [figure $ac gain_min_db] 16.902 0.01]}
+set expected_s11 [s11_db 1.5e9 50]
+puts "expected s11 at 1.5 GHz: $expected_s11 dB"
+check "ac s11 of a 50 ohm pin behind the pad" {[near [figure $ac s11_max_db] $expected_s11 0.05]}
+
+puts "case: ac bench on a part that balances at code 10 with OUTP and OUTN swapped"
+set swapped [run_bench ac_swapped ac known_irinc.spice {{XDUT rfin outp outn} {XDUT rfin outn outp}}]
+check "swapped outputs still choose code 10" {[figure $swapped trim_code] eq "10"}
+check "swapped outputs give the same code 8 imbalance" {[near [figure $swapped imbalance_code8_db] 0.91515 0.002]}
+
+puts "case: noise bench on a matched pin of two noisy 100 ohm halves at 27 C"
+set noise [run_bench noise noise known_irinc.spice {{onoise_n\.xdut\.xcore\.xcg\.xmcg\.nsg13_lv_nmos} {onoise_r.xdut.rin}}]
+set expected_nf [expr {10*log10(1 + 300.15/290.0)}]
+puts "expected noise figure: $expected_nf dB"
+check "noise figure referred to 290 K" {[near [figure $noise nf_max_db] $expected_nf 0.01]}
+check "noise figure flat over the band" {[near [figure $noise nf_0g2_db] $expected_nf 0.01]}
+check "one half carries half the output noise" {[near [figure $noise cg_noise_share_1g] 0.5 0.005]}
+
+puts "case: power bench on 1 mA from 1.2 V"
+set power [run_bench power power known_irinc.spice]
+check "power 1.2 mW" {[near [figure $power power_mw] 1.2 0.002]}
+
+puts "case: whole-macro bench on a part of 16.90 dB"
+set whole [run_bench whole whole known_irinc.spice]
+check "whole gain 16.90 dB" {[near [figure $whole gain_db] 16.902 0.05]}
+check "whole supply at 1.2 V" {[near [figure $whole supply_end_v] 1.2 0.001]}
+
+puts "case: 1 dB compression bench on tanh outputs limiting at 0.2 V"
+set p1db [run_bench p1db p1db known_compressing_irinc.spice]
+# solve the 1 dB point of tanh, then refer it to the source
+set low 0.1
+set high 3.0
+for {set i 0} {$i < 60} {incr i} {
+    set middle [expr {($low + $high)/2}]
+    if {[tanh_compression_db $middle] < 1} {
+        set low $middle
+    } else {
+        set high $middle
+    }
+}
+set pin_amplitude [expr {$low*0.2/3.5}]
+lassign [board_impedance 1e9 50] real imag
+set omega [expr {2*acos(-1)*1e9}]
+# rfin over source voltage is the pin impedance (50 ohm with the pad) over the loop impedance
+lassign [complex_divide 0 [expr {-50/($omega*200e-15)}] 50 [expr {-1.0/($omega*200e-15)}]] pin_r pin_i
+set loop_r [expr {$real + 50}]
+lassign [complex_divide $pin_r $pin_i $loop_r $imag] ratio_r ratio_i
+set source_amplitude [expr {$pin_amplitude/hypot($ratio_r, $ratio_i)}]
+set expected_p1db [expr {10*log10($source_amplitude**2/(8*50)/1e-3)}]
+puts "expected input 1 dB compression: $expected_p1db dBm"
+check "1 dB compression within 0.5 dB" {[near [figure $p1db ip1db_dbm] $expected_p1db 0.5]}
+
+puts "case: detector matching with slopes 1, 1.02 and 0.99"
+set match [run_bench detector_match detector_match known_detectors.spice]
+check "mismatch 3.03% with OUTN highest, tap lowest" {[near [figure $match mismatch_pct] 3.0303 0.01]}
+set match [run_bench detector_match_order detector_match known_detectors.spice {{vdd 0 detectors} {vdd 0 detectors slope_p=0.99 slope_n=1 slope_r=1.02}}]
+check "mismatch 3.03% with the tap highest, OUTP lowest" {[near [figure $match mismatch_pct] 3.0303 0.01]}
+set match [run_bench detector_match_dead detector_match known_detectors.spice {{vdd 0 detectors} {vdd 0 detectors slope_p=0}}]
+check "a dead detector gives no finite figure" {![string is double -strict [figure $match mismatch_pct]] || [figure $match mismatch_pct] > 1e6}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
