@@ -1,48 +1,25 @@
 * Test-mode envelope detectors
 
-.subckt envelope_detector in out enable_b vbp vdd vss
+.subckt envelope_detector in out vbias vsink enable_b vdd vss
 * Junction areas are left to the kit model (as/ad unset).
 
 * input coupling and gate bias
-XCC in gate cap_cmim w=12u l=12u                   ; 0.22 pF, ten times the gate so its spread hardly moves the slope
-XRB gate vbias vss rppd w=0.5u l=38u b=0           ; 20 kohm, far above 1/(omega C) at the gate
+XCC in gate cap_cmim w=16u l=16u                   ; 0.38 pF, 20 times the gate so the spread of the gate's own capacitance hardly moves the slope
+XRB gate vbias vss rppd w=0.5u l=38u b=0           ; 20 kohm; shorter loads the RF node more, longer adds spreading capacitance at the gate
 
 * detecting follower
-XMD1 vdd gate source vss sg13_lv_nmos w=4u l=0.25u ng=1   ; gm/Id near 24 at 5 uA, weak inversion
-XMD2 vdd gate source vss sg13_lv_nmos w=4u l=0.25u ng=1
-XMS1 source vsink vss vss sg13_lv_nmos w=2u l=8u ng=1     ; two of five sink units, 10 uA; long so its Vt spread stays under 1% of slope
-XMS2 source vsink vss vss sg13_lv_nmos w=2u l=8u ng=1
-XCH source vss cap_cmim w=16u l=16u                ; 0.39 pF hold, C/gm about 2 ns
+XMD1 vdd gate source vss sg13_lv_nmos w=6u l=0.25u ng=1   ; weak inversion at 1.5 uA (gm/Id near 29), so the rise hardly follows the current
+XMD2 vdd gate source vss sg13_lv_nmos w=6u l=0.25u ng=1
+XMS1 source vsink vss vss sg13_lv_nmos w=4u l=32u ng=1    ; 2.6 uA sink in strong inversion (gm/Id near 6); 128 um2 keeps its spread near 0.2% of current
+XCH source vss cap_cmim w=12u l=12u                ; 0.22 pF hold, 5 mV pp ripple at 1 GHz
 
 * output filter
-XRF1 source filter vss rppd w=0.5u l=19u b=0       ; 10 kohm
-XCF1 filter vss cap_cmim w=11.5u l=11.5u           ; 0.2 pF, 2 ns
-XRF2 filter out vss rppd w=0.5u l=19u b=0          ; 10 kohm, the pair drops 2% into 1 Mohm
-XCF2 out vss cap_cmim w=10u l=10u                  ; 0.15 pF, 1.5 ns
+XRF1 source filter vss rppd w=0.5u l=9.5u b=0      ; 5 kohm
+XCF1 filter vss cap_cmim w=8u l=8u                 ; 96 fF, 0.5 ns
+XRF2 filter out vss rppd w=0.5u l=9.5u b=0         ; 5 kohm, the pair drops 1% into 1 Mohm
+XCF2 out vss cap_cmim w=7u l=7u                    ; 74 fF, 0.4 ns
 
-* gate bias replica, five copies of the follower at 25 uA
-XMU1 unit1 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMEN1 unit1 enable_b vbias vdd sg13_lv_pmos w=4u l=0.13u ng=1    ; wide for a small drop under body effect
-XMR1 vbias vbias shift vss sg13_lv_nmos w=4u l=0.25u ng=1
-XMR2 vbias vbias shift vss sg13_lv_nmos w=4u l=0.25u ng=1
-XMR3 vbias vbias shift vss sg13_lv_nmos w=4u l=0.25u ng=1
-XMR4 vbias vbias shift vss sg13_lv_nmos w=4u l=0.25u ng=1
-XMR5 vbias vbias shift vss sg13_lv_nmos w=4u l=0.25u ng=1
-XRX shift vss vss rppd w=1u l=30u b=0              ; 8 kohm, 0.2 V under the follower source
-XCB vbias vss cap_cmim w=12u l=12u                 ; 0.2 pF decoupling
-
-* sink reference, five copies of the sink at 25 uA
-XMU2 unit2 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMEN2 unit2 enable_b vsink vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XMK1 vsink vsink vss vss sg13_lv_nmos w=2u l=8u ng=1    ; same unit as the sinks, 16 um2 each for matching
-XMK2 vsink vsink vss vss sg13_lv_nmos w=2u l=8u ng=1
-XMK3 vsink vsink vss vss sg13_lv_nmos w=2u l=8u ng=1
-XMK4 vsink vsink vss vss sg13_lv_nmos w=2u l=8u ng=1
-XMK5 vsink vsink vss vss sg13_lv_nmos w=2u l=8u ng=1
-
-* off-state clamps
-XMOFF1 vbias enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMOFF2 vsink enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* off-state clamp
 XMOFF3 out enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * wire load estimate
@@ -56,14 +33,37 @@ CWOUT out vss 10f
 XMINVP enable_b test_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMINVN enable_b test_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
+* gate bias replica, shared: five copies of the follower at 25 uA
+XMU1 unit1 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2      ; one bias unit, 25 uA
+XMEN1 unit1 enable_b vbias vdd sg13_lv_pmos w=4u l=0.13u ng=1    ; wide for a small drop under body effect
+XMR1 vbias vbias shift vss sg13_lv_nmos w=6u l=0.25u ng=1
+XMR2 vbias vbias shift vss sg13_lv_nmos w=6u l=0.25u ng=1
+XMR3 vbias vbias shift vss sg13_lv_nmos w=6u l=0.25u ng=1
+XMR4 vbias vbias shift vss sg13_lv_nmos w=6u l=0.25u ng=1
+XMR5 vbias vbias shift vss sg13_lv_nmos w=6u l=0.25u ng=1
+XRX shift vss vss rppd w=1u l=60u b=0              ; 16 kohm, 0.4 V: follower sources at 0.44 V, sinks 90 mV clear of saturation at ss_cold
+XCB vbias vss cap_cmim w=40u l=40u                 ; 2.4 pF, holds the shared bias against the three tones' onset; 0.9 pF left 0.4% unsettled at 50 ns
+
+* sink reference, shared so that its spread is the same in the three detectors
+XMU2 unit2 vbp vdd vdd sg13_lv_pmos w=1.6u l=1u ng=1    ; a fifth of the bias unit, 5 uA
+XMEN2 unit2 enable_b vsink vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMK1 vsink vsink vss vss sg13_lv_nmos w=4u l=32u ng=1    ; same unit as the sinks, two of them at 2.5 uA each
+XMK2 vsink vsink vss vss sg13_lv_nmos w=4u l=32u ng=1
+
+* off-state clamps
+XMOFF1 vbias enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMOFF2 vsink enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
 * one detector on each output and on the tap
-XDETP outp detp enable_b vbp vdd vss envelope_detector
-XDETN outn detn enable_b vbp vdd vss envelope_detector
-XDETR tap detr enable_b vbp vdd vss envelope_detector
+XDETP outp detp vbias vsink enable_b vdd vss envelope_detector
+XDETN outn detn vbias vsink enable_b vdd vss envelope_detector
+XDETR tap detr vbias vsink enable_b vdd vss envelope_detector
 
 * wire load estimate
 CWIN1 outp vss 5f
 CWIN2 outn vss 5f
 CWIN3 tap vss 5f
 CWEN enable_b vss 5f
+CWVB vbias vss 20f
+CWVS vsink vss 20f
 .ends

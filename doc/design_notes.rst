@@ -74,12 +74,27 @@ Detector mismatch
 The first-cut detectors met their load, settling and current figures, but a mismatch run of
 the three detectors alone showed up to 4.55% difference of slope between twins (seed 8),
 against the 1% that the trim residual allows. Turning off the mismatch of one device group at
-a time showed that the sink devices (two sinks of 2 um by 1 um in each detector and the five
-reference units) caused nearly all of it: they run in weak inversion, where the current
-follows their threshold spread exponentially, and the follower's slope moves with its
-current. The sinks and their reference units are now 2 um by 8 um. The same seeds then gave
-spreads of 0.97, 0.50, 0.16 and 0.66% (seeds 1, 4, 7 and 8). A shorter option of 1 um by 4 um
-left 1.35% at seed 8.
+a time showed that the sinks (2 um by 1 um, weak inversion) caused nearly all of it. Sinks of
+2 um by 8 um cut the worst spread to 1.17% (detector_match bench, tt, 20 samples, 4 of them
+over 1%), and no single device group then dominated.
+
+A run that moved each mismatch parameter by one sigma on one detector gave 0.37% sigma of
+rise, and showed two faults. The followers ran in moderate inversion (gm/Id near 24), so 1%
+more current cut the rise by 0.33%, and the 2 um by 8 um sinks sat in triode. The largest
+single term was the sink reference's PMOS unit. The detectors were rebuilt as follows:
+
+- One gate-bias replica and one sink reference serve all three detectors, so their spread is
+  common and drops out of the comparison.
+- Each detector has one 4 um by 32 um sink at 2.6 uA, in saturation at every corner.
+- The followers are 2 x 6 um by 0.25 um at about 1.5 uA each, in weak inversion (gm/Id near
+  29), where 1% of current moves the rise by only 0.115%.
+- The coupling capacitor is 0.38 pF, twenty times the gate, and the shared bias node carries
+  2.4 pF so that it holds while the three tones start.
+
+Per detector the rise now spreads 0.086% (sigma), and the detector_match bench gives at most
+0.233% over 20 samples at tt. The load on each RF node rose from 21.6 to 26.0 fF, still inside
+40 fF, and the three detectors draw 39 uA instead of 176 uA in test mode. The 50 to 60 ns
+average after the tone's onset is within 0.37% of its final value at every corner.
 
 Slow start of the global bias at ss_cold
 ----------------------------------------

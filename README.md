@@ -1,0 +1,125 @@
+# Irinc
+
+Irinc is an inductorless wideband balun LNA hard macro on IHP SG13G2 for the multi-band
+receiver of a software-defined radio. It takes a single-ended 50 ohm antenna input from 0.2 to
+1.5 GHz and drives a balanced voltage into a passive mixer. A common-gate (CG) stage matches
+the input with its own transconductance. A cascoded common-source (CS) stage with n = 3 times
+the CG transconductance and a load of R_L/3 senses the same input with inverting gain, so the
+CG device's noise and distortion appear in phase at both outputs and cancel in the
+differential output while the signal adds. Cancellation needs equal path gains, so the CS
+current carries a 4-bit trim that the production tester sets through an on-chip test
+attenuator and three matched envelope detectors. The macro contains no logic.
+
+```
+ TESTIN ─[test_atten: R_INJ, switch, tap]──┬─ tap ───────────────[detectors]── DETP, DETN, DETR
+                        │ TEST_EN           │                      ▲   ▲  (TEST_EN)
+ RFIN ─(pad)──●─────────┴──[cg_stage: M_CG, sink, R_L]──────────── OUTP ─► mixer switches
+              │                          ▲ VBP                         │
+              └─C_C─[cs_stage: M_CS, cascode, R_G, R_L/3]──────────── OUTN ─► mixer switches
+                            ▲ replica gate        ▲ own constant-gm loop (vbpcs)
+ TRIM[3:0] ──[trim_dac: 24 + code units]◄─────────┘
+ bias: global constant-gm cell with start-up ──► VBP (CG stage, detectors)
+```
+
+## Results
+
+All figures come from the schematic (kit devices with estimated wire loads; no layout is
+drawn yet). Each names its run. "signoff run" is `signoff run signoff/irinc.toml` with the
+corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V,
+-20 C). Every bench trims at 27 C and 1.2 V with the corner's process, as the tester does, and
+holds that code at the corner's temperature and supply.
+
+RESULTS_TABLE
+
+Rows still open, with their reasons, are listed in signoff/pending, which CI prints.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| RFIN | input | Antenna input, 50 ohm. It sits near 0.3 V DC, so the board must AC-couple it. |
+| OUTP, OUTN | output | Balanced output to the passive mixer. OUTP (CG side) is in phase with RFIN. |
+| TESTIN | input | Test tone from the tester's 50 ohm port. |
+| TEST_EN | input | High in test mode: injection switch closed, detectors biased. Static CMOS level. |
+| TRIM3..TRIM0 | input | CS current trim, static CMOS levels. Code 8 is nominal. |
+| DETP, DETN, DETR | output | Detector DC outputs (OUTP, OUTN and the test-tone tap), valid in test mode. |
+| VDD, VSS | supply | 1.08 to 1.32 V. |
+
+## Blocks
+
+| Block | File | Design |
+|---|---|---|
+| CG stage | cells/cg_stage.spice | M_CG 300 um by 0.2 um, rppd load R_L near 280 ohm, degenerated NMOS sink at the source, gate bias from a 1/20 replica |
+| CS stage | cells/cs_stage.spice | M_CS 310 um by 0.13 um with an equal cascode, about 4 mA at code 8, 20 pF C_C from RFIN, 10 kohm R_G from the 1/5 replica, three R_L units, 0.3 pF at OUTN to match the OUTP pole, own constant-gm loop of CS-type devices with its start-up |
+| Trim DAC | cells/trim_dac.spice | 24 fixed and 8, 4, 2, 1 switched PMOS units into the CS replica, gates from the CS loop, inverters inside |
+| Core | cells/nc_core.spice | CG stage, CS stage and trim DAC, the part to be drawn |
+| Bias | cells/bias.spice | Constant-gm cell (1:4 NMOS at 2 um, rppd resistor, cascoded), start-up, 25 uA units on VBP |
+| Test attenuator | cells/test_atten.spice | R_INJ of 1.36 kohm rppd, NMOS switch, DC block, 1/11 tap for the reference detector |
+| Detectors | cells/detectors.spice | Three AC-coupled NMOS source-follower envelope detectors in weak inversion, hold capacitor, two RC sections, off when TEST_EN is low |
+| Top | cells/irinc.spice | The macro with estimated wire loads |
+
+The CS stage takes its bias from its own constant-gm loop rather than from the global bias.
+The loop is built from slices of the CS device at the same length and current density, so the
+CS transconductance follows an rppd resistor over temperature as the CG path's gain does, and
+a code trimmed at 27 C still holds at -20 and 85 C. The reasons for this and for n = 3 are in
+doc/design_notes.rst.
+
+## Trim and test procedure
+
+In test mode the tester drives 0 dBm available at 1 GHz into TESTIN while RFIN is terminated
+in 50 ohm. R_INJ puts about -30 dBm onto RFIN. tester/trim.tcl runs this procedure against
+ngspice as the tester would:
+
+1. Set TEST_EN high and code 8 with the tone off, and read DETP, DETN and DETR as baselines.
+2. Turn the tone on and read the three rises at code 8. Reject the part if any rise lies
+   outside 3 dB of its typical value.
+3. Find the code by successive approximation from the MSB, comparing the OUTP and OUTN
+   rises, and check the neighbours of the result. Wait 1 us after every code change, because
+   the CS gate settles through R_G and C_C.
+4. Read the rises again at the chosen code. Reject the part if the residual imbalance
+   exceeds 0.4 dB, or if the code is 0 or 15 and the imbalance still points outward.
+5. Estimate the gain as the injection ratio times the square root of the output rises over
+   the tap rise, so that the detector slope cancels, and read the baselines again. Reject the
+   part if a baseline has drifted by more than 10% of its typical rise.
+
+The typical rises and injection ratio are in tester/typical.tcl, which `make
+tester-constants` generates at tt.
+
+## Building and testing
+
+You need ngspice (45), Tcl 8.6, make, the IHP SG13G2 kit under PDK_ROOT, and the sign-off
+command `signoff`, which is not part of this repository. `signoff` runs the benches at every
+corner and holds each figure to the specification. Only a last line of SIGNOFF PASS means
+signed off; SIGNOFF OPEN means that everything that fails is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make` | Main benches at tt, with a table of their figures |
+| `make test` | Unit tests of the tester code and of the benches' measurements, then `signoff run` on every configuration in signoff/ (the CI command) |
+| `make iip3` | Two-tone intercept at tt |
+| `make crossings` | Shortest bench of each block at the crossings of the specification's ranges |
+| `make mismatch` | Trim bench with 20 mismatch samples at ss_hot, ss_cold and ff_cold |
+| `make tester-constants` | Regenerates tester/typical.tcl |
+
+To run one bench at one corner while designing, use `signoff sim signoff/irinc.toml BENCH
+--corner tt`.
+
+| Bench | Deck or command | Figures |
+|---|---|---|
+| ac | benches/ac.sp | gain_min_db, s11_max_db, trim code, code 8 imbalance |
+| noise | benches/noise.sp | nf_max_db, CG device's share of output noise |
+| p1db | benches/p1db.sp | ip1db_dbm |
+| power | benches/power.sp | power_mw |
+| iip3 | benches/iip3.sp | iip3_dbm |
+| whole | benches/whole.sp | gain_db of the whole macro from a supply ramp |
+| startup | benches/startup.sp | current_ratio of both constant-gm loops after fast and slow ramps |
+| trim | tester/trim.tcl trim | imbalance_db from the output amplitudes with the code held at the temperature and supply extremes, imbalance_untrimmed_db |
+| detector | tester/trim.tcl detector | gain_error_db of the detector estimate |
+| detector_match | benches/detector_match.sp | mismatch_pct of the three detectors |
+
+## Documents
+
+- doc/design_review.rst: the review of the plan, with each failing case, its fix and the
+  test that covers it.
+- doc/design_notes.rst: each design failure met, with its cause and fix, and the cost of the
+  simulations.
