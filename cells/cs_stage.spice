@@ -3,22 +3,18 @@
 .subckt cs_stage rfin outn idac vbp vdd vss vbpcs
 * junction areas and perimeters are left to the kit model
 
-* input coupling, 20 pF
-* Use 20 pF rather than 10 pF so the divider to the M_CS gate stays above 0.97.
+* input coupling, 10 pF
+* The bottom plates of a 20 pF C_C added about 0.17 pF at RF to the input and took most of the S11 margin.
 XCC1 rfin gcs cap_cmim w=41u l=41u
 XCC2 rfin gcs cap_cmim w=41u l=41u
 XCC3 rfin gcs cap_cmim w=41u l=41u
 XCC4 rfin gcs cap_cmim w=41u l=41u
-XCC5 rfin gcs cap_cmim w=41u l=41u
-XCC6 rfin gcs cap_cmim w=41u l=41u
-XCC7 rfin gcs cap_cmim w=41u l=41u
-XCC8 rfin gcs cap_cmim w=41u l=41u
-XRG idac gcs vss rppd w=1u l=38u b=0    ; 10 kohm, 0.2 us settling after a code step
+XRG idac gcs vss rppd w=1u l=38u b=0    ; 10 kohm, 0.1 us settling after a code step
 
 * amplifier and cascode
 * M_CS runs near 13.5 uA/um because its input capacitance is n G/wT, which sets S11 at 1.5 GHz.
-XMCS cas gcs vss vss sg13_lv_nmos w=310u l=0.13u ng=31    ; n = 3 at code 8, about 4 mA; 31 fingers to the replica's 6 centre code 8
-XMCAS outn vcas cas vss sg13_lv_nmos w=310u l=0.13u ng=31    ; same width keeps OUTN's pole near OUTP's
+XMCS cas gcs vss vss sg13_lv_nmos w=320u l=0.13u ng=32    ; n = 3 at code 8, about 4.2 mA; 32 fingers to the replica's 6 centre code 8
+XMCAS outn vcas cas vss sg13_lv_nmos w=320u l=0.13u ng=32    ; same width keeps OUTN's pole near OUTP's
 
 * load, three R_L units
 XRL1 vdd outn vss rppd w=4u l=4u b=0
@@ -67,7 +63,7 @@ XMS3 vbpcs st vss vss sg13_lv_nmos w=4u l=0.13u ng=1    ; pulls vbpcs down while
 XCP vbpcs vdd cap_cmim w=30u l=30u
 
 * wire load estimate
-C1 gcs vss 20f
+C1 gcs vss 100f    ; wiring and the four C_C bottom plates
 C2 cas vss 30f
 C3 outn vss 30f
 C4 vbpcs vss 40f

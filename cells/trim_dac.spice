@@ -2,6 +2,8 @@
 
 .subckt trim_dac trim3 trim2 trim1 trim0 vbp idac vdd vss
 * junction areas are left to the kit model (as/ad unset)
+* Code c gives 16 + 2c units, so code 8 is 32 units. The CS gm grows more slowly than its current,
+* and at 1 unit a step 4% of slow-corner parts lay beyond code 15, hence the wide steps.
 
 * fixed units
 XMF1 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2    ; exactly the bias unit, repeated so each draws its own mismatch
@@ -20,17 +22,9 @@ XMF13 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMF14 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMF15 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMF16 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMF17 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMF18 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMF19 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMF20 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMF21 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMF22 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMF23 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMF24 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
-* switched units, weight 8
-XMB3_1 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2    ; exactly the bias unit
+* switched units, weight 8 (16 units)
+XMB3_1 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMB3_2 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMB3_3 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMB3_4 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
@@ -38,50 +32,65 @@ XMB3_5 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMB3_6 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMB3_7 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMB3_8 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMB3_9 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMB3_10 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMB3_11 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMB3_12 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMB3_13 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMB3_14 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMB3_15 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMB3_16 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
-* switched units, weight 4
-XMB2_1 node2 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2    ; exactly the bias unit
+* switched units, weight 4 (8 units)
+XMB2_1 node2 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMB2_2 node2 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMB2_3 node2 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMB2_4 node2 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMB2_5 node2 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMB2_6 node2 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMB2_7 node2 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMB2_8 node2 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
-* switched units, weight 2
-XMB1_1 node1 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2    ; exactly the bias unit
+* switched units, weight 2 (4 units)
+XMB1_1 node1 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMB1_2 node1 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMB1_3 node1 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMB1_4 node1 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
-* switched units, weight 1
-XMB0_1 node0 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2    ; exactly the bias unit
+* switched units, weight 1 (2 units)
+XMB0_1 node0 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMB0_2 node0 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
 * steer bit 3 into idac or dump it to vss
 * Switch bulks sit on their own sources in separate wells to avoid body effect with idac up to 0.75 V.
 XMINVP3 trimb3 trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; static input, minimum inverter
 XMINVN3 trimb3 trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; static input, minimum inverter
-XMON3 idac trimb3 node3 node3 sg13_lv_pmos w=32u l=0.13u ng=8    ; 4 um a unit, about 35 mV drop at idac 0.75 V and 1.08 V
-XMOFF3 vss trim3 node3 node3 sg13_lv_pmos w=32u l=0.13u ng=8    ; same as the on switch so the node barely moves
+XMON3 idac trimb3 node3 node3 sg13_lv_pmos w=64u l=0.13u ng=16    ; 4 um a unit, about 70 mV drop at tt and 100 mV at ss_cold
+XMOFF3 vss trim3 node3 node3 sg13_lv_pmos w=64u l=0.13u ng=16    ; same as the on switch so the node barely moves
 
 * steer bit 2 into idac or dump it to vss
 XMINVP2 trimb2 trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; as bit 3
 XMINVN2 trimb2 trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; as bit 3
-XMON2 idac trimb2 node2 node2 sg13_lv_pmos w=16u l=0.13u ng=4    ; scaled with the bit weight
-XMOFF2 vss trim2 node2 node2 sg13_lv_pmos w=16u l=0.13u ng=4    ; scaled with the bit weight
+XMON2 idac trimb2 node2 node2 sg13_lv_pmos w=32u l=0.13u ng=8    ; scaled with the bit weight
+XMOFF2 vss trim2 node2 node2 sg13_lv_pmos w=32u l=0.13u ng=8    ; scaled with the bit weight
 
 * steer bit 1 into idac or dump it to vss
 XMINVP1 trimb1 trim1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; as bit 3
 XMINVN1 trimb1 trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; as bit 3
-XMON1 idac trimb1 node1 node1 sg13_lv_pmos w=8u l=0.13u ng=2    ; scaled with the bit weight
-XMOFF1 vss trim1 node1 node1 sg13_lv_pmos w=8u l=0.13u ng=2    ; scaled with the bit weight
+XMON1 idac trimb1 node1 node1 sg13_lv_pmos w=16u l=0.13u ng=4    ; scaled with the bit weight
+XMOFF1 vss trim1 node1 node1 sg13_lv_pmos w=16u l=0.13u ng=4    ; scaled with the bit weight
 
 * steer bit 0 into idac or dump it to vss
 XMINVP0 trimb0 trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; as bit 3
 XMINVN0 trimb0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; as bit 3
-XMON0 idac trimb0 node0 node0 sg13_lv_pmos w=4u l=0.13u ng=1    ; scaled with the bit weight
-XMOFF0 vss trim0 node0 node0 sg13_lv_pmos w=4u l=0.13u ng=1    ; scaled with the bit weight
+XMON0 idac trimb0 node0 node0 sg13_lv_pmos w=8u l=0.13u ng=2    ; scaled with the bit weight
+XMOFF0 vss trim0 node0 node0 sg13_lv_pmos w=8u l=0.13u ng=2    ; scaled with the bit weight
 
 * wire load estimate
 C1 idac vss 30f
 C2 vbp vss 40f
-C3 node3 vss 10f
-C4 node2 vss 6f
-C5 node1 vss 4f
+C3 node3 vss 16f
+C4 node2 vss 8f
+C5 node1 vss 5f
 C6 node0 vss 3f
 .ends

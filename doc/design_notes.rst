@@ -156,3 +156,13 @@ The larger loop left the startup bench's reference operating point without a sol
 ss_cold, because its node set gave the PMOS gate nodes their tt voltages. The node set now
 follows the supply, and the bench stops without a figure when the reference point carries no
 current.
+
+Tone lost in large transient steps
+----------------------------------
+
+With the rebuilt detectors the whole-macro bench read 17.17 dB at ff_cold, 0.8 dB under the ac
+bench's 17.95 dB at 1 GHz, and a later window read lower still. The bench let ngspice take
+steps of up to 1 ns, so the gear integration damped the 1 GHz tone by an amount that
+depended on the rest of the circuit. With 20 ps steps over the whole run it read 17.93 dB but
+took 3.4 min. The bench now adds a 50 ps pulse source from 2.27 us, whose edges force short
+steps over the last 30 ns only, and reads 17.88 dB at ff_cold in 40 s.
