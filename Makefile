@@ -41,11 +41,11 @@ iip3:
 crossings:
 	tclsh scripts/crossings.tcl
 
-# Trim bench with 20 mismatch samples at the slow and fast corners, outside sign-off
+# Trim bench with 100 mismatch samples at tt and ss_hot, outside sign-off
 mismatch:
 	@mkdir -p $(BUILD)/mismatch
-	@for corner in ss_hot ss_cold ff_cold; do \
-		$(SIGNOFF) sim $(CONFIG) trim --corner $$corner --out $(BUILD)/mismatch/$$corner \
+	@for corner in tt ss_hot; do \
+		$(SIGNOFF) sim $(CONFIG) trim --corner $$corner --samples 100 --out $(BUILD)/mismatch/$$corner \
 			| tee $(BUILD)/mismatch/$$corner.txt || exit 1; \
 	done
 

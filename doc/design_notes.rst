@@ -166,3 +166,28 @@ steps of up to 1 ns, so the gear integration damped the 1 GHz tone by an amount 
 depended on the rest of the circuit. With 20 ps steps over the whole run it read 17.93 dB but
 took 3.4 min. The bench now adds a 50 ps pulse source from 2.27 us, whose edges force short
 steps over the last 30 ns only, and reads 17.88 dB at ff_cold in 40 s.
+
+Trim range too narrow for slow-corner mismatch
+----------------------------------------------
+
+The first DAC gave 24 + c units, so code 15 raised the CS current by 22% over code 8. The CS
+transconductance grows more slowly than its current, so at 27 C that moved the CS gain only
+about +0.93 dB, while code 0 took off about -1.5 dB. With mismatch at ss the code 8 imbalance
+spread 0.41 dB (sigma) about a mean of -0.18 dB, and 4 of 100 fixed-seed samples still had
+OUTN low at code 15; one of them held 0.54 dB at -20 C and 1.32 V (review of the CS stage
+change). The DAC now gives 16 + 2c units, so code 8 is still 32 units and code 15 is 46.
+With ss mismatch seeds the span from code 8 to code 15 is +1.3 to +1.7 dB at 27 C (ac bench,
+ss_hot, eight seeds), and code 0 lies 3.6 to 4.6 dB away. A step is now about 0.2 to 0.3 dB.
+The imbalance is now also judged with 20 mismatch samples at ss_hot, ss_cold and ff_cold, as
+the project's own row imbalance_corners.
+
+Coupling capacitor plates at the input
+--------------------------------------
+
+The 20 pF C_C of eight 41 um MIM capacitors put their bottom plates, about 0.17 pF by the
+kit's extraction rules for Metal5, on the CS gate, which is only a few ohms from RFIN at
+1.5 GHz. The schematic's wire estimate there was 20 fF, so it hid most of the S11 margin at
+ss_hot (-8.11 dB with 170 fF, against -8.77 dB in the bench). C_C is now 10 pF (four
+capacitors), the estimate on the CS gate is 100 fF with the plates, and M_CS went from 310 to
+320 um to win back the lower gate divider, so that code 8 still balances at tt. S11 at ss_hot
+is -8.41 dB with the plates counted (ac bench).

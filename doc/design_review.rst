@@ -93,7 +93,8 @@ that covers it. Figures quoted for a fix come from the runs named in the README.
      - Every bench searches at 27 C and 1.2 V with the corner's process and mismatch, then
        holds the code at the corner's temperature and supply. At tt the trim bench also
        judges the held code at -20 and 85 C with 1.08 and 1.32 V.
-     - ac, noise, p1db, power, whole and trim benches.
+     - ac, noise, p1db, power, whole and trim benches; the imbalance_corners row holds the
+       trimmed code with mismatch at ss_hot, ss_cold and ff_cold.
    * - S3
      - The noise figure's source temperature followed the circuit, so at 85 C a 4.1 dB part
        read 3.5 dB.
@@ -102,3 +103,45 @@ that covers it. Figures quoted for a fix come from the runs named in the README.
        in the figure, at every corner. A resistor's own temp parameter was tried first and
        gave 317 K rather than 290 K in ngspice 45 (see the design notes).
      - noise bench.
+
+Review of the CS stage change
+-----------------------------
+
+The CS stage was changed after the first schematic runs (n = 3, its own constant-gm loop of
+CS-type devices feeding the trim DAC and the cascode gate). The change was reviewed in the
+same way, by working concrete cases through the new schematics at the worst corners. C1 to C3
+are the faults that it showed. The loop's start-up under both ramps, its stability (no
+peaking of the impedance at its gate node, and no ringing after kicks, supply steps and code
+steps), code-step settling within 1 us, and the headroom of M_CS, its cascode, the replica and
+the DAC units held at every corner that was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ss, 4 of 100 mismatch samples still had OUTN low at code 15, because 24 + c units
+       moved the CS gain only +0.93 dB above code 8; one held 0.54 dB at -20 C and 1.32 V.
+       The CS loop's small NMOS pair also spread the untrimmed balance by 0.42 dB (sigma).
+     - high
+     - Loop devices at four times the area; DAC of 16 + 2c units, so code 15 reaches +1.3 to
+       +1.7 dB at ss.
+     - imbalance_corners row (trim bench with 20 samples at ss_hot, ss_cold and ff_cold);
+       ``make mismatch``.
+   * - C2
+     - The bottom plates of the 20 pF C_C (about 0.17 pF) were missing from the schematic's
+       estimate on the CS gate; counted, S11 at ss_hot fell to -8.11 dB.
+     - medium
+     - C_C of 10 pF, plates in the wire estimate, M_CS 320 um to keep code 8 balanced.
+     - s11 row at every corner; the drawn core's extracted run, once it exists.
+   * - C3
+     - The trim DAC comment gave a 35 mV switch drop; the switch drops 68 mV at tt and
+       104 mV at ss_cold, with headroom still held.
+     - low
+     - Comment corrected.
+     - none needed

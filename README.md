@@ -17,7 +17,7 @@ attenuator and three matched envelope detectors. The macro contains no logic.
               │                          ▲ VBP                         │
               └─C_C─[cs_stage: M_CS, cascode, R_G, R_L/3]──────────── OUTN ─► mixer switches
                             ▲ replica gate        ▲ own constant-gm loop (vbpcs)
- TRIM[3:0] ──[trim_dac: 24 + code units]◄─────────┘
+ TRIM[3:0] ──[trim_dac: 16 + 2 x code units]◄─────┘
  bias: global constant-gm cell with start-up ──► VBP (CG stage, detectors)
 ```
 
@@ -50,8 +50,8 @@ Rows still open, with their reasons, are listed in signoff/pending, which CI pri
 | Block | File | Design |
 |---|---|---|
 | CG stage | cells/cg_stage.spice | M_CG 300 um by 0.2 um, rppd load R_L near 280 ohm, degenerated NMOS sink at the source, gate bias from a 1/20 replica |
-| CS stage | cells/cs_stage.spice | M_CS 310 um by 0.13 um with an equal cascode, about 4 mA at code 8, 20 pF C_C from RFIN, 10 kohm R_G from the 1/5 replica, three R_L units, 0.3 pF at OUTN to match the OUTP pole, own constant-gm loop of CS-type devices with its start-up |
-| Trim DAC | cells/trim_dac.spice | 24 fixed and 8, 4, 2, 1 switched PMOS units into the CS replica, gates from the CS loop, inverters inside |
+| CS stage | cells/cs_stage.spice | M_CS 320 um by 0.13 um with an equal cascode, about 4.2 mA at code 8, 10 pF C_C from RFIN, 10 kohm R_G from the 1/5 replica, three R_L units, 0.3 pF at OUTN to match the OUTP pole, own constant-gm loop of CS-type devices with its start-up |
+| Trim DAC | cells/trim_dac.spice | 16 fixed and 16, 8, 4, 2 switched PMOS units (16 + 2 x code) into the CS replica, gates from the CS loop, inverters inside |
 | Core | cells/nc_core.spice | CG stage, CS stage and trim DAC, the part to be drawn |
 | Bias | cells/bias.spice | Constant-gm cell (1:4 NMOS at 2 um, rppd resistor, cascoded), start-up, 25 uA units on VBP |
 | Test attenuator | cells/test_atten.spice | R_INJ of 1.36 kohm rppd, NMOS switch, DC block, 1/11 tap for the reference detector |
