@@ -6,26 +6,7 @@ set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set models [file join $pdk ihp-sg13g2 libs.tech ngspice models]
 set osdi [file join $pdk ihp-sg13g2 libs.tech ngspice osdi]
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "pass: $name"
-    } else {
-        incr failed
-        puts "FAIL: $name"
-    }
-}
-
-proc near {value expected tolerance} {
-    if {![string is double -strict $value]} {
-        return 0
-    }
-    expr {abs($value - $expected) <= $tolerance}
-}
+source [file join $root tests check.tcl]
 
 proc read_file {path} {
     set handle [open $path]
@@ -207,5 +188,4 @@ check "mismatch 3.03% with the tap highest, OUTP lowest" {[near [figure $match m
 set match [run_bench detector_match_dead detector_match known_detectors.spice {{vdd 0 detectors} {vdd 0 detectors slope_p=0}}]
 check "a dead detector gives no finite figure" {![string is double -strict [figure $match mismatch_pct]] || [figure $match mismatch_pct] > 1e6}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -3,23 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root tester measure.tcl]
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "pass: $name"
-    } else {
-        incr failed
-        puts "FAIL: $name"
-    }
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
+source [file join $root tests check.tcl]
 
 proc read_case {name} {
     global root
@@ -53,5 +37,4 @@ foreach {name pattern} {
     check "$name fails with a clear message" {$status == 1 && [string match $pattern $message]}
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

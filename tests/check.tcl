@@ -1,0 +1,30 @@
+# Test counting shared by the unit tests
+
+set passed 0
+set failed 0
+
+proc check {name condition} {
+    global passed failed
+    if {[uplevel 1 [list expr $condition]]} {
+        incr passed
+        puts "pass: $name"
+    } else {
+        incr failed
+        puts "FAIL: $name"
+    }
+}
+
+# compare a figure, which may be missing or garbled, with its known answer
+proc near {value expected tolerance} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# print the count and exit non-zero on any failure
+proc finish {} {
+    global passed failed
+    puts "$passed passed, $failed failed"
+    exit [expr {$failed > 0}]
+}

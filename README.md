@@ -15,10 +15,10 @@ attenuator and three matched envelope detectors. The macro contains no logic.
                         │ TEST_EN           │                      ▲   ▲  (TEST_EN)
  RFIN ─(pad)──●─────────┴──[cg_stage: M_CG, sink, R_L]──────────── OUTP ─► mixer switches
               │                          ▲ VBP                         │
-              └─C_C─[cs_stage: M_CS, cascode, R_G, R_L/3]──────────── OUTN ─► mixer switches
-                            ▲ replica gate        ▲ own constant-gm loop (vbpcs)
- TRIM[3:0] ──[trim_dac: 16 + 2 x code units]◄─────┘
- bias: global constant-gm cell with start-up ──► VBP (CG stage, detectors)
+              └─C_C─[cs_stage: M_CS, cascode, R_G, R_L/3, CS loop]─── OUTN ─► mixer switches
+                        ▲ idac (replica)               │ vbpcs
+ TRIM[3:0] ──[trim_dac: 16 + 2 x code units]◄──────────┘
+ [bias: global constant-gm cell with start-up] ──► VBP (CG stage, detectors)
 ```
 
 ## Results
@@ -29,7 +29,28 @@ corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_
 -20 C). Every bench trims at 27 C and 1.2 V with the corner's process, as the tester does, and
 holds that code at the corner's temperature and supply.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Gain, lowest from 0.2 to 1.5 GHz | at least 11 dB | 16.73 | 16.25 | 16.31 | 17.23 |
+| Noise figure, highest in the band | at most 3.8 dB | 2.91 | 3.33 | 2.61 | 2.56 |
+| S11, highest in the band | at most -8 dB | -9.13 | -8.41 | -8.92 | -9.61 |
+| Input 1 dB compression at 1 GHz | at least -20 dBm | -7.50 | -9.32 | -9.11 | -6.62 |
+| Imbalance after trim, 20 mismatch samples | at most 0.5 dB | 0.13 to 0.34 | 0.00 to 0.34 | 0.01 to 0.38 | 0.01 to 0.21 |
+| Imbalance at code 8, 20 mismatch samples | reported | 0.02 to 0.81 | | | |
+| Detector gain estimate error | at most 1 dB | 0.11 | 0.31 | 0.08 | 0.46 |
+| Power in normal mode | at most 18 mW at tt | 8.82 | | | |
+| Noise figure (stretch) | at most 3.0 dB at tt | 2.91 | | | |
+| IIP3 at 1 GHz (stretch) | at least 0 dBm at tt | +9.48 | | | |
+| Whole macro from a supply ramp, gain at 1 GHz | at least 11 dB | 17.49 | 17.09 | 17.23 | 17.88 |
+| Start-up, current after ramps over intended | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
+| Detector matching, 20 mismatch samples | at most 1% | 0.03 to 0.23 | | | |
+| Model gain against transistors | at most 0.5 dB | not built | | | |
+
+Every figure above is from one signoff run of the schematic. The imbalance after trim is
+judged with the code that the tester chose at 27 C and 1.2 V held at the corner; at tt the
+trim bench also holds it at -20 and 85 C with 1.08 and 1.32 V. The balancing codes of the 80
+mismatch samples lay between 7 and 12, and the tester rejected none. The run took 10 min of
+wall time and 75 min of CPU on 8 cores.
 
 Rows still open, with their reasons, are listed in signoff/pending, which CI prints.
 
