@@ -28,9 +28,10 @@ Before the trim bench was written, one 60 ns test-mode transient of the first-cu
 (108 MOS devices, 20 ps largest step, tone at TESTIN, detectors enabled) was timed at tt: 6.5 s
 of CPU and 45 MB. A trim sample needs eight or nine such ngspice runs (baselines, rises at
 code 8, four binary-search reads, the residual and the baselines again) plus the AC analyses
-of the outputs, about 35 s of CPU. The 20 samples at tt therefore run as one ngspice process
-each, and ``signoff run signoff/irinc.toml`` took 3 min 36 s of wall time and 25.4 min of CPU
-on 8 cores for the whole configuration (run of the reworked core with the detector fix).
+of the outputs, about 35 s of CPU. Each sample therefore runs as its own ngspice processes, in
+parallel. With 20 samples at tt and 20 at each of ss_hot, ss_cold and ff_cold, ``signoff run
+signoff/irinc.toml`` took 10 min 8 s of wall time and 75 min of CPU on 8 cores (final
+schematic).
 
 Imbalance drift of the first-cut core over temperature
 ------------------------------------------------------

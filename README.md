@@ -54,6 +54,32 @@ wall time and 75 min of CPU on 8 cores.
 
 Rows still open, with their reasons, are listed in signoff/pending, which CI prints.
 
+## Crossings
+
+`make crossings` runs the shortest bench of each block once at the crossings of the
+specification's ranges, outside CI. Its last run on the final schematic met every row:
+
+| Crossing | Corner | Core (ac): lowest gain, S11 | Bias and core start-up | Detector gain error |
+|---|---|---|---|---|
+| slow and cold | ss, -20 C, 1.08 V | 16.31 dB, -8.92 dB | 1.000 | 0.08 dB |
+| slow and cold, high supply | ss, -20 C, 1.32 V | 16.95 dB, -9.40 dB | 1.000 | 0.26 dB |
+| fast and hot, low supply | ff, 85 C, 1.08 V | 16.62 dB, -8.60 dB | 1.000 | 0.41 dB |
+| slow transistors, fast passives | ss, 85 C, 1.08 V, res and cap bcs | 16.34 dB, -8.86 dB | 1.000 | 0.59 dB |
+| fast transistors, slow passives | ff, -20 C, 1.32 V, res and cap wcs | 16.88 dB, -9.25 dB | 1.000 | 0.25 dB |
+
+## Longer mismatch sweep
+
+`make mismatch` runs the trim bench with 100 fixed-seed mismatch samples at tt and at ss_hot,
+outside CI. Its last run on the final schematic met the imbalance limit in every sample and
+rejected none:
+
+| Corner | Imbalance after trim | Imbalance at code 8 | Chosen codes |
+|---|---|---|---|
+| tt | 0.11 to 0.41 dB | 0.00 to 1.26 dB | 5 to 13 |
+| ss_hot | 0.00 to 0.34 dB | 0.00 to 1.49 dB | 6 to 15 |
+
+At ss_hot one sample in 100 needed code 15, the end of the range.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -76,7 +102,7 @@ Rows still open, with their reasons, are listed in signoff/pending, which CI pri
 | Core | cells/nc_core.spice | CG stage, CS stage and trim DAC, the part to be drawn |
 | Bias | cells/bias.spice | Constant-gm cell (1:4 NMOS at 2 um, rppd resistor, cascoded), start-up, 25 uA units on VBP |
 | Test attenuator | cells/test_atten.spice | R_INJ of 1.36 kohm rppd, NMOS switch, DC block, 1/11 tap for the reference detector |
-| Detectors | cells/detectors.spice | Three AC-coupled NMOS source-follower envelope detectors in weak inversion, hold capacitor, two RC sections, off when TEST_EN is low |
+| Detectors | cells/detectors.spice | Three AC-coupled NMOS source-follower envelope detectors in weak inversion with a hold capacitor and two RC sections, sharing one gate-bias replica and one sink reference, off when TEST_EN is low |
 | Top | cells/irinc.spice | The macro with estimated wire loads |
 
 The CS stage takes its bias from its own constant-gm loop rather than from the global bias.
@@ -119,7 +145,7 @@ signed off; SIGNOFF OPEN means that everything that fails is on the pending list
 | `make test` | Unit tests of the tester code and of the benches' measurements, then `signoff run` on every configuration in signoff/ (the CI command) |
 | `make iip3` | Two-tone intercept at tt |
 | `make crossings` | Shortest bench of each block at the crossings of the specification's ranges |
-| `make mismatch` | Trim bench with 20 mismatch samples at ss_hot, ss_cold and ff_cold |
+| `make mismatch` | Trim bench with 100 mismatch samples at tt and ss_hot |
 | `make tester-constants` | Regenerates tester/typical.tcl |
 
 To run one bench at one corner while designing, use `signoff sim signoff/irinc.toml BENCH
