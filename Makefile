@@ -5,7 +5,7 @@ CONFIG := signoff/irinc.toml
 MAIN_BENCHES := ac noise p1db power whole startup
 BUILD := build
 
-.PHONY: all typical test unit signoff iip3 crossings mismatch tester-constants clean
+.PHONY: all typical test unit pending signoff iip3 crossings mismatch tester-constants clean
 
 all: typical
 
@@ -31,7 +31,12 @@ signoff:
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-test: unit signoff
+# Items still open, the list that every CI run prints
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: unit pending signoff
 
 # Two-tone intercept at typical, the stretch row
 iip3:
