@@ -7,15 +7,15 @@ VDD vdd 0 dc {vdd} pwl(0 0 1n {vdd})
 BTEMP tcorner 0 V=temper
 
 * antenna source, 50 ohm, 1 GHz tone at -30 dBm available from 2.2 us
-* The CS gate settles through R_G and C_C with about 0.3 us at ss_cold, so the tone waits 2 us after the ramp.
+* The CS gate settles through R_G and C_C after the ramp, so the tone waits 2 us for the supply current to settle.
 VSRC src 0 dc 0 ac 1 sin(0 20m 1e9 2.2u)
 RSRC src drive 50
+XBOARD drive rfin rf_board
 
 * step clock for the last 30 ns
 * A 1 ns largest step lost 0.6 dB of the tone at ff_cold, and 20 ps over the whole run took minutes.
 VTICK tick 0 pulse(0 1 2.27u 10p 10p 15p 50p)
 RTICK tick 0 1k
-XBOARD drive rfin rf_board
 
 * test port idle, normal mode
 RTEST testin 0 50

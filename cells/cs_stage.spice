@@ -1,6 +1,6 @@
 * Scaled common-source stage
 
-.subckt cs_stage rfin outn idac vbp vdd vss vbpcs
+.subckt cs_stage rfin outn idac vdd vss vbpcs
 * junction areas and perimeters are left to the kit model
 
 * input coupling, 10 pF
@@ -23,7 +23,7 @@ XRL3 vdd outn vss rppd w=4u l=4u b=0
 XCOUT outn vss cap_cmim w=14u l=14u    ; 0.3 pF, matches the OUTN time constant to OUTP
 
 * replica, 1/5 of the CS and cascode
-XMCSR casr idac vss vss sg13_lv_nmos w=60u l=0.13u ng=6
+XMCSR casr idac vss vss sg13_lv_nmos w=60u l=0.13u ng=6    ; same finger and length as M_CS, so the 1/5 ratio holds over corners
 XMCASR idac vcas casr vss sg13_lv_nmos w=60u l=0.13u ng=6    ; holds the replica drain at the CS drain level
 
 * cascode gate
@@ -31,7 +31,7 @@ XMCASR idac vcas casr vss sg13_lv_nmos w=60u l=0.13u ng=6    ; holds the replica
 XMU1 vcas vbpcs vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMVC vcas vcas vcasr vss sg13_lv_nmos w=3u l=0.13u ng=1    ; near the cascode current density at one unit
 XRVC vcasr vss vss rppd w=1u l=40u b=0    ; 10.5 kohm, puts the CS drain near 0.24 V
-XCVC vcas vss cap_cmim w=50u l=50u
+XCVC vcas vss cap_cmim w=50u l=50u    ; 3.75 pF, holds the cascode gate against OUTN through Cgd down to 0.2 GHz
 
 * constant-gm loop of CS-type devices for the trim DAC gate
 * The loop holds gm of a CS slice against an rppd resistor, so the CS gain tracks R_L/R over temperature.
@@ -60,7 +60,7 @@ XMS1 st vss vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1    ; weak pull-up
 XMS2 st vcas vss vss sg13_lv_nmos w=2u l=1u ng=1    ; overpowers MS1 once vcas is up
 XMS3 vbpcs st vss vss sg13_lv_nmos w=4u l=0.13u ng=1    ; pulls vbpcs down while st is high, strong against the 128 um diode
 * Sense vcas, not vgn, because the loop cascodes block all current until vcas is up.
-XCP vbpcs vdd cap_cmim w=30u l=30u
+XCP vbpcs vdd cap_cmim w=30u l=30u    ; 1.35 pF to vdd so supply steps keep the Vsg of the loop and DAC units
 
 * wire load estimate
 C1 gcs vss 100f    ; wiring and the four C_C bottom plates

@@ -2,7 +2,7 @@
 
 .subckt nc_core rfin outp outn trim3 trim2 trim1 trim0 vbp vdd vss
 XCG rfin outp vbp vdd vss cg_stage
-XCS rfin outn idac vbp vdd vss vbpcs cs_stage
+XCS rfin outn idac vdd vss vbpcs cs_stage
 * trim units mirror the CS loop, not the global bias
 XDAC trim3 trim2 trim1 trim0 vbpcs idac vdd vss trim_dac
 .ends

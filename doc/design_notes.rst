@@ -47,8 +47,9 @@ drain and so its output conductance.
 The CS stage now has its own constant-gm loop built from slices of the CS device (same
 length and current density) against an rppd resistor, and the trim DAC and the CS cascode
 gate take their current from that loop. The CS gain then follows R_L/R_loop, a ratio of
-rppd resistors, as the CG path's gain does. With the code held, the trim bench gives 0.09 to
-0.37 dB at tt over 20 samples, judged at -20 and 85 C with 1.08 and 1.32 V.
+rppd resistors, as the CG path's gain does. With the code held, the trim bench gave 0.09 to
+0.37 dB at tt over 20 samples, judged at -20 and 85 C with 1.08 and 1.32 V (first signoff run
+of the reworked core; the final figures are in the README).
 
 Input reflection of the first cut
 ---------------------------------
@@ -57,8 +58,10 @@ The first cut reached only -6.96 dB of S11 at 1.5 GHz (ac bench at tt). Its inpu
 about 1.9 pF against the 1.0 pF budget, mostly the gate of the n = 5 CS device behind the
 coupling capacitor. The CS stage was rebuilt at n = 3, with M_CS at about 13.5 uA/um (about
 4 mA, 310 um at 0.13 um) and a load of three R_L units, so that its gate capacitance, which
-scales with n gm/wT, fell. S11 is now -9.50 dB at tt and -8.77 dB at ss_hot, the worst of the
-full sign-off run. The noise figure at tt rose from 2.69 to 2.86 dB, inside the 3.0 dB goal.
+scales with n gm/wT, fell. S11 became -9.50 dB at tt and -8.77 dB at ss_hot, the worst of the
+first signoff run of the reworked core, and the noise figure at tt rose from 2.69 to 2.86 dB,
+inside the 3.0 dB goal. Later changes moved these figures (see the plates of C_C below and the
+README).
 
 Code 8 off centre after the rework
 ----------------------------------
@@ -114,11 +117,11 @@ Settling of the CS gate after power-up
 --------------------------------------
 
 After the supply ramp the RFIN node rises to its bias and kicks the CS gate through C_C, so
-the CS current overshoots and settles through R_G and C_C (0.3 to 0.5 us at the slow corners).
-The supply current at 1.7 us is still 3.4% (ss_cold) and 3.6% (ss_hot) above its value at
-2.19 us (whole bench, final core). The
-whole-macro bench therefore starts its tone 2 us after the ramp. The same time constant sets
-the 1 us wait per code step of the test procedure.
+the CS current overshoots and settles through R_G and C_C. With the earlier 20 pF C_C (0.3 to
+0.5 us at the slow corners) the supply current at 1.7 us was still 3.4% (ss_cold) and 3.6%
+(ss_hot) above its value at 2.19 us. The whole-macro bench therefore starts its tone 2 us
+after the ramp. With the final 10 pF C_C the same ratio is 1.0024 at ss_cold and 1.0017 at
+ss_hot (whole bench in the final signoff run).
 
 Bench reading lost after a conversion
 -------------------------------------
@@ -181,6 +184,14 @@ With ss mismatch seeds the span from code 8 to code 15 is +1.3 to +1.7 dB at 27 
 ss_hot, eight seeds), and code 0 lies 3.6 to 4.6 dB away. A step is now about 0.2 to 0.3 dB.
 The imbalance is now also judged with 20 mismatch samples at ss_hot, ss_cold and ff_cold, as
 the project's own row imbalance_corners.
+
+The wider range costs headroom at its top. At code 15 the CS current is 44% above code 8, and
+M_CS sits at the edge of saturation: Vds less Vdsat is -1.5 mV at ss_hot and -5.6 mV at ff,
+85 C and 1.08 V, with the cascode 149 and 21 mV clear (operating point of the ac deck, final
+schematic). At code 8 M_CS is 50 to 56 mV clear at the same corners. Forced to code 15 at
+ss_hot, the p1db bench reads -10.85 dBm against -9.32 dBm at the chosen code, still 9 dB
+inside the limit, and one part in 100 chose code 15 at ss_hot (``make mismatch``). This is
+left as it is; more headroom would need a lower supply drop in R_L/3 or less current range.
 
 Coupling capacitor plates at the input
 --------------------------------------

@@ -84,7 +84,7 @@ At ss_hot one sample in 100 needed code 15, the end of the range.
 
 | Port | Direction | Description |
 |---|---|---|
-| RFIN | input | Antenna input, 50 ohm. It sits near 0.3 V DC, so the board must AC-couple it. |
+| RFIN | input | Antenna input, 50 ohm. It sits at 0.3 to 0.4 V DC, so the board must AC-couple it. |
 | OUTP, OUTN | output | Balanced output to the passive mixer. OUTP (CG side) is in phase with RFIN. |
 | TESTIN | input | Test tone from the tester's 50 ohm port. |
 | TEST_EN | input | High in test mode: injection switch closed, detectors biased. Static CMOS level. |
