@@ -2,6 +2,7 @@ Irinc gain and S11 over the band at the trimmed code
 
 .include benches/fixtures.spice
 .include cells/irinc.spice
+.include benches/operating_point.spice
 
 VDD vdd 0 {vdd}
 BTEMP tcorner 0 V=temper
@@ -9,7 +10,10 @@ BTEMP tcorner 0 V=temper
 * antenna source, 50 ohm
 VSRC src 0 dc 0 ac 1
 RSRC src drive 50
-XBOARD drive rfin rf_board
+XBOARD drive pad rf_board
+
+* pin current for the input admittance, the pad's 200 fF on the board side
+VPIN pad rfin 0
 
 * test port idle, normal mode
 RTEST testin 0 50
@@ -26,61 +30,16 @@ XLOADP outp 0 mixer_load
 XLOADN outn 0 mixer_load
 XMETERS detp detn detr detector_meters
 
+* load probes for the current check, idle elsewhere
+ILOADP 0 outp dc 0 ac 0
+ILOADN 0 outn dc 0 ac 0
+
 .control
-* read the corner
-op
-let corner_temp = v(tcorner)
-let corner_vdd = v(vdd)
-set corner_temp = "$&corner_temp"
-set corner_vdd = "$&corner_vdd"
+* read the corner, trim as the tester does and hold the code
+source $ROOT/benches/trim_search.ctl
 
-* trim at 27 C and 1.2 V with the corner's process, as the tester does
-option temp=27
-alter vdd dc = 1.2
-set best_code = 8
-set best_imbalance = 100
-set code8_imbalance = 100
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let bit3 = floor($code/8)
-  let bit2 = floor($code/4) - 2*bit3
-  let bit1 = floor($code/2) - 4*bit3 - 2*bit2
-  let bit0 = $code - 8*bit3 - 4*bit2 - 2*bit1
-  set bit3 = "$&bit3"
-  set bit2 = "$&bit2"
-  set bit1 = "$&bit1"
-  set bit0 = "$&bit0"
-  alter etrim3 gain = $bit3
-  alter etrim2 gain = $bit2
-  alter etrim1 gain = $bit1
-  alter etrim0 gain = $bit0
-  ac lin 1 1e9 1e9
-  let imbalance = abs(db(v(outp)) - db(v(outn)))
-  echo "code $code: imbalance $&imbalance dB at 1 GHz"
-  if imbalance < $best_imbalance
-    set best_imbalance = "$&imbalance"
-    set best_code = $code
-  end
-  if $code = 8
-    set code8_imbalance = "$&imbalance"
-  end
-end
-
-* hold that code at the corner's temperature and supply
-let bit3 = floor($best_code/8)
-let bit2 = floor($best_code/4) - 2*bit3
-let bit1 = floor($best_code/2) - 4*bit3 - 2*bit2
-let bit0 = $best_code - 8*bit3 - 4*bit2 - 2*bit1
-set bit3 = "$&bit3"
-set bit2 = "$&bit2"
-set bit1 = "$&bit1"
-set bit0 = "$&bit0"
-alter etrim3 gain = $bit3
-alter etrim2 gain = $bit2
-alter etrim1 gain = $bit1
-alter etrim0 gain = $bit0
-option temp=$corner_temp
-alter vdd dc = $corner_vdd
-echo "trim_code = $best_code"
+* check the stage currents at the held code
+source $ROOT/benches/stage_currents.ctl
 
 * sweep the band, 50 MHz steps with both edges
 ac lin 27 0.2e9 1.5e9
@@ -99,5 +58,33 @@ echo "gain_1g_db = $&gain_1g"
 echo "gain_1g5_db = $&gain_high"
 echo "gain_min_db = $&gain_min"
 echo "s11_max_db = $&s11_max"
+
+* balun phase error, the phase of -OUTP/OUTN so that it comes wrapped into -180..180
+let phase_error = abs(180/pi*ph(-v(outp)/v(outn)))
+let phase_error_max = vecmax(phase_error)
+let phase_error_low = phase_error[0]
+let phase_error_1g = phase_error[16]
+let phase_error_high = phase_error[26]
+echo "phase_error_0g2_deg = $&phase_error_low"
+echo "phase_error_1g_deg = $&phase_error_1g"
+echo "phase_error_1g5_deg = $&phase_error_high"
+echo "phase_error_max_deg = $&phase_error_max"
+
+* admittance into RFIN behind the pad, pad excluded
+let yin = i(vpin)/v(rfin)
+let yin_re = 1e3*real(yin)
+let pin_cap = 1e12*imag(yin)/(2*pi*real(frequency))
+let yin_re_low = yin_re[0]
+let yin_re_1g = yin_re[16]
+let yin_re_high = yin_re[26]
+let pin_cap_low = pin_cap[0]
+let pin_cap_1g = pin_cap[16]
+let pin_cap_high = pin_cap[26]
+echo "yin_re_0g2_ms = $&yin_re_low"
+echo "yin_re_1g_ms = $&yin_re_1g"
+echo "yin_re_1g5_ms = $&yin_re_high"
+echo "pin_cap_0g2_pf = $&pin_cap_low"
+echo "pin_cap_1g_pf = $&pin_cap_1g"
+echo "pin_cap_1g5_pf = $&pin_cap_high"
 .endc
 .end

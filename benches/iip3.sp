@@ -2,6 +2,7 @@ Irinc two-tone intercept at 1 GHz
 
 .include benches/fixtures.spice
 .include cells/irinc.spice
+.include benches/operating_point.spice
 
 VDD vdd 0 {vdd}
 BTEMP tcorner 0 V=temper
@@ -27,61 +28,16 @@ XLOADP outp 0 mixer_load
 XLOADN outn 0 mixer_load
 XMETERS detp detn detr detector_meters
 
+* load probes for the current check, idle elsewhere
+ILOADP 0 outp dc 0 ac 0
+ILOADN 0 outn dc 0 ac 0
+
 .control
-* read the corner
-op
-let corner_temp = v(tcorner)
-let corner_vdd = v(vdd)
-set corner_temp = "$&corner_temp"
-set corner_vdd = "$&corner_vdd"
+* read the corner, trim as the tester does and hold the code
+source $ROOT/benches/trim_search.ctl
 
-* trim at 27 C and 1.2 V with the corner's process, as the tester does
-option temp=27
-alter vdd dc = 1.2
-set best_code = 8
-set best_imbalance = 100
-set code8_imbalance = 100
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let bit3 = floor($code/8)
-  let bit2 = floor($code/4) - 2*bit3
-  let bit1 = floor($code/2) - 4*bit3 - 2*bit2
-  let bit0 = $code - 8*bit3 - 4*bit2 - 2*bit1
-  set bit3 = "$&bit3"
-  set bit2 = "$&bit2"
-  set bit1 = "$&bit1"
-  set bit0 = "$&bit0"
-  alter etrim3 gain = $bit3
-  alter etrim2 gain = $bit2
-  alter etrim1 gain = $bit1
-  alter etrim0 gain = $bit0
-  ac lin 1 1e9 1e9
-  let imbalance = abs(db(v(outp)) - db(v(outn)))
-  echo "code $code: imbalance $&imbalance dB at 1 GHz"
-  if imbalance < $best_imbalance
-    set best_imbalance = "$&imbalance"
-    set best_code = $code
-  end
-  if $code = 8
-    set code8_imbalance = "$&imbalance"
-  end
-end
-
-* hold that code at the corner's temperature and supply
-let bit3 = floor($best_code/8)
-let bit2 = floor($best_code/4) - 2*bit3
-let bit1 = floor($best_code/2) - 4*bit3 - 2*bit2
-let bit0 = $best_code - 8*bit3 - 4*bit2 - 2*bit1
-set bit3 = "$&bit3"
-set bit2 = "$&bit2"
-set bit1 = "$&bit1"
-set bit0 = "$&bit0"
-alter etrim3 gain = $bit3
-alter etrim2 gain = $bit2
-alter etrim1 gain = $bit1
-alter etrim0 gain = $bit0
-option temp=$corner_temp
-alter vdd dc = $corner_vdd
-echo "trim_code = $best_code"
+* check the stage currents at the held code
+source $ROOT/benches/stage_currents.ctl
 
 * two tones of -25 dBm available each
 let amplitude = sqrt(8*50*1e-3*10^(-25/10))

@@ -16,7 +16,7 @@ proc read_file {path} {
 }
 
 # build a deck of the kit header, a stand-in and one bench, run it, return its figures
-proc run_bench {name bench standins {edits {}}} {
+proc run_bench {name bench standins {edits {}} {temp 27} {vdd 1.2}} {
     global root work models osdi
     set folder [file join $work $name]
     file delete -force $folder
@@ -35,12 +35,13 @@ proc run_bench {name bench standins {edits {}}} {
     close $handle
 
     # replace the bench's includes of cells by the stand-ins
+    # The operating point guide names the cells' inner nets, which a stand-in lacks, so it goes too.
     set body [read_file [file join $root benches $bench.sp]]
     set lines [split $body \n]
     set title [lindex $lines 0]
     set kept {}
     foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include\s+cells/} $line]} {
+        if {[regexp {^\.include\s+(cells/|benches/operating_point\.spice)} $line]} {
             continue
         }
         if {[regexp {^\.include\s+(benches/\S+)} $line -> path]} {
@@ -49,6 +50,9 @@ proc run_bench {name bench standins {edits {}}} {
         lappend kept $line
     }
     set body [join $kept \n]
+
+    # point the shared control scripts at the project, as signoff does
+    set body [string map [list {$ROOT} $root] $body]
     foreach {from to} $edits {
         set count [regsub -all -- $from $body $to body]
         if {$count == 0} {
@@ -62,8 +66,8 @@ proc run_bench {name bench standins {edits {}}} {
     puts $deck ".lib $models/cornerRES.lib res_typ"
     puts $deck ".lib $models/cornerCAP.lib cap_typ"
     puts $deck ".option seed=1 reltol=1e-4 method=gear"
-    puts $deck ".temp 27"
-    puts $deck ".param vdd=1.2"
+    puts $deck ".temp $temp"
+    puts $deck ".param vdd=$vdd"
     foreach standin $standins {
         puts $deck ".include [file join $root tests cases $standin]"
     }
@@ -122,6 +126,20 @@ proc tanh_compression_db {x} {
     expr {20*log10($x/$fundamental)}
 }
 
+# phase error in degrees of the stand-in's all-pass of time constant lag
+proc lag_phase_deg {frequency lag} {
+    expr {2*atan(2*acos(-1)*$frequency*$lag)*180/acos(-1)}
+}
+
+puts "case: every macro bench runs the shared trim search and current check"
+foreach bench {ac noise p1db power iip3 whole} {
+    set text [read_file [file join $root benches $bench.sp]]
+    check "$bench sources the trim search" {[string first {source $ROOT/benches/trim_search.ctl} $text] >= 0}
+    check "$bench sources the current check" {[string first {source $ROOT/benches/stage_currents.ctl} $text] >= 0}
+    check "$bench has no search of its own" {[string first "foreach code 0 1 2" $text] < 0}
+    check "$bench takes the operating point guide" {[string first ".include benches/operating_point.spice" $text] >= 0}
+}
+
 puts "case: ac bench on a part that balances at code 10"
 set ac [run_bench ac ac known_irinc.spice]
 check "ac chooses code 10" {[figure $ac trim_code] eq "10"}
@@ -132,6 +150,45 @@ check "ac lowest gain 16.90 dB" {[near [figure $ac gain_min_db] 16.902 0.01]}
 set expected_s11 [s11_db 1.5e9 50]
 puts "expected s11 at 1.5 GHz: $expected_s11 dB"
 check "ac s11 of a 50 ohm pin behind the pad" {[near [figure $ac s11_max_db] $expected_s11 0.05]}
+check "ac CG current 1 mA" {[near [figure $ac cg_current_ma] 1.0 0.001]}
+check "ac CS current 3 mA" {[near [figure $ac cs_current_ma] 3.0 0.001]}
+foreach point {0g2 1g 1g5 max} {
+    check "ac phase error $point near 0" {[near [figure $ac phase_error_${point}_deg] 0 0.01]}
+}
+foreach point {0g2 1g 1g5} {
+    check "ac pin conductance $point 20 mS without the pad" {[near [figure $ac yin_re_${point}_ms] 20 0.01]}
+    check "ac pin capacitance $point 0 pF without the pad" {[near [figure $ac pin_cap_${point}_pf] 0 0.001]}
+}
+
+puts "case: ac bench on a part with OUTN lagging by an all-pass of 10 ps and 0.5 pF at the pin"
+set lagging [run_bench ac_lagging ac known_irinc.spice {{vdd 0 irinc} {vdd 0 irinc lag=10p cin=0.5p}}]
+foreach {point frequency} {0g2 0.2e9 1g 1e9 1g5 1.5e9 max 1.5e9} {
+    set expected [lag_phase_deg $frequency 10e-12]
+    puts "expected phase error $point: $expected deg"
+    check "phase error $point" {[near [figure $lagging phase_error_${point}_deg] $expected 0.01]}
+}
+foreach point {0g2 1g 1g5} {
+    check "pin conductance $point 20 mS" {[near [figure $lagging yin_re_${point}_ms] 20 0.01]}
+    check "pin capacitance $point 0.5 pF, the pad left out" {[near [figure $lagging pin_cap_${point}_pf] 0.5 0.001]}
+}
+check "the lag leaves the code at 10" {[figure $lagging trim_code] eq "10"}
+
+puts "case: the same with OUTP and OUTN swapped, so the phase error wraps through 180 deg"
+set swapped_lag [run_bench ac_lagging_swapped ac known_irinc.spice {{vdd 0 irinc} {vdd 0 irinc lag=10p} {XDUT rfin outp outn} {XDUT rfin outn outp}}]
+foreach {point frequency} {1g 1e9 max 1.5e9} {
+    check "swapped phase error $point" {[near [figure $swapped_lag phase_error_${point}_deg] [lag_phase_deg $frequency 10e-12] 0.01]}
+}
+
+puts "case: ac bench at 85 C and 1.32 V on a part whose balance moves with both"
+# search at 27 C and 1.2 V, then hold code 10 where the balance has moved by 1.2 + 1.16 codes
+set corner [run_bench ac_corner ac known_irinc.spice {{vdd 0 irinc} {vdd 0 irinc supply_shift=10 temp_shift=0.02}} 85 1.32]
+set expected_corner [expr {abs(20*log10(1 - 0.05*(1.2 + 1.16)))}]
+puts "expected imbalance at the corner: $expected_corner dB"
+check "corner search chooses code 10 at 27 C and 1.2 V" {[figure $corner trim_code] eq "10"}
+check "corner code 8 imbalance from the search" {[near [figure $corner imbalance_code8_db] 0.91515 0.002]}
+check "code 10 held at 85 C and 1.32 V" {[near [figure $corner imbalance_corner_db] $expected_corner 0.002]}
+check "corner CG current 1 mA" {[near [figure $corner cg_current_ma] 1.0 0.001]}
+check "corner CS current 3 mA" {[near [figure $corner cs_current_ma] 3.0 0.001]}
 
 puts "case: ac bench on a part that balances at code 10 with OUTP and OUTN swapped"
 set swapped [run_bench ac_swapped ac known_irinc.spice {{XDUT rfin outp outn} {XDUT rfin outn outp}}]
@@ -146,9 +203,12 @@ check "noise figure referred to 290 K" {[near [figure $noise nf_max_db] $expecte
 check "noise figure flat over the band" {[near [figure $noise nf_0g2_db] $expected_nf 0.01]}
 check "one half carries half the output noise" {[near [figure $noise cg_noise_share_1g] 0.5 0.005]}
 
-puts "case: power bench on 1 mA from 1.2 V"
-set power [run_bench power power known_irinc.spice]
-check "power 1.2 mW" {[near [figure $power power_mw] 1.2 0.002]}
+puts "case: power bench on 4 mA from 1.2 V, balanced at code 3"
+set power [run_bench power power known_irinc.spice {{vdd 0 irinc} {vdd 0 irinc balance=3}}]
+check "power 4.8 mW" {[near [figure $power power_mw] 4.8 0.002]}
+check "power bench chooses code 3" {[figure $power trim_code] eq "3"}
+check "power CG current 1 mA" {[near [figure $power cg_current_ma] 1.0 0.001]}
+check "power CS current 3 mA" {[near [figure $power cs_current_ma] 3.0 0.001]}
 
 puts "case: whole-macro bench on a part of 16.90 dB"
 set whole [run_bench whole whole known_irinc.spice]

@@ -153,7 +153,7 @@ To run one bench at one corner while designing, use `signoff sim signoff/irinc.t
 
 | Bench | Deck or command | Figures |
 |---|---|---|
-| ac | benches/ac.sp | gain_min_db, s11_max_db, trim code, code 8 imbalance |
+| ac | benches/ac.sp | gain_min_db, s11_max_db, trim code, code 8 imbalance, balun phase error, conductance and capacitance of the RFIN pin without the pad |
 | noise | benches/noise.sp | nf_max_db, CG device's share of output noise |
 | p1db | benches/p1db.sp | ip1db_dbm |
 | power | benches/power.sp | power_mw |
@@ -163,6 +163,13 @@ To run one bench at one corner while designing, use `signoff sim signoff/irinc.t
 | trim | tester/trim.tcl trim | imbalance_db from the output amplitudes with the code held at the temperature and supply extremes, imbalance_untrimmed_db |
 | detector | tester/trim.tcl detector | gain_error_db of the detector estimate |
 | detector_match | benches/detector_match.sp | mismatch_pct of the three detectors |
+
+The benches of the whole macro (ac, noise, p1db, power, iip3 and whole) share the trim search
+in benches/trim_search.ctl and the check of the stage currents in benches/stage_currents.ctl,
+which each deck sources as `$ROOT/benches/...`. signoff replaces $ROOT with the project's root,
+and so does the bench test. The current check prints cg_current_ma and cs_current_ma at the held
+code, so you can see a wrong operating point before it reaches the analyses. The nodesets in
+benches/operating_point.spice lead the operating point to the intended state.
 
 ## Documents
 
