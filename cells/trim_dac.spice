@@ -86,11 +86,4 @@ XMINVN0 trimb0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; as bit 3
 XMON0 idac trimb0 node0 node0 sg13_lv_pmos w=8u l=0.13u ng=2    ; scaled with the bit weight
 XMOFF0 vss trim0 node0 node0 sg13_lv_pmos w=8u l=0.13u ng=2    ; scaled with the bit weight
 
-* wire load estimate
-C1 idac vss 30f
-C2 vbp vss 40f
-C3 node3 vss 16f
-C4 node2 vss 8f
-C5 node1 vss 5f
-C6 node0 vss 3f
 .ends
