@@ -85,5 +85,4 @@ XMINVP0 trimb0 trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; as bit 3
 XMINVN0 trimb0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; as bit 3
 XMON0 idac trimb0 node0 node0 sg13_lv_pmos w=8u l=0.13u ng=2    ; scaled with the bit weight
 XMOFF0 vss trim0 node0 node0 sg13_lv_pmos w=8u l=0.13u ng=2    ; scaled with the bit weight
-
 .ends

@@ -14,9 +14,9 @@ array set net_of {F idac 3 node3 2 node2 1 node1 0 node0 D vdd}
 
 # Metal4 tracks over each row, as offsets from the row centre. The idac track
 # lies on the drain bars, the vdd track on the source bus.
-array set track {idac 1.55 node3 0.94 node2 0.33 node1 -0.28 node0 -0.89 vdd -1.55}
+array set track {idac 1.55 node0 0.94 node1 0.33 node2 -0.28 node3 -0.89 vdd -1.55}
 
-# floorplan
+# set the floorplan
 set pitch 3.78
 set x0 3.0
 set row_y {19.78 14.6}
@@ -28,22 +28,24 @@ set width [expr {$array_right + 1.0}]
 set rail_bottom [expr {[lindex $row_y 0] + 2.6}]
 set height [expr {$rail_bottom + 4.0}]
 set bus_y 11.8
+set y_idac 13.8
 lassign $row_y y_top y_bottom
 
-# via1 and via2 on a guard ring, with a narrow Metal1 pad that clears the
-# diffusion columns next to the ring
+# Tap a guard ring up to Metal3. The Metal1 pad is narrow so that it clears
+# the diffusion column beside the ring.
 proc ring_tap {x y} {
     via via1 $x $y 0
     rect metal1 [expr {$x - 0.105}] [expr {$y - 0.2}] [expr {$x + 0.105}] [expr {$y + 0.2}]
     via via2 $x $y
 }
 
+# return the centre of a placed device
 proc centre {name} {
     lassign $::port_at($name,box) x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
-# supply rails
+# draw the supply rails
 rect metal4 0 0 $width 4
 rect metal4 0 $rail_bottom $width $height
 
@@ -62,7 +64,7 @@ foreach bit {3 2 1 0} {
     set m5_x(node$bit) [lindex [centre on$bit] 0]
 }
 
-# Metal5 drops: vdd from the rail, idac to the bus, each node to its switches
+# choose the Metal5 drop positions
 set m5_x(idac) [expr {$x0 + 11.5 * $pitch}]
 set vdd_drops {}
 foreach column {1 7 17 23} {
@@ -105,7 +107,7 @@ foreach pattern $rows yc $row_y row {a b} gate_side {-1 1} {
         incr column
     }
 
-    # source bus, ring taps at both ends and the drain tracks
+    # join the sources, tap the ring and run the drain tracks
     rect metal3 $x0 [expr {$ys - 0.2}] $array_right [expr {$ys + 0.2}]
     ring_tap $x0 $ys
     ring_tap $array_right $ys
@@ -121,7 +123,7 @@ foreach pattern $rows yc $row_y row {a b} gate_side {-1 1} {
     }
 }
 
-# vbp bar between the rows, out to a Metal4 stub at the left edge
+# run the vbp bar between the rows out to the left edge
 set y_vbp [expr {$y_bottom + 2.59}]
 set last_unit [expr {$x0 + 23.5 * $pitch}]
 rect metal3 0.8 [expr {$y_vbp - 0.54}] [expr {$last_unit + 1.0}] [expr {$y_vbp + 0.54}]
@@ -129,13 +131,13 @@ via via3 1.0 $y_vbp
 rect metal4 0 [expr {$y_vbp - 0.3}] 1.3 [expr {$y_vbp + 0.3}]
 pin vbp metal4 0.1 $y_vbp
 
-# vdd drops from the rail to both source buses
+# drop vdd from the rail to both source buses
 foreach x $vdd_drops {
     wire metal5 0.9 $x [expr {$y_bottom + $track(vdd)}] $x [expr {$height - 0.5}]
     via_array via4 [expr {$x - 0.31}] [expr {$rail_bottom + 0.3}] [expr {$x + 0.31}] [expr {$height - 0.3}]
 }
 
-# idac drop from the fixed units to the idac bus
+# drop the fixed units' idac to the bus
 set x $m5_x(idac)
 wire metal5 0.9 $x [expr {$y_top + $track(idac)}] $x $bus_y
 via_array via4 [expr {$x - 0.31}] [expr {$bus_y - 0.31}] [expr {$x + 0.31}] [expr {$bus_y + 0.31}]
@@ -155,7 +157,7 @@ foreach bit {3 2 1 0} {
     via_array via3 $x1 [expr {$yd - 0.1}] $x2 [expr {$yd + 0.1}]
     rect metal4 [expr {$x1 - 0.15}] 0 [expr {$x2 + 0.15}] [expr {$yd + 0.3}]
 
-    # join the source bars across the shared ring and tap the ring
+    # join the source bars over the shared ring
     lassign $port_at(on$bit,sbar) - ys
     lassign $port_at(on$bit,box) - - shared
     set left [expr {[lindex $port_at(on$bit,sbar) 2] - 0.15}]
@@ -163,14 +165,14 @@ foreach bit {3 2 1 0} {
     rect metal3 $left [expr {$ys - 0.3}] $right [expr {$ys + 0.3}]
     ring_tap $shared $ys
 
-    # node drop lands with two vias on each layer for 0.42 mA
+    # land the node drop, two vias a layer for 0.42 mA
     set x $m5_x(node$bit)
     wire metal5 0.9 $x [expr {$y_top + $track(node$bit)}] $x $ys
     rect metal4 [expr {$x - 0.45}] [expr {$ys - 0.2}] [expr {$x + 0.45}] [expr {$ys + 0.2}]
     via_array via3 [expr {$x - 0.31}] [expr {$ys - 0.1}] [expr {$x + 0.31}] [expr {$ys + 0.1}]
     via_array via4 [expr {$x - 0.31}] [expr {$ys - 0.1}] [expr {$x + 0.31}] [expr {$ys + 0.1}]
 
-    # gates: on switch up to its trimb line, off switch down to its trim line
+    # take the gates to their trimb and trim lines
     set x [expr {[lindex $port_at(on$bit,D0) 0] + 0.765}]
     set y [lindex $trimb_y $bit]
     wire metal2 0.2 $x [expr {$y_switch + 2.22}] $x $y
@@ -183,11 +185,11 @@ foreach bit {3 2 1 0} {
     set trim_end($bit) $x
 }
 
-# idac bus, raised at the left edge into the upper half of the cell
+# raise the idac bus into the upper half at the left edge
 rect metal4 0.5 [expr {$bus_y - 0.5}] $bus_right [expr {$bus_y + 0.5}]
-rect metal4 0.5 [expr {$bus_y - 0.5}] 1.5 14.3
-rect metal4 0 13.3 1.5 14.3
-pin idac metal4 0.1 13.8
+rect metal4 0.5 [expr {$bus_y - 0.5}] 1.5 [expr {$y_idac + 0.5}]
+rect metal4 0 [expr {$y_idac - 0.5}] 1.5 [expr {$y_idac + 0.5}]
+pin idac metal4 0.1 $y_idac
 
 # Place the inverters in a column each, PMOS over NMOS. The NMOS gate
 # contacts sit further out than the kit's default so that their Metal1 clears
@@ -201,18 +203,18 @@ foreach bit {3 2 1 0} {
     device $n sg13_lv_nmos [expr {$x - 0.765}] [expr {$y_inverter_n - 0.84}] \
         w 0.3 l 0.13 nf 1 guard 1 viasrc 0 viadrn 0 viagate 0 gate_to_polycont 0.32
     lassign $port_at($p,D) - yp
-    lassign $port_at($p,G) - ypg
-    set ypg [expr {2 * $yp - $ypg}]
+    lassign $port_at($p,G) - yp_top
+    set yp_bottom [expr {2 * $yp - $yp_top}]
     lassign $port_at($n,D) - yn
     lassign $port_at($p,box) - - - p_top
     lassign $port_at($n,box) - n_bottom
 
-    # sources to the rings
+    # tie the sources to the rings
     rect metal1 [expr {$x + 0.125}] [expr {$yp - 0.08}] [expr {$x + 0.76}] [expr {$yp + 0.08}]
     rect metal1 [expr {$x + 0.125}] [expr {$yn - 0.08}] [expr {$x + 0.76}] [expr {$yn + 0.08}]
 
-    # gate pads wide enough for Via1 and the minimum Metal1 area
-    foreach y [list $ypg [expr {2 * $yp - $ypg}]] {
+    # widen the gate pads for Via1 and the minimum Metal1 area
+    foreach y [list $yp_bottom $yp_top] {
         rect metal1 [expr {$x - 0.22}] [expr {$y - 0.105}] [expr {$x + 0.22}] [expr {$y + 0.105}]
     }
     foreach dy {-0.445 0.445} {
@@ -221,16 +223,16 @@ foreach bit {3 2 1 0} {
         via via1 $x $y 0
         rect metal2 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
     }
-    via via1 $x $ypg 0
-    rect metal2 [expr {$x - 0.145}] [expr {$ypg - 0.1}] [expr {$x + 0.145}] [expr {$ypg + 0.1}]
-    wire metal2 0.2 $x [expr {$yn + 0.445}] $x $ypg
+    via via1 $x $yp_bottom 0
+    rect metal2 [expr {$x - 0.145}] [expr {$yp_bottom - 0.1}] [expr {$x + 0.145}] [expr {$yp_bottom + 0.1}]
+    wire metal2 0.2 $x [expr {$yn + 0.445}] $x $yp_bottom
 
-    # gate input down to the trim line
+    # take the input down to the trim line
     set y [lindex $trim_y $bit]
     wire metal2 0.2 $x [expr {$yn - 0.445}] $x $y
     via via2 $x $y
 
-    # drains joined on Metal3 and taken up to the trimb line
+    # join the drains and take them up to the trimb line
     set xd [expr {$x - 0.255}]
     rect metal1 [expr {$x - 0.5}] [expr {$yn - 0.155}] [expr {$x - 0.125}] [expr {$yn + 0.155}]
     foreach y [list $yn $yp] {
@@ -242,12 +244,12 @@ foreach bit {3 2 1 0} {
     wire metal3 0.2 $xd [expr {$yn - 0.05}] $xd [expr {$y + 0.1}]
     rect metal3 [expr {$xd - 0.1}] [expr {$y - 0.2}] $trimb_end($bit) [expr {$y + 0.2}]
 
-    # PMOS ring up to the array ring, NMOS ring down to the vss rail
+    # tie the PMOS ring to the array ring and the NMOS ring to vss
     rect metal1 [expr {$x + 0.37}] [expr {$p_top - 0.05}] [expr {$x + 0.63}] [expr {$y_bottom - 2.55}]
     rect metal1 [expr {$x + 0.37}] 0.3 [expr {$x + 0.63}] [expr {$n_bottom + 0.05}]
     stack 1 4 [expr {$x + 0.5}] 0.5
 
-    # trim line from the left edge
+    # run the trim line from the left edge
     set y [lindex $trim_y $bit]
     rect metal3 0 [expr {$y - 0.2}] [expr {$trim_end($bit) + 0.2}] [expr {$y + 0.2}]
     pin trim$bit metal3 0.1 $y
@@ -255,5 +257,7 @@ foreach bit {3 2 1 0} {
     set x [expr {$x + 2.4}]
 }
 
+# label the rails
 pin vdd metal4 0.1 [expr {$rail_bottom + 2.0}]
 pin vss metal4 0.1 2.0
+puts [format "trim_dac: %.2f um by %.2f um" $width $height]
