@@ -2,6 +2,7 @@
 
 .subckt cg_stage rfin outp vbp vdd vss
 * junction areas and perimeters are left to the kit model
+* Wire loads come from the extracted layout.
 
 * matching device
 XMCG outp vbcg rfin vss sg13_lv_nmos w=300u l=0.2u ng=40    ; gm + gmb = 19.4 mS at 1 mA, L=0.2u for lower Vt than 0.13u
@@ -20,13 +21,19 @@ XMCGR vbcg vbcg rfinr vss sg13_lv_nmos w=15u l=0.2u ng=2    ; 2 of the 40 CG fin
 XMSKR rfinr vbcg sdegr vss sg13_lv_nmos w=3u l=0.5u ng=1    ; 1 of the 20 sink fingers
 XRDEGR sdegr vss vss rppd w=1u l=13u b=0    ; 20 x R_DEG
 
-* gate decoupling
-XCCG vbcg vss cap_cmim w=85u l=85u    ; 11 pF, holds the CG gate against its Cgs
+* gate decoupling, 11 pF in eight units, holds the CG gate against its Cgs
+XCCG1 vbcg vss cap_cmim w=30u l=30u    ; a drawn MIM is at most 30 um a side
+XCCG2 vbcg vss cap_cmim w=30u l=30u
+XCCG3 vbcg vss cap_cmim w=30u l=30u
+XCCG4 vbcg vss cap_cmim w=30u l=30u
+XCCG5 vbcg vss cap_cmim w=30u l=30u
+XCCG6 vbcg vss cap_cmim w=30u l=30u
+XCCG7 vbcg vss cap_cmim w=30u l=30u
+XCCG8 vbcg vss cap_cmim w=30u l=30u
 * Filter the sink gate because the sink noise is not cancelled.
 XRSKF vbcg vbsk vss rppd w=1u l=38u b=0    ; 10 kohm
-XCSK vbsk vss cap_cmim w=50u l=50u    ; 3.8 pF, 4 MHz corner
+XCSK1 vbsk vss cap_cmim w=29u l=29u    ; three units, 3.8 pF, 4 MHz corner
+XCSK2 vbsk vss cap_cmim w=29u l=29u
+XCSK3 vbsk vss cap_cmim w=29u l=29u
 
-* wire load estimate
-C1 rfin vss 30f
-C2 outp vss 20f
 .ends

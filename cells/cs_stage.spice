@@ -2,13 +2,18 @@
 
 .subckt cs_stage rfin outn idac vdd vss vbpcs
 * junction areas and perimeters are left to the kit model
+* Wire loads come from the extracted layout.
 
-* input coupling, 10 pF
+* input coupling, 10 pF in eight units
 * The bottom plates of a 20 pF C_C added about 0.17 pF at RF to the input and took most of the S11 margin.
-XCC1 rfin gcs cap_cmim w=41u l=41u
-XCC2 rfin gcs cap_cmim w=41u l=41u
-XCC3 rfin gcs cap_cmim w=41u l=41u
-XCC4 rfin gcs cap_cmim w=41u l=41u
+XCC1 rfin gcs cap_cmim w=29u l=29u    ; a drawn MIM is at most 30 um a side
+XCC2 rfin gcs cap_cmim w=29u l=29u
+XCC3 rfin gcs cap_cmim w=29u l=29u
+XCC4 rfin gcs cap_cmim w=29u l=29u
+XCC5 rfin gcs cap_cmim w=29u l=29u
+XCC6 rfin gcs cap_cmim w=29u l=29u
+XCC7 rfin gcs cap_cmim w=29u l=29u
+XCC8 rfin gcs cap_cmim w=29u l=29u
 XRG idac gcs vss rppd w=1u l=38u b=0    ; 10 kohm, 0.1 us settling after a code step
 
 * amplifier and cascode
@@ -31,7 +36,10 @@ XMCASR idac vcas casr vss sg13_lv_nmos w=60u l=0.13u ng=6    ; holds the replica
 XMU1 vcas vbpcs vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMVC vcas vcas vcasr vss sg13_lv_nmos w=3u l=0.13u ng=1    ; near the cascode current density at one unit
 XRVC vcasr vss vss rppd w=1u l=40u b=0    ; 10.5 kohm, puts the CS drain near 0.24 V
-XCVC vcas vss cap_cmim w=50u l=50u    ; 3.75 pF, holds the cascode gate against OUTN through Cgd down to 0.2 GHz
+* Hold the cascode gate against OUTN through Cgd down to 0.2 GHz.
+XCVC1 vcas vss cap_cmim w=29u l=29u    ; three units, 3.8 pF
+XCVC2 vcas vss cap_cmim w=29u l=29u
+XCVC3 vcas vss cap_cmim w=29u l=29u
 
 * constant-gm loop of CS-type devices for the trim DAC gate
 * The loop holds gm of a CS slice against an rppd resistor, so the CS gain tracks R_L/R over temperature.
@@ -62,9 +70,4 @@ XMS3 vbpcs st vss vss sg13_lv_nmos w=4u l=0.13u ng=1    ; pulls vbpcs down while
 * Sense vcas, not vgn, because the loop cascodes block all current until vcas is up.
 XCP vbpcs vdd cap_cmim w=30u l=30u    ; 1.35 pF to vdd so supply steps keep the Vsg of the loop and DAC units
 
-* wire load estimate
-C1 gcs vss 100f    ; wiring and the four C_C bottom plates
-C2 cas vss 30f
-C3 outn vss 30f
-C4 vbpcs vss 40f
 .ends
