@@ -41,6 +41,8 @@ proc block {name cell x y} {
     return $port_at($name,box)
 }
 
+proc at_box {name} { return $::port_at($name,box) }
+
 # read the labelled ports of the cell now loaded, moved by dx dy
 proc record_ports {name dx dy} {
     global port_at
@@ -49,7 +51,16 @@ proc record_ports {name dx dy} {
         set port [port $index name]
         findlabel $port
         set label [box values]
-        set port_at($name,$port) [list [expr {[lindex $label 0] + $dx}] [expr {[lindex $label 1] + $dy}]]
+        # a point label's own corner, or the centre of a drawn pin
+        lassign $label x1 y1 x2 y2
+        if {$x2 - $x1 < 0.01} {
+            set x $x1
+            set y $y1
+        } else {
+            set x [expr {($x1 + $x2) / 2.0}]
+            set y [expr {($y1 + $y2) / 2.0}]
+        }
+        set port_at($name,$port) [list [expr {$x + $dx}] [expr {$y + $dy}]]
         set index [port $index next]
     }
 }
