@@ -1,11 +1,14 @@
 # Irinc build and sign-off
 
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/irinc.toml
 MAIN_BENCHES := ac noise p1db power whole startup
 BUILD := build
 
-.PHONY: all typical test unit pending signoff iip3 crossings mismatch tester-constants clean
+.PHONY: all typical test unit pending signoff layout layout-plot iip3 crossings mismatch tester-constants clean
 
 all: typical
 
@@ -36,7 +39,21 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit pending signoff
+test: unit pending layout signoff
+
+# Core layout from its Magic script, with the rppd EXTBlock layer added
+layout:
+	@rm -rf $(BUILD)/layout $(BUILD)/gds/nc_core.gds
+	@mkdir -p $(BUILD)/layout $(BUILD)/gds
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/nc_core.tcl > magic.log 2>&1 || true
+	@grep -E "^(Error|layout:)" $(BUILD)/layout/magic.log || true
+	@test -s $(BUILD)/layout/nc_core.gds || { echo "layout: no GDS written, see $(BUILD)/layout/magic.log" >&2; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/nc_core.gds
+	cp $(BUILD)/layout/nc_core.gds $(BUILD)/gds/nc_core.gds
+
+# Picture of the core layout for the documents; rewrites doc/nc_core_layout.png
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/nc_core.gds doc/nc_core_layout.png
 
 # Two-tone intercept at typical, the stretch row
 iip3:

@@ -224,8 +224,9 @@ foreach name {mcas1 mcas2} {
     rect metal4 $x1 $y1 $x2 $y2
     via_array via4 $x1 $y1 $x2 $y2
 }
+# outn carries up to 8 mA at ff, 85 C and 1.32 V, so its Metal5 is 5 um
 lassign [bar_box mcas1 sbar] x1 y1 x2 y2
-rect metal5 $x1 $y1 $width $y2
+rect metal5 $x1 [expr {$y1 - 2}] $width $y2
 pin outn metal5 [expr {$width - 1}] [expr {($y1 + $y2) / 2.0}]
 
 # R_G between the C_C array and the CS row, gcs at its top end

@@ -26,42 +26,57 @@ lassign [at cs rfin] x_cs y_cs_rfin
 rect metal6 0 [expr {$y_cs_rfin - 1.5}] 2 [expr {$y_cg_rfin + 1}]
 pin rfin metal6 1 [expr {($y_cs_rfin + $y_cg_rfin) / 2.0}]
 
-# load row right of the stages, above the shared VSS rail: dummy, R_L/3, R_L, R_L/3, R_L/3, dummy
+# load row right of the stages, above the shared VSS rail: dummy, R_L, three R_L/3, dummy
+# R_L sits at the end so that OUTP and OUTN need no crossing, two pitches from the centroid of
+# the R_L/3 units.
 set x_load [expr {$right + 3}]
-set y_load [expr {$y_cg + 6}]
+set y_load [expr {$y_cg + 10}]
 set x $x_load
-foreach name {rld1 rln1 rlp rln2 rln3 rld2} {
+foreach name {rld1 rlp rln1 rln2 rln3 rld2} {
     device $name rppd $x $y_load w 4 l 4 bar 0
     set x [expr {[lindex [at_box $name] 2] + 1.5}]
 }
 set load_right [expr {$x - 1.5}]
 
 # supply trunks on Metal5 at the right edge, rails extended to them on Metal4
-set x_vss [expr {$load_right + 3}]
-set x_vdd [expr {$x_vss + 4}]
-set core_right [expr {$x_vdd + 2}]
+# The loads draw up to 10 mA at ff, 85 C and 1.32 V, so trunks are 6 um and every joint is an array.
+set x_outn [expr {$load_right + 3}]
+set x_vss [expr {$x_outn + 7}]
+set x_vdd [expr {$x_vss + 8}]
+set core_right [expr {$x_vdd + 3}]
 set y_top [lindex [at_box cg] 3]
 rect metal4 [lindex [at_box dac] 2] 0 $core_right 4
 rect metal4 [lindex [at_box cs] 2] [expr {$y_cs}] $core_right [expr {$y_cs + 4}]
 rect metal4 [lindex [at_box cs] 2] $y_cg $core_right [expr {$y_cg + 4}]
 rect metal4 [lindex [at_box cg] 2] [expr {$y_top - 4}] $core_right $y_top
-rect metal5 [expr {$x_vss - 1.5}] 0 [expr {$x_vss + 1.5}] [expr {$y_cg + 4}]
-rect metal5 [expr {$x_vdd - 1.5}] $y_cs [expr {$x_vdd + 1.5}] $y_top
+rect metal5 [expr {$x_vss - 3}] 0 [expr {$x_vss + 3}] [expr {$y_cg + 4}]
+rect metal5 [expr {$x_vdd - 3}] $y_cs [expr {$x_vdd + 3}] $y_top
 foreach {x y} [list $x_vss 2 $x_vss [expr {$y_cg + 2}] $x_vdd [expr {$y_cs + 2}] $x_vdd [expr {$y_top - 2}]] {
-    via_array via4 [expr {$x - 1.2}] [expr {$y - 1.7}] [expr {$x + 1.2}] [expr {$y + 1.7}]
+    via_array via4 [expr {$x - 2.7}] [expr {$y - 1.7}] [expr {$x + 2.7}] [expr {$y + 1.7}]
 }
 pin vss metal5 $x_vss [expr {$y_cg / 2.0}]
 pin vdd metal5 $x_vdd [expr {($y_cs + $y_top) / 2.0}]
 
-# load ends: tops to VDD on Metal4, rings down to the VSS rail
-set y_tops [lindex [at rlp R1] 1]
-foreach name {rln1 rlp rln2 rln3} {
-    lassign [at $name R1] x y
-    stack 2 4 $x $y
+# head of a load: vias from its Metal2 head up to metal "to" along the head
+proc head_up {name end to} {
+    lassign [at $name $end] x y
+    for {set level 2} {$level < $to} {incr level} {
+        rect metal$level [expr {$x - 1.9}] [expr {$y - 0.2}] [expr {$x + 1.9}] [expr {$y + 0.2}]
+        via_array via$level [expr {$x - 1.7}] $y [expr {$x + 1.7}] $y
+    }
+    rect metal$to [expr {$x - 1.9}] [expr {$y - 0.2}] [expr {$x + 1.9}] [expr {$y + 0.2}]
 }
-wire metal4 1.0 [lindex [at rln1 R1] 0] $y_tops [expr {$x_vdd + 1.0}] $y_tops
-via_array via4 [expr {$x_vdd - 1.0}] [expr {$y_tops - 0.3}] [expr {$x_vdd + 1.0}] [expr {$y_tops + 0.3}]
-foreach name {rld1 rln1 rlp rln2 rln3 rld2} {
+
+# load tops to the VDD trunk on 5 um of Metal4
+foreach name {rlp rln1 rln2 rln3} {
+    head_up $name R1 4
+}
+lassign [at rlp R1] x_rlp y_tops
+rect metal4 [expr {$x_rlp - 1.9}] [expr {$y_tops - 0.2}] [expr {$x_vdd + 2.9}] [expr {$y_tops + 4.8}]
+via_array via4 [expr {$x_vdd - 2.7}] [expr {$y_tops + 0.2}] [expr {$x_vdd + 2.7}] [expr {$y_tops + 4.4}]
+
+# load rings down to the VSS rail
+foreach name {rld1 rlp rln1 rln2 rln3 rld2} {
     lassign [at_box $name] x1 y1 x2 y2
     set xc [expr {($x1 + $x2) / 2.0}]
     rect metal1 [expr {$xc - 0.3}] [expr {$y_cg + 1.8}] [expr {$xc + 0.3}] $y1
@@ -71,34 +86,32 @@ foreach name {rld1 rln1 rlp rln2 rln3 rld2} {
 # dummies: both ends on their own ring
 foreach name {rld1 rld2} {
     lassign [at $name R1] x1 y1
-    lassign [at $name R2] x2 y2
     lassign [at_box $name] b1 c1 b2 c2
-    rect metal2 [expr {$x1 - 0.25}] $y2 [expr {$x1 + 0.25}] $c2
+    rect metal2 [expr {$x1 - 0.25}] [lindex [at $name R2] 1] [expr {$x1 + 0.25}] $c2
     via via1 $x1 $c2
 }
 
-# outp from the CG stage straight into R_L
+# outp from the CG stage into R_L on Metal5
 lassign [at cg outp] x y_outp
 lassign [at rlp R2] x_rlp y_r2
-stack 2 5 $x_rlp $y_r2
-wire metal5 0.8 [lindex [at_box cg] 2] $y_outp $x_rlp $y_outp
-wire metal5 0.8 $x_rlp $y_outp $x_rlp $y_r2
-pin outp metal5 [expr {$x_rlp - 3}] $y_outp
+head_up rlp R2 5
+wire metal5 1.0 [lindex [at_box cg] 2] $y_outp [expr {$x_rlp - 1.5}] $y_outp
+rect metal5 [expr {$x_rlp - 2}] $y_outp [expr {$x_rlp - 1}] $y_r2
+pin outp metal5 [expr {$x_rlp - 1.5}] $y_outp
 
-# outn from the cascodes up the gap into the three R_L/3 units
+# outn from the cascodes round the right of the loads into the three R_L/3 units
 lassign [at cs outn] x y_outn
-set x_up [expr {$right + 1.5}]
-set y_join [expr {$y_load - 1.0}]
-wire metal5 0.8 [lindex [at_box cs] 2] $y_outn $x_up $y_outn
-wire metal5 0.8 $x_up $y_outn $x_up $y_join
-stack 3 5 $x_up $y_join
+set y_join [expr {$y_load - 2.5}]
 foreach name {rln1 rln2 rln3} {
+    head_up $name R2 4
     lassign [at $name R2] x y
-    via via2 $x $y
-    wire metal3 0.4 $x $y $x $y_join
+    rect metal4 [expr {$x - 1.9}] $y_join [expr {$x + 1.9}] $y
 }
-wire metal3 0.6 $x_up $y_join [lindex [at rln3 R2] 0] $y_join
-pin outn metal5 $x_up [expr {($y_outn + $y_join) / 2.0}]
+rect metal4 [expr {[lindex [at rln1 R2] 0] - 1.9}] [expr {$y_join - 2}] [expr {$x_outn + 2.5}] [expr {$y_join + 1}]
+rect metal5 [lindex [at_box cs] 2] [expr {$y_outn - 2.5}] [expr {$x_outn + 2.5}] [expr {$y_outn + 2.5}]
+rect metal5 [expr {$x_outn - 2.5}] [expr {$y_outn - 2.5}] [expr {$x_outn + 2.5}] [expr {$y_join + 1}]
+via_array via4 [expr {$x_outn - 2.3}] [expr {$y_join - 1.8}] [expr {$x_outn + 2.3}] [expr {$y_join + 0.8}]
+pin outn metal5 $x_outn [expr {($y_outn + $y_join) / 2.0}]
 
 # vbpcs from the CS loop down to the DAC unit gates on Metal4
 lassign [at dac vbp] x_dac y_dac_vbp
