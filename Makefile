@@ -8,7 +8,7 @@ CONFIG := signoff/irinc.toml
 MAIN_BENCHES := ac noise p1db power whole startup
 BUILD := build
 
-.PHONY: all typical test unit pending signoff layout layout-plot iip3 crossings mismatch tester-constants clean
+.PHONY: all typical test unit pending signoff layout layout-plot noise-share iip3 crossings mismatch tester-constants clean
 
 all: typical
 
@@ -54,6 +54,10 @@ layout:
 # Picture of the core layout for the documents; rewrites doc/nc_core_layout.png
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/nc_core.gds doc/nc_core_layout.png
+
+# CG device's share of output noise at typical, schematic core
+noise-share:
+	$(SIGNOFF) sim $(CONFIG) noise_share --corner tt --schematic
 
 # Two-tone intercept at typical, the stretch row
 iip3:

@@ -48,13 +48,6 @@ let nf_max = vecmax(nf)
 let nf_low = nf[0]
 let nf_1g = nf[16]
 let nf_high = nf[26]
-let cg_share = {onoise_n.xdut.xcore.xcg.xmcg.nsg13_lv_nmos}^2/onoise_spectrum^2
-let cg_share_low = cg_share[0]
-let cg_share_1g = cg_share[16]
-let cg_share_high = cg_share[26]
-echo "cg_noise_share_0g2 = $&cg_share_low"
-echo "cg_noise_share_1g = $&cg_share_1g"
-echo "cg_noise_share_1g5 = $&cg_share_high"
 echo "nf_0g2_db = $&nf_low"
 echo "nf_1g_db = $&nf_1g"
 echo "nf_1g5_db = $&nf_high"

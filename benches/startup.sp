@@ -17,6 +17,7 @@ CPAD rfin 0 200f
 * PMOS gate nodes are given from the supply because a tt value left ss_cold without a solution.
 .nodeset v(xbias.vpc)={vdd-0.53} v(xbias.vgn)=0.5 v(xbias.vcas)=0.65 v(vbp)={vdd-0.62}
 .nodeset v(xcore.vbpcs)={vdd-0.62} v(xcore.xcs.vgn)=0.55 v(xcore.xcs.vcas)={vdd-0.41}
+.nodeset v(xcore.idac)=0.52 v(xcore.xcs.gcs)=0.52 v(xcore.xcs.cas)=0.27 v(outp)={vdd-0.28} v(outn)={vdd-0.35}
 
 .control
 * reference currents at the intended state

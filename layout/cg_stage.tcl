@@ -125,13 +125,22 @@ via_array via3 $u1 [expr {$y_sk_rfin - $h_sk / 2.0}] $link_right [expr {$y_sk_rf
 rect metal4 $x1 [expr {$y_cg_rfin - $h_cg / 2.0}] $link_right [expr {$y_sk_rfin + $h_sk / 2.0}]
 set y_rfin [expr {($y_cg_rfin + $y_sk_rfin) / 2.0}]
 set x_rfin [expr {($x1 + $link_right) / 2.0}]
-stack 4 6 $x_rfin $y_rfin
-rect metal6 0 [expr {$y_rfin - 0.85}] [expr {$x_rfin + 0.85}] [expr {$y_rfin + 0.85}]
+# Arrays rather than single vias, because the CG source current and signal pass here.
+via_array via4 [expr {$x1 + 0.15}] [expr {$y_rfin - 0.45}] [expr {$link_right - 0.15}] [expr {$y_rfin + 0.45}]
+rect metal5 [expr {$x_rfin - 1.1}] [expr {$y_rfin - 0.6}] [expr {$x_rfin + 1.1}] [expr {$y_rfin + 0.6}]
+via_array via5 [expr {$x_rfin - 0.55}] $y_rfin [expr {$x_rfin + 0.55}] $y_rfin
+rect metal6 0 [expr {$y_rfin - 0.85}] [expr {$x_rfin + 1.3}] [expr {$y_rfin + 0.85}]
 pin rfin metal6 1 $y_rfin
 
-# Take outp from M_CG's lower bar up to Metal5 and out to the right edge
+# Double the rfin bar on Metal4 along its whole length, because a few vias at its
+# end left about 7 ohm in the CG source (RC extraction), which cost about 1.2 dB
+lassign [at mcg odd] x1 y_odd x2 h
+via_array via3 [expr {$link_right + 0.35}] $y_odd [expr {$x2 - 0.25}] $y_odd
+rect metal4 $x1 [expr {$y_odd - $h / 2.0}] $x2 [expr {$y_odd + $h / 2.0}]
+
+# Take outp from M_CG's lower bar up to Metal5 along its whole length and out to the right edge
 lassign [at mcg even] x1 y_outp x2 h
-set x0 [expr {$x2 - 3.8}]
+set x0 [expr {$x1 + 1.8}]
 foreach kind {via3 via4} upper {metal4 metal5} {
     via_array $kind $x0 [expr {$y_outp - $h / 2.0}] $x2 [expr {$y_outp + $h / 2.0}]
     rect $upper $x0 [expr {$y_outp - $h / 2.0}] $x2 [expr {$y_outp + $h / 2.0}]
@@ -146,6 +155,23 @@ wire metal2 0.2 $xa $yg $xb $yg
 lassign [gate_out mcgr right 3] x_vbcg y_vbcg
 lassign $::port_at(mcgr,dbar) d1 yd d2
 rect metal3 [expr {$d1 - 0.15}] [expr {$yd - 0.4}] [expr {$x_vbcg + 0.2}] [expr {$y_vbcg + 0.2}]
+
+# Strap both gate bars of M_CG and its replica on Metal3 through a row of Via2, so
+# that the gate sees C_CG through a few ohms rather than through the 0.2 um bar
+# (an RC extraction gave 39 ohm, which lifted the CG gate at RF and cost the CG path
+# about 1.7 dB against the CS path).
+lassign [at mcg box] b1 c1 b2 c2
+set y_bottom_gate [expr {$c1 + $c2 - $yg}]
+set x_first [lindex [columns mcg $cg_fingers] 0]
+set x_last [lindex [columns mcg $cg_fingers] end]
+lassign [columns mcgr $replica_fingers] r_first
+set r_last [lindex [columns mcgr $replica_fingers] end]
+foreach y [list $yg $y_bottom_gate] {
+    via_array via2 [expr {$x_first + 0.25}] $y [expr {$x_last - 0.25}] $y
+    via_array via2 [expr {$r_first + 0.25}] $y [expr {$r_last - 0.25}] $y
+    rect metal3 [expr {$x_first + 0.1}] [expr {$y - 0.125}] [expr {$x_vbcg + 0.2}] [expr {$y + 0.125}]
+}
+wire metal3 0.4 $x_vbcg $y_bottom_gate $x_vbcg $y_vbcg
 
 # Bring vbsk and the replica's vbcg out of the sink pair's gates
 lassign [gate_out msk right 3] x_vbsk y_gate
@@ -327,6 +353,17 @@ wire metal3 0.4 $x_vbcg $y_vbcg $x_vbcg $y_up
 stack 3 6 $x_vbcg $y_up
 set y_plate [lindex [at ccg1 C1] 1]
 wire metal6 1.64 $x_vbcg $y_up $x_vbcg $y_plate
+
+# Stack vbcg to TopMetal1 right at the gate straps as well, through via arrays
+set x_stack [expr {$x_vbcg + 1.2}]
+rect metal3 $x_vbcg [expr {$y_vbcg - 0.45}] [expr {$x_stack + 0.6}] [expr {$y_vbcg + 0.45}]
+foreach kind {via3 via4} upper {metal4 metal5} {
+    via_array $kind [expr {$x_stack - 0.4}] [expr {$y_vbcg - 0.25}] [expr {$x_stack + 0.4}] [expr {$y_vbcg + 0.25}]
+    rect $upper [expr {$x_stack - 0.6}] [expr {$y_vbcg - 0.45}] [expr {$x_stack + 0.6}] [expr {$y_vbcg + 0.45}]
+}
+via via5 $x_stack $y_vbcg
+wire metal6 1.64 $x_stack $y_vbcg $x_stack $y_up
+wire metal6 1.64 $x_vbcg $y_up $x_stack $y_up
 wire metal6 1.64 $x_mu $y_drain $x_mu $y_plate
 
 # Take vbsk into the corner C_SK unit on TopMetal1

@@ -11,7 +11,7 @@ set cvc_count 3
 set cs_finger 10
 set cs_half 16
 set replica_fingers 6
-set height [expr {80 + 2 * ($cc_side + 1.2) + 2 + 6}]
+set height [expr {82.5 + 2 * ($cc_side + 1.2) + 2 + 6}]
 set width [expr {4 * ($cc_side + 3.2) + 48}]
 
 # rails, VDD at the bottom and VSS at the top
@@ -155,6 +155,17 @@ foreach name {dcs1 mcs1 mcsr mcs2 dcs2} lower {dcas1 mcas1 mcasr mcas2 dcas2} {
     ring_up $name
 }
 
+# M_CS sources also reach TopMetal1 over the rail, so that the CS current returns to the
+# VSS pin without a shared Metal4 run (an RC extraction showed the rail's few ohms
+# degenerating M_CS and lifting the CG gate's ground by the CS signal current)
+set x_return [expr {[lindex [at dcs1 box] 0] - 0.5}]
+set y_rail [expr {$height - 2}]
+via_array via4 [expr {$x_return + 0.5}] [expr {$y_rail - 1.5}] [expr {[lindex [at dcs2 box] 2] - 0.5}] [expr {$y_rail + 1.5}]
+rect metal5 $x_return [expr {$y_rail - 1.8}] [expr {[lindex [at dcs2 box] 2]}] [expr {$y_rail + 1.8}]
+via_array via5 [expr {$x_return + 0.8}] $y_rail [expr {[lindex [at dcs2 box] 2] - 0.8}] $y_rail
+rect metal6 $x_return [expr {$y_rail - 1.8}] $width [expr {$y_rail + 1.8}]
+pin vss_return metal6 [expr {$width - 1}] $y_rail
+
 # dummies tied off: their other bar and gate to vss
 foreach name {dcs1 dcs2} {
     bar_via3 $name sbar
@@ -214,7 +225,7 @@ lassign [bar_box mcasr sbar] u1 v1 u2 v2
 set idac_y [expr {($v1 + $v2) / 2.0}]
 wire metal3 0.4 $idac_x [lindex $idac_gate 1] $idac_x $idac_y
 rect metal3 $u2 $v1 [expr {$idac_x + 0.2}] $v2
-set idac_bottom 78.6
+set idac_bottom 81.1
 wire metal3 0.4 $idac_x $idac_y $idac_x $idac_bottom
 
 # outn: cascode drains up to Metal5 and out to the right edge
@@ -257,12 +268,12 @@ via_array via4 [expr {$trunk_x - 0.8}] [expr {$y - 0.4}] [expr {$trunk_x + 0.8}]
 
 # lower area rows: PMOS mirror on the VDD rail, loop NMOS and their cascodes above
 set y_pmos 6
-set y_row1 17
-set y_row2 28.5
+set y_row1 19.5
+set y_row2 31
 
 # channel lines on Metal3: C0 between the PMOS row and row 1, C1 above row 2
-set c0 {vgn 12.0 vbpcs 12.7 vcas 13.4 st 14.1 vss 14.8 nr 15.5}
-set c1 {vgn 40.4 vbpcs 41.1 vcas 41.8}
+set c0 {vgn 12.3 1.0 vbpcs 13.6 1.0 vcas 14.6 0.4 st 15.3 0.4 vss 16.6 1.5}
+set c1 {vgn 42.6 1.0 vbpcs 43.9 1.0 vcas 44.9 0.4}
 set line_end 142
 
 # PMOS row: mirror pairs interleaved for a common centroid, then MU1 and the start-up pull-up
@@ -293,8 +304,12 @@ foreach name {mc2a mc2b mc1 mc2c mc2d} below {mn2a mn2b mn1 mn2c mn2d} {
     nmos $name [lindex [at $below box] 0] $y_row2 7.5 0.13 4
 }
 
-# vcas bias, start-up and loop resistor to the right of the loop
-set x 35
+# loop resistor right beside the loop pair, so that its ends see no shared wiring
+set x [expr {[lindex [at dn2 box] 2] + 1.5}]
+device rloop rppd $x $y_row1 w 4 l 3 bar 0
+
+# vcas bias and start-up to the right of the loop
+set x [expr {[lindex [at rloop box] 2] + 6.5}]
 nmos mvc $x $y_row1 3 0.13 1
 set x [expr {[lindex [at mvc box] 2] + 2}]
 for {set k 1} {$k <= 4} {incr k} {
@@ -305,11 +320,9 @@ set x [expr {$x + 1}]
 nmos ms2 $x $y_row1 2 1 1
 set x [expr {[lindex [at ms2 box] 2] + 4}]
 nmos ms3 $x $y_row1 4 0.13 1
-set x [expr {[lindex [at ms3 box] 2] + 2}]
-device rloop rppd $x $y_row1 w 4 l 3 bar 0
 
 # caps row: C_P, then the three C_VC units
-set y_caps 46
+set y_caps 48.5
 device cp cap_cmim 2 $y_caps w 30 l 30
 set x [expr {[lindex [at cp box] 2] + 2}]
 for {set k 1} {$k <= $cvc_count} {incr k} {
@@ -318,19 +331,20 @@ for {set k 1} {$k <= $cvc_count} {incr k} {
 }
 
 # channel lines
-foreach {net y} $c0 {
-    wire metal3 0.4 1 $y $line_end $y
-    set c0_y($net) $y
+foreach {net y w} [concat $c0 $c1] {
+    wire metal3 $w 1 $y $line_end $y
+    set line_width($y) $w
 }
-foreach {net y} $c1 {
-    wire metal3 0.4 1 $y $line_end $y
-    set c1_y($net) $y
-}
+foreach {net y w} $c0 { set c0_y($net) $y }
+foreach {net y w} $c1 { set c1_y($net) $y }
 
 # Metal4 drop from a point to a channel line, with Via3 onto the line
 proc drop {x y1 y2 {w 0.4}} {
     wire metal4 $w $x $y1 $x $y2
-    via via3 $x $y2
+    set h [expr {$::line_width($y2) / 2.0 - 0.15}]
+    set d [expr {$w > 0.5 ? 0.25 : 0}]
+    via_array via3 [expr {$x - $d}] [expr {$y2 - $h}] [expr {$x + $d}] [expr {$y2 + $h}]
+    rect metal4 [expr {$x - max($w / 2.0, 0.35)}] [expr {$y2 - $h - 0.15}] [expr {$x + max($w / 2.0, 0.35)}] [expr {$y2 + $h + 0.15}]
 }
 
 # bar of a MOS down or up to a channel line: Via3 along the bar, Metal4 to the line
@@ -374,7 +388,19 @@ drop $x $yg $c0_y(vss)
 foreach name {dn1 mn2a mn2b mn1 mn2c mn2d dn2 mvc ms2 ms3 rvc1 rvc2 rvc3 rvc4 rloop} {
     ring_to $name $c0_y(vss)
 }
-foreach name {mn2a mn2b mn2c mn2d} { bar_to $name sbar $c0_y(nr) }
+# nr on 2 um of Metal5 from the four copies' sources to the loop resistor
+foreach name {mn2a mn2b mn2c mn2d} {
+    lassign [bar_box $name sbar] x1 y1 x2 y2
+    via_array via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect metal4 $x1 $y1 $x2 $y2
+    via_array via4 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+lassign [bar_box mn2a sbar] x1 y1 x2 y2
+set y_nr [expr {($y1 + $y2) / 2.0}]
+lassign [at rloop R1] xr yr
+head_vias rloop R1 5
+rect metal5 $x1 [expr {$y_nr - 1.0}] [expr {$xr + 1.9}] [expr {$y_nr + 1.0}]
+rect metal5 [expr {$xr - 1.9}] [expr {$y_nr - 1.0}] [expr {$xr + 1.9}] [expr {$yr + 0.2}]
 foreach name {mn1 dn1 dn2} { bar_to $name sbar $c0_y(vss) }
 foreach name {dn1 dn2} {
     lassign [bar_box $name dbar] x1 y1 x2 y2
@@ -426,11 +452,11 @@ bar_to mc1 dbar $c1_y(vgn)
 foreach name {mc2a mc2b mc2c mc2d} { bar_to $name dbar $c1_y(vbpcs) }
 
 # C0 and C1 joined for vgn, vbpcs and vcas beside row 1
-set x_join [expr {[lindex [at dn2 box] 2] + 1.7}]
+set x_join [expr {[lindex [at rloop box] 2] + 1.7}]
 foreach net {vgn vbpcs vcas} {
-    via via3 $x_join $c0_y($net)
-    drop $x_join $c0_y($net) $c1_y($net)
-    set x_join [expr {$x_join + 0.9}]
+    drop $x_join $c0_y($net) $c0_y($net) 0.8
+    drop $x_join $c0_y($net) $c1_y($net) 0.8
+    set x_join [expr {$x_join + 1.4}]
 }
 
 # small devices: bars out past their ends, then down to C0
@@ -476,12 +502,10 @@ side_drop ms3 sbar right $c0_y(vss)
 gate_drop ms3 left $c0_y(st)
 
 # loop resistor from nr to vss
-lassign [at rloop R1] xr yr
-stack 2 4 [expr {$xr + 1.2}] $yr
-drop [expr {$xr + 1.2}] $yr $c0_y(nr)
 lassign [at rloop R2] xr yr
-stack 2 4 [expr {$xr - 1.2}] $yr
-drop [expr {$xr - 1.2}] $yr $c0_y(vss)
+head_vias rloop R2 4
+rect metal4 [expr {$xr - 1.9}] [expr {$c0_y(vss) - 0.7}] [expr {$xr + 1.9}] $yr
+via_array via3 [expr {$xr - 1.7}] [expr {$c0_y(vss) - 0.5}] [expr {$xr + 1.7}] [expr {$c0_y(vss) + 0.5}]
 
 # caps row: C_P top plate on vbpcs, C_VC top plates on vcas, plates bridged
 foreach {name net} {cp vbpcs cvc1 vcas} {

@@ -159,3 +159,13 @@ proc straps {name nf wf {h 0.4}} {
     set ::port_at($name,dbar) [list [lindex $xs 0] $yd [lindex $xs end] $yd]
     set ::port_at($name,sbar) [list [lindex $xs 0] $ys [lindex $xs end] $ys]
 }
+
+# resistor head: vias from its Metal2 head up to metal "to" along the head
+proc head_vias {name end to} {
+    lassign [at $name $end] x y
+    for {set level 2} {$level < $to} {incr level} {
+        rect metal$level [expr {$x - 1.9}] [expr {$y - 0.2}] [expr {$x + 1.9}] [expr {$y + 0.2}]
+        via_array via$level [expr {$x - 1.7}] $y [expr {$x + 1.7}] $y
+    }
+    rect metal$to [expr {$x - 1.9}] [expr {$y - 0.2}] [expr {$x + 1.9}] [expr {$y + 0.2}]
+}

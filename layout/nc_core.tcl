@@ -54,26 +54,23 @@ rect metal5 [expr {$x_vdd - 3}] $y_cs [expr {$x_vdd + 3}] $y_top
 foreach {x y} [list $x_vss 2 $x_vss [expr {$y_cg + 2}] $x_vdd [expr {$y_cs + 2}] $x_vdd [expr {$y_top - 2}]] {
     via_array via4 [expr {$x - 2.7}] [expr {$y - 1.7}] [expr {$x + 2.7}] [expr {$y + 1.7}]
 }
-pin vss metal5 $x_vss [expr {$y_cg / 2.0}]
-pin vdd metal5 $x_vdd [expr {($y_cs + $y_top) / 2.0}]
+# the CS current's return on TopMetal1 from the CS rows to the VSS trunk
+lassign [at cs vss_return] x y_return
+rect metal6 [expr {$x - 1}] [expr {$y_return - 1.8}] [expr {$x_vss + 3}] [expr {$y_return + 1.8}]
+rect metal5 [expr {$x_vss - 3}] [expr {$y_return - 1.8}] [expr {$x_vss + 3}] [expr {$y_return + 1.8}]
+via_array via5 [expr {$x_vss - 2.2}] $y_return [expr {$x_vss + 2.2}] $y_return
 
-# head of a load: vias from its Metal2 head up to metal "to" along the head
-proc head_up {name end to} {
-    lassign [at $name $end] x y
-    for {set level 2} {$level < $to} {incr level} {
-        rect metal$level [expr {$x - 1.9}] [expr {$y - 0.2}] [expr {$x + 1.9}] [expr {$y + 0.2}]
-        via_array via$level [expr {$x - 1.7}] $y [expr {$x + 1.7}] $y
-    }
-    rect metal$to [expr {$x - 1.9}] [expr {$y - 0.2}] [expr {$x + 1.9}] [expr {$y + 0.2}]
-}
+# supply pins where the large currents enter
+pin vss metal5 $x_vss [expr {$y_cg + 2}]
 
 # load tops to the VDD trunk on 5 um of Metal4
 foreach name {rlp rln1 rln2 rln3} {
-    head_up $name R1 4
+    head_vias $name R1 4
 }
 lassign [at rlp R1] x_rlp y_tops
 rect metal4 [expr {$x_rlp - 1.9}] [expr {$y_tops - 0.2}] [expr {$x_vdd + 2.9}] [expr {$y_tops + 4.8}]
 via_array via4 [expr {$x_vdd - 2.7}] [expr {$y_tops + 0.2}] [expr {$x_vdd + 2.7}] [expr {$y_tops + 4.4}]
+pin vdd metal5 $x_vdd [expr {$y_tops + 2.3}]
 
 # load rings down to the VSS rail
 foreach name {rld1 rlp rln1 rln2 rln3 rld2} {
@@ -94,7 +91,7 @@ foreach name {rld1 rld2} {
 # outp from the CG stage into R_L on Metal5
 lassign [at cg outp] x y_outp
 lassign [at rlp R2] x_rlp y_r2
-head_up rlp R2 5
+head_vias rlp R2 5
 wire metal5 1.0 [lindex [at_box cg] 2] $y_outp [expr {$x_rlp - 1.5}] $y_outp
 rect metal5 [expr {$x_rlp - 2}] $y_outp [expr {$x_rlp - 1}] $y_r2
 pin outp metal5 [expr {$x_rlp - 1.5}] $y_outp
@@ -103,7 +100,7 @@ pin outp metal5 [expr {$x_rlp - 1.5}] $y_outp
 lassign [at cs outn] x y_outn
 set y_join [expr {$y_load - 2.5}]
 foreach name {rln1 rln2 rln3} {
-    head_up $name R2 4
+    head_vias $name R2 4
     lassign [at $name R2] x y
     rect metal4 [expr {$x - 1.9}] $y_join [expr {$x + 1.9}] $y
 }

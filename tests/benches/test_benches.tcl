@@ -196,12 +196,13 @@ check "swapped outputs still choose code 10" {[figure $swapped trim_code] eq "10
 check "swapped outputs give the same code 8 imbalance" {[near [figure $swapped imbalance_code8_db] 0.91515 0.002]}
 
 puts "case: noise bench on a matched pin of two noisy 100 ohm halves at 27 C"
-set noise [run_bench noise noise known_irinc.spice {{onoise_n\.xdut\.xcore\.xcg\.xmcg\.nsg13_lv_nmos} {onoise_r.xdut.rin}}]
+set noise [run_bench noise noise known_irinc.spice]
+set share [run_bench noise_share noise_share known_irinc.spice {{onoise_n\.xdut\.xcore\.xcg\.xmcg\.nsg13_lv_nmos} {onoise_r.xdut.rin}}]
 set expected_nf [expr {10*log10(1 + 300.15/290.0)}]
 puts "expected noise figure: $expected_nf dB"
 check "noise figure referred to 290 K" {[near [figure $noise nf_max_db] $expected_nf 0.01]}
 check "noise figure flat over the band" {[near [figure $noise nf_0g2_db] $expected_nf 0.01]}
-check "one half carries half the output noise" {[near [figure $noise cg_noise_share_1g] 0.5 0.005]}
+check "one half carries half the output noise" {[near [figure $share cg_noise_share_1g] 0.5 0.005]}
 
 puts "case: power bench on 4 mA from 1.2 V, balanced at code 3"
 set power [run_bench power power known_irinc.spice {{vdd 0 irinc} {vdd 0 irinc balance=3}}]
