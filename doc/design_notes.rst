@@ -203,3 +203,107 @@ ss_hot (-8.11 dB with 170 fF, against -8.77 dB in the bench). C_C is now 10 pF (
 capacitors), the estimate on the CS gate is 100 fF with the plates, and M_CS went from 310 to
 320 um to win back the lower gate divider, so that code 8 still balances at tt. S11 at ss_hot
 is -8.41 dB with the plates counted (ac bench).
+
+Input match left short of its aim
+---------------------------------
+
+Before the core was drawn, S11 at ss_hot was -8.41 dB (ac bench, schematic), and the aim for
+the drawn core was -9 dB at every corner. Splitting the pin admittance by branch at tt gave
+0.50 pF from the CG branch, 0.61 pF from the CS branch behind C_C, 0.13 pF from the sink and
+0.26 pF from the pad, wiring and test path. The CG output conductance works against its load:
+it divides the input conductance by 1 + gds R_L and adds about 0.3 pF through the OUTP pole.
+These were tried on the schematic at ss_hot:
+
+- L of 0.25, 0.3 and 0.4 um for M_CG cut its gds less than its gm, and the conductance fell to
+  13.4 to 14.8 mS.
+- 1.25 to 1.5 mA in M_CG gained only 1 mS, because gds rose as the drain-source voltage fell,
+  and at 1.5 mA M_CG was 38 mV from triode.
+- M_CG at 240 um and 1.2 mA, a saturated sink with its own replica (see below) and C_C of
+  8.1 pF reached -9.20, -8.56, -8.96 and -9.84 dB at tt, ss_hot, ss_cold and ff_cold, but
+  moved the balance to code 9 and raised the trim residual to 0.06 to 0.48 dB over 20
+  mismatch samples at tt (trim bench, schematic). With the landed C_C of 10 pF it was 0.09 to
+  0.43 dB, against 0.13 to 0.34 dB for the landed core.
+
+The trim residual is the row with the least margin after S11, so the landed sizes were kept.
+The drawn core gives -8.27 dB at ss_hot (ac bench, extracted core, C only), inside the -8 dB
+limit but short of the -9 dB aim. Reaching the aim needs the CG output conductance taken out
+of the match, for example a lower R_L with a changed load ratio, which moves the noise and the
+balance, and is left open.
+
+DC sink in triode
+-----------------
+
+The sink at RFIN takes its gate from the CG gate through a filter, so its drain-source voltage
+is the difference of two gate-source voltages, below its saturation voltage at every corner
+(0.152 V against 0.240 V at tt, ac deck operating point), and its output resistance is about
+0.88 kohm. A sink with its own diode replica, L of 0.3 um and the CG gate replica on an rppd
+resistor was saturated by 16 to 93 mV at every corner, with 3.3 kohm at tt. It also removed
+the conductance that the triode channel had added to the match, about 1.1 mS of the 18 mS at
+tt, so on its own it lowered S11 at ss_hot from -8.41 to -8.25 dB. The sink stays in triode.
+
+Capacitors larger than a drawable MIM
+-------------------------------------
+
+The kit's Magic generator draws a cap_cmim of at most 30 um a side, and the DRC deck allows
+5625 um2 for one MIM, so the 85 um C_CG, the 50 um C_SK and C_VC and the 41 um C_C units could
+not be drawn. Each is now repeated units of 29 or 30 um a side with about the same value.
+
+Generator columns too close to the gate bars
+--------------------------------------------
+
+With the generator's default full-length Via1 on every source and drain column, the Metal2
+columns of devices at L of 0.5 um and more ended 0.15 um from the gate bars, under the 0.21 um
+Metal2 space (KLayout DRC of the trim DAC, CS and CG cells). Those devices are drawn with 80 to
+95% via coverage. One-finger devices at 0.13 um had a bottom gate pad under the Metal2 minimum
+area, so the drawing adds a pad that grows away from the columns.
+
+Guard ring spurs shorting the gates
+-----------------------------------
+
+The first CS cell shorted VDD to vbpcs in LVS. The Metal1 spurs that tie each guard ring to a
+rail were drawn as wires centred on the ring, so they reached 0.3 um into the device and
+touched the generator's Metal1 gate bar. The spurs now stop at the ring's centre line.
+
+Operating point node sets on the extracted core
+-----------------------------------------------
+
+With the extracted core every macro bench stopped with a node set syntax error, because the
+node sets named the CS stage's inner nets (xdut.xcore.xcs.vgn), which the flat extracted core
+names otherwise. The macro benches now set only nets at the core's own level (vbpcs, idac) and
+outside it, and still converge without stepping at tt and ss_hot. The start-up bench, which
+places the core at its top level, keeps its inner node sets (signoff renames them there) and
+gained node sets on idac, the CS gate, the cascode node and the outputs, because with the
+extracted core its reference point had no solution at ss_cold.
+
+Resistance in the drawn core
+----------------------------
+
+The core's first drawing met every row on the C-only extraction, but an RC extraction of it
+gave 14.6 dB of core gain at tt against 17.4 dB, and 5.95 mA of core current against 7.35 mA
+(core bench). Three causes were found in the RC netlist:
+
+- The CS loop's 0.21 kohm resistor reached the loop pair through single vias and 0.4 um lines
+  shared with other returns, so the loop current fell. The resistor now sits beside the loop
+  pair, nr runs on 2 um of Metal5 and every joint is a via array. The core current became
+  7.43 mA.
+- The CG gate reached C_CG through about 39 ohm (0.2 um Metal2 and single vias), so the gate
+  moved at RF. Both gate bars are now strapped on Metal3 through rows of Via2 and stacked to
+  TopMetal1 beside the replica, which gives 10 ohm.
+- The CS current returned through the Metal4 rail under the CG stage's gate capacitors, and
+  the CG source reached RFIN through a few vias. The CS current now also returns on a
+  TopMetal1 strap to the VSS trunk, and the CG source bar is doubled on Metal4 along its
+  length with a via array.
+
+With these changes the core gain on the RC extraction is 16.7 dB at tt (core bench). The
+balance still moves: the ac bench on the RC extraction at tt chooses code 4 where the C-only
+extraction chooses code 7. The core's own configuration extracts resistance, but the macro's
+configuration keeps the C-only extraction, because the trim bench's 80 mismatch samples would
+not fit the CI time with the RC netlist (one AC bench run took minutes rather than seconds).
+The macro rows therefore do not see the remaining resistance.
+
+Cost of the extracted core in CI
+--------------------------------
+
+With the extracted core each trim transient takes about three times as long as on the
+schematic, and ``signoff run signoff/irinc.toml`` took about 35 minutes on 8 cores instead of
+10. The trim bench's 80 samples take most of it.

@@ -145,3 +145,131 @@ the DAC units held at every corner that was run.
      - low
      - Comment corrected.
      - none needed
+
+Review of the landed macro
+--------------------------
+
+The landed schematic was read again, netlist by netlist, with probe decks at the trimmed code.
+V1 to V5 are the faults that it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The input is under-matched as well as capacitive: Re(Y_in) at the pin was 16.4, 17.3
+       and 18.2 mS at 0.2, 1 and 1.5 GHz at tt and 14.1 to 16.3 mS at ss_hot, against 20 mS,
+       so S11 at ss_hot had only 0.41 dB of margin before the core was drawn.
+     - high
+     - Not mended. M_CG at 240 um and 1.2 mA, other lengths and currents, and a smaller C_C were
+       tried (design notes, input match). The best of them reached -8.56 dB at ss_hot but
+       raised the trim residual to 0.43 to 0.48 dB of the 0.5 dB limit, so the landed sizes
+       stay. The drawn core was kept free of metal under C_C and RFIN. The aim of -9 dB at
+       every corner on the extracted core is not met (-8.27 dB at ss_hot). Meeting it needs
+       the CG output conductance taken out of the match, for example a lower R_L with a new
+       load ratio.
+     - s11 row at every corner on the extracted core; the ac bench prints Re(Y_in) and the
+       pin capacitance at 0.2, 1 and 1.5 GHz.
+   * - V2
+     - The DC sink M_SK sits in triode at every corner, so its output resistance is about
+       0.88 kohm against the planned 2 kohm and it takes about 6% of the match.
+     - medium
+     - Kept, with its cost measured: a saturated sink with its own replica was tried and lost
+       the 1.1 mS that the triode channel adds to the match, so S11 at ss_hot fell from
+       -8.41 to -8.25 dB (schematic).
+     - design notes (DC sink); s11 row at every corner.
+   * - V3
+     - Every operating point converged only by source stepping after gmin stepping failed,
+       so a wrong state would have passed silently into the AC and noise analyses.
+     - medium
+     - Node sets that follow the supply on the bias loops and the core's own nets, and every
+       macro deck prints the CG and CS currents from the load drops.
+     - benches/operating_point.spice and benches/stage_currents.ctl in the ac, noise, p1db,
+       power, iip3 and whole benches; their bench tests.
+   * - V4
+     - The trim search was copied into six decks, so a change of the search had to be made
+       six times.
+     - medium
+     - One control script, benches/trim_search.ctl, that every macro deck runs.
+     - bench tests: each deck sources it and a stand-in balancing at a known code.
+   * - V5
+     - Balun phase was measured nowhere, and the 0.3 pF at OUTN matched the output poles at
+       tt only.
+     - medium
+     - The ac bench prints the phase error over the band and at 0.2, 1 and 1.5 GHz. The drawn
+       outputs carry 68 fF (OUTP) and 137 fF (OUTN) of wiring, not equal, because the phase
+       depends on each node's sensitivity rather than on equal capacitance (F3). The worst
+       phase error on the extracted core is 3.85 degrees at ss_hot.
+     - ac bench (reported, no row).
+
+Review of the floorplan
+-----------------------
+
+The floorplan of the core was given, with the specification and the architecture, to a
+reviewer who had no part in it, to break it by working cases through it with numbers. F1 to
+F7 are the faults that it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - 1.7 ohm in the M_CS and replica sources moved the balance from code 9 to 12, about
+       0.43 dB an ohm, and a C-only extraction cannot show it.
+     - high
+     - Via arrays on every M_CS column and bar, a TopMetal1 return for the CS current, the
+       loop resistor beside the loop pair with nr on 2 um of Metal5, and the CG source and gate
+       bars strapped. The core's own configuration extracts resistance as well. With
+       resistance the core still balances about three codes lower than without (code 4
+       against 7 at tt), so the macro rows, which run on the C-only extraction to keep the
+       trim bench inside the CI time, carry that difference (design notes).
+     - core_gain row on the RC extraction; the RC run of the ac bench in the design notes.
+   * - F2
+     - At ff_cold and code 15 the CS current reaches 6.8 mA (8 mA at ff, 85 C and 1.32 V),
+       above the 6 mA that 3 um straps and 16 vias carry, and the loads draw up to 10 mA.
+     - high
+     - OUTN on 5 um of Metal5, loads fed from 5 um of Metal4, 6 um supply trunks, via arrays
+       at every joint of the CS and load paths.
+     - layout review of the drawn core (doc/layout.rst, metal widths).
+   * - F3
+     - The proposed 240 um M_CG broke the 5 degree phase budget (8.35 degrees at 1.5 GHz),
+       and equal wiring on OUTP and OUTN is not the right rule (-0.06 degree a fF on OUTP,
+       +0.036 on OUTN).
+     - medium
+     - The landed M_CG stays, and the phase is judged on the extracted netlist.
+     - ac bench phase error on the extracted core.
+   * - F4
+     - The -9 dB aim for S11 cannot be met by layout alone: with no wiring S11 at ss_hot is
+       -8.96 dB, and the floorplan's estimates of the RFIN strip and the C_C plates were low
+       (4 fF and 69 fF by the kit's coefficients).
+     - medium
+     - No metal under C_C or RFIN. The aim stays unmet (V1).
+     - s11 row on the extracted core.
+   * - F5
+     - The loop's reference returns shared the VSS rail with the stage current: each mV
+       between MN1's source and the loop resistor's foot moves the CS gain by 0.094 dB.
+     - medium
+     - The loop resistor sits beside the loop pair with its own Metal5 and via arrays, and
+       the CS current returns on TopMetal1. An RC extraction before the fix gave 19% less
+       core current.
+     - core_gain row on the RC extraction.
+   * - F6
+     - The landed C_CG of 85 um by 85 um broke the MIM area rule (MIM.g).
+     - low
+     - Every MIM is at most 30 um a side, repeated.
+     - drc check of the core.
+   * - F7
+     - The load arrangement was described two ways.
+     - low
+     - One row: dummy, R_L, three units of R_L/3, dummy.
+     - doc/layout.rst.

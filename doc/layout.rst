@@ -2,99 +2,100 @@ Layout of the core
 ==================
 
 The noise-cancelling core (``nc_core``: the CG stage, the CS stage and the trim DAC) is the
-drawn part of Irinc. ``layout/nc_core.tcl`` draws it in Magic from the kit's device
-generators and wires it with explicit straps. ``make layout`` writes ``build/gds/nc_core.gds``.
+drawn part of Irinc. ``layout/nc_core.tcl`` draws it in Magic from the kit's device generators
+and wires it with explicit straps, using the few drawing procedures in ``layout/draw.tcl``.
+Each stage is drawn as its own cell by its own script (``layout/cg_stage.tcl``,
+``layout/cs_stage.tcl``, ``layout/trim_dac.tcl``), and the core script stacks the three cells,
+draws the load row and the routes between the cells, and labels the ports. ``make layout``
+writes ``build/gds/nc_core.gds`` and adds the EXTBlock layer that Magic leaves out around the
+rppd bodies (``layout/extblock.py``). ``make layout-plot`` draws ``doc/nc_core_layout.png``.
 The bias cell, the test attenuator and the detectors stay schematic, with estimated wire loads
 between the blocks in ``cells/irinc.spice``.
+
+.. image:: nc_core_layout.png
 
 Floorplan
 ---------
 
-The core is three blocks stacked from top to bottom, each drawn as its own cell by its own
-script, with a Metal4 VDD rail along its top edge and a Metal4 VSS rail along its bottom edge.
-Adjacent blocks share the rail between them, so the supply runs as horizontal Metal4 bands
-that are tied together at both ends of the core.
+The core is about 245 um wide and 280 um tall. The three stage cells are stacked from bottom
+to top (trim DAC, CS stage, CG stage), each with a 4 um Metal4 supply rail along its top and
+bottom edges. Neighbouring cells overlap on the rail that they share (VDD between the DAC and
+the CS stage, VSS between the CS and CG stages). Both supplies run up the right edge as 6 um
+Metal5 trunks, to which every rail is tied through a via array, and the core's VDD and VSS
+pins sit on the trunks where the load and CS currents enter.
 
 .. code-block:: text
 
-      VDD  ==================================================
-           | cg_stage: C_CG, C_SK, replica, M_CG  |  loads  |
-   RFIN ---|  M_SK, R_DEG beside RFIN             |  D R R  |---- OUTP
-      VSS  ======================================|  R R D  |
-   RFIN ---| cs_stage: C_C array, M_CS + cascode  |  (VDD   |---- OUTN
-           |  loop, replica, C_VC, C_P, C_OUT     |  on top)|
-      VDD  ==================================================
-           | trim_dac: unit array with dummies, switches    |
-      VSS  ==================================================
-                 TRIM3..TRIM0 at the bottom edge
+        VDD  ===================================================  |   |
+             | cg_stage: C_CG and C_SK grid, replica, mirrors  |  |   |
+    RFIN --+-|  M_CG and M_SK in the bottom left corner         |--- OUTP
+           | VSS  ============================== D R_L R/3 R/3 R/3 D  VSS  VDD
+           +-| cs_stage: C_C array | M_CS and cascode rows    |--- OUTN  trunks
+             |  C_P, C_VC, loop mirror, loop pair, start-up   |  |   |
+        VDD  ===================================================  |   |
+             | trim_dac: unit array with dummies, switches    |  |   |
+        VSS  ===================================================  |   |
+                 TRIM3..TRIM0, VBP at the left edge
 
-The four load units (R_L and the three units of R_L/3) are drawn by the core's own script in
-one row at the right edge, level with the boundary between the CG and CS blocks, so that they
-match and so that OUTP and OUTN leave the core side by side with equal wiring.
+RFIN enters at the left edge on TopMetal1. The C_C array of the CS stage fills the top left of
+its cell, with its top plates on TopMetal1 and so directly on RFIN. M_CG and M_SK sit in the
+bottom left corner of the CG cell, right above the C_C array, with their RFIN bars facing each
+other, and a 2 um TopMetal1 strip about 35 um long joins the two cells' RFIN pads. M_CG carries
+RFIN on its inner columns, and its source and drain columns carry Metal2 only at the bar ends
+so that the RFIN and OUTP columns do not run side by side on Metal2.
 
-RFIN enters at the left edge on TopMetal1 and runs down the left side of the core. The C_C
-array of the CS stage sits in the top left corner of its block, with its top plates on
-TopMetal1 and so directly on RFIN. M_SK and the source of M_CG sit in the bottom left corner
-of the CG block, right above the C_C array, so the RFIN route is a single TopMetal1 strip
-about 40 um long. OUTP and OUTN leave at the right edge on Metal4 at the same height as their
-loads.
-
-Capacitance on RFIN
--------------------
-
-RFIN carries the input devices' own capacitance, which the schematic already holds, and the
-drawn additions below. The estimates use the kit's extraction rules and are checked against the
-extracted netlist (``nc_core.wiring_fF`` of the signoff run and the ac bench's pin
-capacitance).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - Estimate
-     - Note
-   * - TopMetal1 strip, 40 um by 3 um
-     - 2 fF
-     - TopMetal1 lies about 5 um above the substrate
-   * - C_C top plates
-     - under 5 fF
-     - shielded by their own Metal5 bottom plates
-   * - M_CG source and M_SK drain straps on Metal2 and Metal3
-     - 10 fF
-     - source columns of M_CG are the inner ones, so RFIN carries 20 of its 41 columns
-   * - C_C bottom plates (on the CS gate, not RFIN)
-     - about 80 fF
-     - Metal5 over the substrate, in series with the 10 pF C_C, so it loads RFIN almost fully
-
-The CS gate is only a few ohms from RFIN at 1.5 GHz through the 10 pF C_C, so the bottom
-plates count as input capacitance. The schematic held 100 fF for them and their wiring.
+The four load units are drawn by the core script in one row at the right edge, above the
+shared VSS rail: a dummy, R_L, the three units of R_L/3 and a dummy. R_L sits at the end so
+that OUTP and OUTN need no crossing. OUTP runs on Metal5 from the CG cell into R_L, and OUTN
+on 5 um of Metal5 from the cascodes round the right of the row and under it into the three
+R_L/3 units.
 
 Matching
 --------
 
-- M_CS and its 1/5 replica are unit fingers of the same length in one row, with the replica's
-  six fingers in the middle of the 32 and a dummy finger at each end. The CS loop's MN1 and
-  its four copies MN2A to MN2D are five equal devices in a row, MN1 in the middle, with
-  dummies at both ends.
-- The trim DAC's 46 PMOS units sit in two rows in one N-well with one dummy unit at each row
-  end. The 16 fixed units and the weight-8 and weight-4 groups are spread so that each group's
-  centroid lies at the array's centre. The weight-2 and weight-1 groups sit at the centre.
-- The CG load R_L and the three R_L/3 units are four equal rppd units side by side in one row,
-  with a dummy unit at each end, R_L second from the left, so that the ratio that sets the
-  path gains sees one gradient.
-- M_CG and its replica MCGR share the same finger and length, with MCGR beside M_CG.
+- M_CS is drawn as two halves of 16 fingers with its 1/5 replica (6 fingers of the same width
+  and length) between them, and a one-finger dummy at each end. The cascode row below repeats
+  the same columns. Both halves' cascode nodes are joined on Metal5 across the replica.
+- The CS loop's MN1 sits in the middle of its four copies MN2A to MN2D, with a dummy at each
+  end, and their cascodes sit above them in the same columns. The loop resistor sits right
+  beside the pair, so that its ends and MN1's source share no wiring with other currents.
+- The loop mirror's PMOS alternate MP1 and MP2 in a common-centroid order in one N-well.
+- The trim DAC's 46 units and four dummies sit in two rows of 25 in one N-well, with the fixed
+  units and the weight-8 and weight-4 groups placed mirror-symmetrically in each row and
+  exchanged between the rows, so that each group's centroid lies at the array's centre. The
+  weight-2 and weight-1 groups sit in the three centre columns.
+- M_CG and its replica share the finger and length, side by side, and so do M_SK and its
+  replica.
+
+Capacitance on RFIN
+-------------------
+
+The drawing adds wiring capacitance to RFIN and to the CS gate, which is only a few ohms from
+RFIN at 1.5 GHz through C_C. The extracted netlist holds it, and the ac bench prints the pin's
+conductance and capacitance. The largest drawn terms are the C_C bottom plates on the CS gate
+(Metal5 over the substrate, about 70 fF by the kit's coefficients) and the coupling between
+M_CG's RFIN and OUTP columns (about 35 fF), which lowers the input capacitance because OUTP
+moves in phase with RFIN. No metal runs under the C_C array.
 
 Supply and substrate
 --------------------
 
-Every device has the generator's guard ring, tied to VSS for NMOS and rppd and to VDD for
-PMOS in the core. The switch PMOS of the trim DAC sit in their own N-wells tied to their
-sources. VSS is the only ground of the core, so the substrate is one net.
+Every device has the generator's guard ring, tied to VSS for NMOS and rppd and to VDD for the
+PMOS in the stages' N-wells. The start-up pull-up of the CS loop has no ring of its own and sits
+in the mirror row's N-well between two rings, within 20 um of a tie. The switch PMOS of the
+trim DAC sit in their own N-wells tied to their sources. VSS is the only ground of the core,
+so the substrate is one net.
+
+The CS current returns from the M_CS sources through the shared VSS rail and, in parallel, a
+TopMetal1 strap straight to the VSS trunk, so that it does not move the rail under the CG
+stage's gate capacitors. The CG gate bars of M_CG and its replica are strapped on Metal3
+through rows of Via2 and reach C_CG through a via stack to TopMetal1.
 
 Metal widths
 ------------
 
 The kit allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1 and
-0.4 mA a via. The CS path carries about 6 mA at code 15, so its drain, source and load straps
-are at least 3 um of Metal3 or Metal4 with at least 16 vias at each change of layer. The CG
-path carries about 1.3 mA at ss_hot and uses 1 um straps. The supply rails are 4 um of Metal4.
+0.4 mA a via (Via1 to Via4). The CS current reaches about 8 mA at ff, 85 C and 1.32 V and
+code 15, so each M_CS half has 3 um bars with a via array on every column, and OUTN leaves on
+5 um of Metal5. The load row draws up to 10 mA from VDD through 5 um of Metal4. Every joint on
+the CS and load paths is a via array.

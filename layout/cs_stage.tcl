@@ -43,13 +43,8 @@ proc gate_pads {name} {
     rect metal2 [expr {$xg - 0.2}] [expr {$yb - 0.445}] [expr {$xg + 0.2}] [expr {$yb - 0.1}]
 }
 
-# end points of recorded bars and ports
+# recorded port or box
 proc at {name port} { return $::port_at($name,$port) }
-proc bar_x {name which side} {
-    lassign [at $name $which] x1 y x2
-    return [expr {$side eq "left" ? $x1 : $x2}]
-}
-proc bar_y {name which} { return [lindex [at $name $which] 1] }
 
 # guard rings to their rail: NMOS to vss, PMOS to vdd, through a Metal1 spur
 proc ring_down {name} {
@@ -417,7 +412,6 @@ foreach name {dn1 dn2} {
 }
 
 # loop gates: row 1 bottom gate bars joined on vgn, row 2 top gate bars on vcas
-set bottom_gate [expr {2 * [lindex [at mn2a box] 1] + [lindex [at mn2a box] 3] - [lindex [at mn2a box] 3] - [lindex [at mn2a G] 1] + [lindex [at mn2a box] 3]}]
 lassign [at mn2a box] x1 y1 x2 y2
 set yg_bottom [expr {$y1 + $y2 - [lindex [at mn2a G] 1]}]
 lassign [at mn2d box] u1 v1 u2 v2

@@ -96,20 +96,36 @@ At ss_hot one sample in 100 needed code 15, the end of the range.
 
 | Block | File | Design |
 |---|---|---|
-| CG stage | cells/cg_stage.spice | M_CG 300 um by 0.2 um, rppd load R_L near 280 ohm, degenerated NMOS sink at the source, gate bias from a 1/20 replica |
-| CS stage | cells/cs_stage.spice | M_CS 320 um by 0.13 um with an equal cascode, about 4.2 mA at code 8, 10 pF C_C from RFIN, 10 kohm R_G from the 1/5 replica, three R_L units, 0.3 pF at OUTN to match the OUTP pole, own constant-gm loop of CS-type devices with its start-up |
+| CG stage | cells/cg_stage.spice | M_CG 300 um by 0.2 um, rppd load R_L near 280 ohm, degenerated NMOS sink at the source, gate bias from a 1/20 replica, 11 pF of gate decoupling in eight MIM units |
+| CS stage | cells/cs_stage.spice | M_CS 320 um by 0.13 um with an equal cascode, about 4.2 mA at code 8, 10 pF C_C from RFIN in eight MIM units, 10 kohm R_G from the 1/5 replica, three R_L units, 0.3 pF at OUTN to match the OUTP pole, own constant-gm loop of CS-type devices with its start-up |
 | Trim DAC | cells/trim_dac.spice | 16 fixed and 16, 8, 4, 2 switched PMOS units (16 + 2 x code) into the CS replica, gates from the CS loop, inverters inside |
-| Core | cells/nc_core.spice | CG stage, CS stage and trim DAC, the part to be drawn |
+| Core | cells/nc_core.spice | CG stage, CS stage and trim DAC, drawn in layout/nc_core.tcl (doc/layout.rst) |
 | Bias | cells/bias.spice | Constant-gm cell (1:4 NMOS at 2 um, rppd resistor, cascoded), start-up, 25 uA units on VBP |
 | Test attenuator | cells/test_atten.spice | R_INJ of 1.36 kohm rppd, NMOS switch, DC block, 1/11 tap for the reference detector |
 | Detectors | cells/detectors.spice | Three AC-coupled NMOS source-follower envelope detectors in weak inversion with a hold capacitor and two RC sections, sharing one gate-bias replica and one sink reference, off when TEST_EN is low |
-| Top | cells/irinc.spice | The macro with estimated wire loads |
+| Top | cells/irinc.spice | The macro, with estimated wire loads between the blocks |
 
 The CS stage takes its bias from its own constant-gm loop rather than from the global bias.
 The loop is built from slices of the CS device at the same length and current density, so the
 CS transconductance follows an rppd resistor over temperature as the CG path's gain does, and
 a code trimmed at 27 C still holds at -20 and 85 C. The reasons for this and for n = 3 are in
 doc/design_notes.rst.
+
+## Layout of the core
+
+The core (both stages, their loads and the trim DAC) is drawn in Magic from the kit's device
+generators by `layout/nc_core.tcl`, which places the three stage cells that
+`layout/cg_stage.tcl`, `layout/cs_stage.tcl` and `layout/trim_dac.tcl` draw, and wires them
+with explicit straps. It is about 245 um by 280 um. `make layout` writes
+`build/gds/nc_core.gds`, which sign-off checks for DRC and LVS and extracts for every
+simulation of the core. The floorplan, the matching and the metal widths are in
+doc/layout.rst. The picture below is made from that GDS by `make layout-plot`
+(layout/plot.py).
+
+![Core layout](doc/nc_core_layout.png)
+
+The estimated wire loads are gone from the three drawn cells, and the extraction now gives
+them. The bias cell, the test attenuator and the detectors stay schematic.
 
 ## Trim and test procedure
 
@@ -134,27 +150,35 @@ tester-constants` generates at tt.
 
 ## Building and testing
 
-You need ngspice (45), Tcl 8.6, make, the IHP SG13G2 kit under PDK_ROOT, and the sign-off
-command `signoff`, which is not part of this repository. `signoff` runs the benches at every
+You need ngspice (45), Tcl 8.6, make, Magic, Netgen, KLayout with its Python module (in
+`$PYTHON_EXE`, by default /opt/eda/bin/python3), the IHP SG13G2 kit under PDK_ROOT, and the
+sign-off command `signoff`, which is not part of this repository. `signoff` runs the benches at every
 corner and holds each figure to the specification. Only a last line of SIGNOFF PASS means
 signed off; SIGNOFF OPEN means that everything that fails is on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make` | Main benches at tt, with a table of their figures |
-| `make test` | Unit tests of the tester code and of the benches' measurements, then `signoff run` on every configuration in signoff/ (the CI command) |
+| `make test` | Unit tests of the tester code and of the benches' measurements, the core layout, then `signoff run` on every configuration in signoff/ (the CI command) |
+| `make layout` | Draws the core into build/gds/nc_core.gds |
+| `make layout-plot` | Redraws doc/nc_core_layout.png from the layout |
+| `make noise-share` | CG device's share of output noise at tt, with the core as schematic |
 | `make iip3` | Two-tone intercept at tt |
 | `make crossings` | Shortest bench of each block at the crossings of the specification's ranges |
 | `make mismatch` | Trim bench with 100 mismatch samples at tt and ss_hot |
 | `make tester-constants` | Regenerates tester/typical.tcl |
 
 To run one bench at one corner while designing, use `signoff sim signoff/irinc.toml BENCH
---corner tt`.
+--corner tt`. signoff/irinc.toml simulates the macro with the core extracted from its layout
+(capacitance only) and the other blocks as schematics; add `--schematic` to simulate the core's
+schematic instead. signoff/nc_core.toml (kind analog) checks the drawn core alone: DRC, LVS, the
+extraction with resistance and capacitance, and the core_gain row.
 
 | Bench | Deck or command | Figures |
 |---|---|---|
 | ac | benches/ac.sp | gain_min_db, s11_max_db, trim code, code 8 imbalance, balun phase error, conductance and capacitance of the RFIN pin without the pad |
-| noise | benches/noise.sp | nf_max_db, CG device's share of output noise |
+| noise | benches/noise.sp | nf_max_db, nf at 0.2, 1 and 1.5 GHz |
+| noise_share | benches/noise_share.sp | CG device's share of output noise, with the core as schematic (no row) |
 | p1db | benches/p1db.sp | ip1db_dbm |
 | power | benches/power.sp | power_mw |
 | iip3 | benches/iip3.sp | iip3_dbm |
@@ -163,6 +187,7 @@ To run one bench at one corner while designing, use `signoff sim signoff/irinc.t
 | trim | tester/trim.tcl trim | imbalance_db from the output amplitudes with the code held at the temperature and supply extremes, imbalance_untrimmed_db |
 | detector | tester/trim.tcl detector | gain_error_db of the detector estimate |
 | detector_match | benches/detector_match.sp | mismatch_pct of the three detectors |
+| core | benches/core.sp, in signoff/nc_core.toml | gain_db of the drawn core alone at code 8, between the bias cell and the mixer load |
 
 The benches of the whole macro (ac, noise, p1db, power, iip3 and whole) share the trim search
 in benches/trim_search.ctl and the check of the stage currents in benches/stage_currents.ctl,
@@ -177,3 +202,4 @@ benches/operating_point.spice lead the operating point to the intended state.
   test that covers it.
 - doc/design_notes.rst: each design failure met, with its cause and fix, and the cost of the
   simulations.
+- doc/layout.rst: the drawn core, its floorplan, matching and metal widths.
