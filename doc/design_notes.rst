@@ -225,7 +225,7 @@ These were tried on the schematic at ss_hot:
   0.43 dB, against 0.13 to 0.34 dB for the landed core.
 
 The trim residual is the row with the least margin after S11, so the landed sizes were kept.
-The drawn core gives -8.27 dB at ss_hot (ac bench, extracted core, C only), inside the -8 dB
+The drawn core gives -8.26 dB at ss_hot (signoff run, extracted core, C only), inside the -8 dB
 limit but short of the -9 dB aim. Reaching the aim needs the CG output conductance taken out
 of the match, for example a lower R_L with a changed load ratio, which moves the noise and the
 balance, and is left open.
@@ -295,8 +295,14 @@ gave 14.6 dB of core gain at tt against 17.4 dB, and 5.95 mA of core current aga
   length with a via array.
 
 With these changes the core gain on the RC extraction is 16.7 dB at tt (core bench). The
-balance still moves: the ac bench on the RC extraction at tt chooses code 4 where the C-only
-extraction chooses code 7. The core's own configuration extracts resistance, but the macro's
+rest is still there. The ac bench on the RC extraction at tt chooses code 4 where the C-only
+extraction chooses code 7, with 1.55 dB at code 8, a lowest gain of 14.71 dB against 16.21 dB,
+S11 of -8.93 dB against -9.02 dB, a phase error of up to 5.64 degrees against 1.11 degrees and
+an input conductance of 14.1 to 15.8 mS against 16.3 to 17.9 mS (``signoff sim`` ac at tt with
+``parasitics = "rc"`` on the core). The solved network from RFIN to M_CG's source terminals is
+still about 6 ohm, and full via coverage on M_CG's columns did not lower it, so the remaining
+resistance lies in the device's own contacts and columns or in the vias to TopMetal1, which
+were not resolved further. The core's own configuration extracts resistance, but the macro's
 configuration keeps the C-only extraction, because the trim bench's 80 mismatch samples would
 not fit the CI time with the RC netlist (one AC bench run took minutes rather than seconds).
 The macro rows therefore do not see the remaining resistance.
@@ -307,3 +313,22 @@ Cost of the extracted core in CI
 With the extracted core each trim transient takes about three times as long as on the
 schematic, and ``signoff run signoff/irinc.toml`` took about 35 minutes on 8 cores instead of
 10. The trim bench's 80 samples take most of it.
+
+Imbalance after trim on the extracted core
+------------------------------------------
+
+With the core extracted (capacitance only) the trim bench gave 0.16 to 0.45 dB at tt for 19
+of its 20 mismatch samples, but sample 13 reached 0.52 dB at -20 C and 1.08 V with its code
+held, and 0.518 dB at ss_cold (signoff run). The first drawing of the core, before its output
+and supply routes were widened and its loop wiring was moved, had met the limit in every
+sample. Sample 13 is 0.86 dB out at code 8. The tester chose code 6 at 27 C and 1.2 V, which
+leaves 0.20 dB there, because codes 5 and 6 lie 0.39 dB apart by the detectors, and the
+balance then drifts by 0.32 dB at -20 C and 1.08 V. The extracted core balances about one code
+lower than the schematic (code 7 against 8 at tt), where the steps are larger, so half a step
+and the cold drift together reach the limit. Finer steps near the balance point (more units a
+code) or a lower cold drift of the CS path against the CG path would restore the margin; it
+is not mended, and both imbalance rows stand in signoff/pending.
+
+The same sample also stopped the tt run once, because ngspice wrote a note about gmin stepping
+into the middle of a reading and the tester refused the garbled line. The tester now keeps
+ngspice's notes apart from its readings.

@@ -170,7 +170,7 @@ V1 to V5 are the faults that it showed.
        tried (design notes, input match). The best of them reached -8.56 dB at ss_hot but
        raised the trim residual to 0.43 to 0.48 dB of the 0.5 dB limit, so the landed sizes
        stay. The drawn core was kept free of metal under C_C and RFIN. The aim of -9 dB at
-       every corner on the extracted core is not met (-8.27 dB at ss_hot). Meeting it needs
+       every corner on the extracted core is not met (-8.26 dB at ss_hot). Meeting it needs
        the CG output conductance taken out of the match, for example a lower R_L with a new
        load ratio.
      - s11 row at every corner on the extracted core; the ac bench prints Re(Y_in) and the
@@ -204,7 +204,7 @@ V1 to V5 are the faults that it showed.
      - The ac bench prints the phase error over the band and at 0.2, 1 and 1.5 GHz. The drawn
        outputs carry 68 fF (OUTP) and 137 fF (OUTN) of wiring, not equal, because the phase
        depends on each node's sensitivity rather than on equal capacitance (F3). The worst
-       phase error on the extracted core is 3.85 degrees at ss_hot.
+       phase error on the extracted core is 4.33 degrees at ss_hot (signoff run, C only).
      - ac bench (reported, no row).
 
 Review of the floorplan

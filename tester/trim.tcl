@@ -56,16 +56,22 @@ proc ngspice_run {name body} {
     incr run_count
     set deck "$name.sp"
     set log "$name.log"
+    set notes "$name.notes"
     set handle [open $deck w]
     puts -nonewline $handle $body
     close $handle
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
+
+    # keep ngspice's notes apart, because a note written mid-line garbled a reading
+    if {[catch {exec ngspice -b $deck > $log 2> $notes} message]} {
         error "ngspice failed on $deck (see $log): $message"
     }
     set handle [open $log]
     set text [read $handle]
     close $handle
-    if {[regexp -line {^.*(Error|error:|Simulation interrupted|timestep too small).*$} $text line]} {
+    set handle [open $notes]
+    set noted [read $handle]
+    close $handle
+    if {[regexp -line {^.*(Error|error:|Simulation interrupted|timestep too small).*$} "$text\n$noted" line]} {
         error "ngspice reported a fault in $deck: $line"
     }
     return $text

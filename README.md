@@ -23,55 +23,66 @@ attenuator and three matched envelope detectors. The macro contains no logic.
 
 ## Results
 
-All figures come from the schematic (kit devices with estimated wire loads; no layout is
-drawn yet). Each names its run. "signoff run" is `signoff run signoff/irinc.toml` with the
-corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V,
--20 C). Every bench trims at 27 C and 1.2 V with the corner's process, as the tester does, and
-holds that code at the corner's temperature and supply.
+The core is drawn, and every figure of the macro below comes from the macro with the core
+extracted from its layout (capacitance only) and the bias cell, the test attenuator and the
+detectors as schematics. "signoff run" is `signoff run signoff/irinc.toml` with the corners tt
+(1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C).
+Every bench trims at 27 C and 1.2 V with the corner's process, as the tester does, and holds
+that code at the corner's temperature and supply.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Gain, lowest from 0.2 to 1.5 GHz | at least 11 dB | 16.73 | 16.25 | 16.31 | 17.23 |
-| Noise figure, highest in the band | at most 3.8 dB | 2.91 | 3.33 | 2.61 | 2.56 |
-| S11, highest in the band | at most -8 dB | -9.13 | -8.41 | -8.92 | -9.61 |
-| Input 1 dB compression at 1 GHz | at least -20 dBm | -7.50 | -9.32 | -9.11 | -6.62 |
-| Imbalance after trim, 20 mismatch samples | at most 0.5 dB | 0.13 to 0.34 | 0.00 to 0.34 | 0.01 to 0.38 | 0.01 to 0.21 |
-| Imbalance at code 8, 20 mismatch samples | reported | 0.02 to 0.81 | | | |
-| Detector gain estimate error | at most 1 dB | 0.11 | 0.31 | 0.08 | 0.46 |
-| Power in normal mode | at most 18 mW at tt | 8.82 | | | |
-| Noise figure (stretch) | at most 3.0 dB at tt | 2.91 | | | |
-| IIP3 at 1 GHz (stretch) | at least 0 dBm at tt | +9.48 | | | |
-| Whole macro from a supply ramp, gain at 1 GHz | at least 11 dB | 17.49 | 17.09 | 17.23 | 17.88 |
+| Gain, lowest from 0.2 to 1.5 GHz | at least 11 dB | 16.17 | 15.53 | 15.53 | 16.69 |
+| Noise figure, highest in the band | at most 3.8 dB | 2.98 | 3.45 | 2.72 | 2.61 |
+| S11, highest in the band | at most -8 dB | -8.99 | -8.26 | -8.69 | -9.55 |
+| Input 1 dB compression at 1 GHz | at least -20 dBm | -7.12 | -8.49 | -8.12 | -6.15 |
+| Imbalance after trim, 20 mismatch samples | at most 0.5 dB | 0.16 to 0.52, missed | 0.01 to 0.22 | 0.03 to 0.52, missed | 0.00 to 0.18 |
+| Imbalance at code 8, 20 mismatch samples | reported | 0.01 to 0.69 (19 samples) | | | |
+| Detector gain estimate error | at most 1 dB | 0.19 | 0.28 | 0.01 | 0.56 |
+| Power in normal mode | at most 18 mW at tt | 8.51 | | | |
+| Noise figure (stretch) | at most 3.0 dB at tt | 2.98 | | | |
+| IIP3 at 1 GHz (stretch) | at least 0 dBm at tt | +6.57 | | | |
+| Whole macro from a supply ramp, gain at 1 GHz | at least 11 dB | 17.08 | 16.54 | 16.63 | 17.49 |
 | Start-up, current after ramps over intended | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
 | Detector matching, 20 mismatch samples | at most 1% | 0.03 to 0.23 | | | |
+| Core gain at 1 GHz, code 8, core alone (RC extraction) | at least 11 dB | 16.73 | 16.19 | 16.37 | 17.12 |
 | Model gain against transistors | at most 0.5 dB | not built | | | |
 
-Every figure above is from one signoff run of the schematic. The imbalance after trim is
-judged with the code that the tester chose at 27 C and 1.2 V held at the corner; at tt the
-trim bench also holds it at -20 and 85 C with 1.08 and 1.32 V. The balancing codes of the 80
-mismatch samples lay between 7 and 12, and the tester rejected none. The run took 10 min of
-wall time and 75 min of CPU on 8 cores.
+The figures come from one signoff run of the macro and one of the core
+(`signoff run signoff/nc_core.toml`, which also passed DRC, LVS and both planted faults and
+ended SIGNOFF PASS). The imbalance after trim is judged with the code that the tester chose at
+27 C and 1.2 V held at the corner; at tt the trim bench also holds it at -20 and 85 C with 1.08
+and 1.32 V. It misses the limit in one mismatch sample (sample 13, 0.52 dB at -20 C and 1.08 V
+at tt and 0.518 dB at ss_cold) and stands in signoff/pending; at tt that sample's reading
+stopped on a garbled ngspice line in the signoff run, and its 0.52 dB comes from rerunning
+its output deck (the tester has been mended since). The balancing codes lay between 6 and 9
+and the tester rejected none. The macro run took 33 min of wall time on 8 cores, with other runs sharing the machine, most
+of it in the trim bench.
+
+The macro rows run on the C-only extraction of the core. An RC extraction moves the balance
+by about three codes at tt; the figures are in doc/design_notes.rst and the item stays open.
 
 Rows still open, with their reasons, are listed in signoff/pending, which CI prints.
 
 ## Crossings
 
 `make crossings` runs the shortest bench of each block once at the crossings of the
-specification's ranges, outside CI. Its last run on the final schematic met every row:
+specification's ranges, outside CI. Its last run, with the core extracted (capacitance only),
+met every row:
 
 | Crossing | Corner | Core (ac): lowest gain, S11 | Bias and core start-up | Detector gain error |
 |---|---|---|---|---|
-| slow and cold | ss, -20 C, 1.08 V | 16.31 dB, -8.92 dB | 1.000 | 0.08 dB |
-| slow and cold, high supply | ss, -20 C, 1.32 V | 16.95 dB, -9.40 dB | 1.000 | 0.26 dB |
-| fast and hot, low supply | ff, 85 C, 1.08 V | 16.62 dB, -8.60 dB | 1.000 | 0.41 dB |
-| slow transistors, fast passives | ss, 85 C, 1.08 V, res and cap bcs | 16.34 dB, -8.86 dB | 1.000 | 0.59 dB |
-| fast transistors, slow passives | ff, -20 C, 1.32 V, res and cap wcs | 16.88 dB, -9.25 dB | 1.000 | 0.25 dB |
+| slow and cold | ss, -20 C, 1.08 V | 15.53 dB, -8.69 dB | 1.000 | 0.01 dB |
+| slow and cold, high supply | ss, -20 C, 1.32 V | 16.14 dB, -9.17 dB | 1.000 | 0.16 dB |
+| fast and hot, low supply | ff, 85 C, 1.08 V | 16.17 dB, -8.56 dB | 1.000 | 0.45 dB |
+| slow transistors, fast passives | ss, 85 C, 1.08 V, res and cap bcs | 15.89 dB, -8.72 dB | 1.000 | 0.63 dB |
+| fast transistors, slow passives | ff, -20 C, 1.32 V, res and cap wcs | 16.24 dB, -9.06 dB | 1.000 | 0.15 dB |
 
 ## Longer mismatch sweep
 
 `make mismatch` runs the trim bench with 100 fixed-seed mismatch samples at tt and at ss_hot,
-outside CI. Its last run on the final schematic met the imbalance limit in every sample and
-rejected none:
+outside CI. Its last complete run was on the schematic, before the core was drawn, and met the
+imbalance limit in every sample and rejected none:
 
 | Corner | Imbalance after trim | Imbalance at code 8 | Chosen codes |
 |---|---|---|---|
