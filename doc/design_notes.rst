@@ -311,8 +311,10 @@ Cost of the extracted core in CI
 --------------------------------
 
 With the extracted core each trim transient takes about three times as long as on the
-schematic, and ``signoff run signoff/irinc.toml`` took about 35 minutes on 8 cores instead of
-10. The trim bench's 80 samples take most of it.
+schematic, and ``signoff run signoff/irinc.toml`` took about 32 minutes on 8 cores instead of
+10, with other runs sharing the machine. The trim bench's 80 samples take most of it, so CI
+takes about 40 minutes by that estimate, over the 30 minutes it aims at. A clean clone's ``.ci/run`` took 69
+minutes while ``make mismatch`` shared the machine.
 
 Imbalance after trim on the extracted core
 ------------------------------------------

@@ -17,7 +17,7 @@ between the blocks in ``cells/irinc.spice``.
 Floorplan
 ---------
 
-The core is about 245 um wide and 280 um tall. The three stage cells are stacked from bottom
+The core is about 250 um wide and 280 um tall. The three stage cells are stacked from bottom
 to top (trim DAC, CS stage, CG stage), each with a 4 um Metal4 supply rail along its top and
 bottom edges. Neighbouring cells overlap on the rail that they share (VDD between the DAC and
 the CS stage, VSS between the CS and CG stages). Both supplies run up the right edge as 6 um

@@ -37,7 +37,7 @@ that code at the corner's temperature and supply.
 | S11, highest in the band | at most -8 dB | -8.99 | -8.26 | -8.69 | -9.55 |
 | Input 1 dB compression at 1 GHz | at least -20 dBm | -7.12 | -8.49 | -8.12 | -6.15 |
 | Imbalance after trim, 20 mismatch samples | at most 0.5 dB | 0.16 to 0.52, missed | 0.01 to 0.22 | 0.03 to 0.52, missed | 0.00 to 0.18 |
-| Imbalance at code 8, 20 mismatch samples | reported | 0.01 to 0.69 (19 samples) | | | |
+| Imbalance at code 8, 20 mismatch samples | reported | 0.01 to 0.89 | | | |
 | Detector gain estimate error | at most 1 dB | 0.19 | 0.28 | 0.01 | 0.56 |
 | Power in normal mode | at most 18 mW at tt | 8.51 | | | |
 | Noise figure (stretch) | at most 3.0 dB at tt | 2.98 | | | |
@@ -48,16 +48,15 @@ that code at the corner's temperature and supply.
 | Core gain at 1 GHz, code 8, core alone (RC extraction) | at least 11 dB | 16.73 | 16.19 | 16.37 | 17.12 |
 | Model gain against transistors | at most 0.5 dB | not built | | | |
 
-The figures come from one signoff run of the macro and one of the core
-(`signoff run signoff/nc_core.toml`, which also passed DRC, LVS and both planted faults and
+The figures come from the last CI run on a clean clone, which ran `signoff run` on the macro
+and on the core (`signoff/nc_core.toml`, which also passed DRC, LVS and both planted faults and
 ended SIGNOFF PASS). The imbalance after trim is judged with the code that the tester chose at
 27 C and 1.2 V held at the corner; at tt the trim bench also holds it at -20 and 85 C with 1.08
 and 1.32 V. It misses the limit in one mismatch sample (sample 13, 0.52 dB at -20 C and 1.08 V
-at tt and 0.518 dB at ss_cold) and stands in signoff/pending; at tt that sample's reading
-stopped on a garbled ngspice line in the signoff run, and its 0.52 dB comes from rerunning
-its output deck (the tester has been mended since). The balancing codes lay between 6 and 9
-and the tester rejected none. The macro run took 33 min of wall time on 8 cores, with other runs sharing the machine, most
-of it in the trim bench.
+at tt and 0.518 dB at ss_cold) and stands in signoff/pending. The balancing codes lay between
+6 and 9 and the tester rejected none. In an earlier run that shared the machine with other
+work, the macro's sign-off took 32 minutes of wall time on 8 cores, most of it in the trim
+bench, so CI as a whole takes about 40 minutes by that estimate, over its 30-minute aim.
 
 The macro rows run on the C-only extraction of the core. An RC extraction moves the balance
 by about three codes at tt; the figures are in doc/design_notes.rst and the item stays open.
@@ -81,15 +80,19 @@ met every row:
 ## Longer mismatch sweep
 
 `make mismatch` runs the trim bench with 100 fixed-seed mismatch samples at tt and at ss_hot,
-outside CI. Its last complete run was on the schematic, before the core was drawn, and met the
-imbalance limit in every sample and rejected none:
+outside CI. Its last run, with the core extracted (capacitance only), gave:
 
-| Corner | Imbalance after trim | Imbalance at code 8 | Chosen codes |
-|---|---|---|---|
-| tt | 0.11 to 0.41 dB | 0.00 to 1.26 dB | 5 to 13 |
-| ss_hot | 0.00 to 0.34 dB | 0.00 to 1.49 dB | 6 to 15 |
+| Corner | Imbalance after trim | Imbalance at code 8 | Chosen codes | Rejected |
+|---|---|---|---|---|
+| tt | 0.11 to 0.52 dB, 1 sample of 100 over 0.5 dB | 0.00 to 0.89 dB | 6 to 9 | none |
+| ss_hot | 0.00 to 0.25 dB | 0.00 to 0.86 dB, one reading of 86.7 dB not trusted | 6 to 10 | none |
 
-At ss_hot one sample in 100 needed code 15, the end of the range.
+The sample over the limit at tt is sample 13, the same one that misses in the signoff run. At
+ss_hot sample 45 read 86.7 dB at code 8. Its tester chose code 8, so its two output runs at
+code 8 (before and after the search) wrote the same files, and the first reading could not be
+checked afterwards; that figure is not trusted and the tester item stands in signoff/pending.
+The last run on the schematic, before the core was drawn, met the limit in every sample (0.11
+to 0.41 dB at tt and 0.00 to 0.34 dB at ss_hot).
 
 ## Ports
 
@@ -127,7 +130,7 @@ doc/design_notes.rst.
 The core (both stages, their loads and the trim DAC) is drawn in Magic from the kit's device
 generators by `layout/nc_core.tcl`, which places the three stage cells that
 `layout/cg_stage.tcl`, `layout/cs_stage.tcl` and `layout/trim_dac.tcl` draw, and wires them
-with explicit straps. It is about 245 um by 280 um. `make layout` writes
+with explicit straps. It is about 250 um by 280 um. `make layout` writes
 `build/gds/nc_core.gds`, which sign-off checks for DRC and LVS and extracts for every
 simulation of the core. The floorplan, the matching and the metal widths are in
 doc/layout.rst. The picture below is made from that GDS by `make layout-plot`
