@@ -1,6 +1,6 @@
 * Operating point of the macro benches
 
-* bias loops, outputs and CS cascode near their intended state
+* bias loops, the core's own bias nets and the outputs near their intended state
 * Without these the operating point was found only by source stepping, so a wrong state could pass unseen.
 * Nodes that hang from the supply are given from {vdd}, as in the start-up bench.
 .nodeset v(xdut.xbias.vpc)={vdd-0.53} v(xdut.xbias.vgn)=0.5 v(xdut.xbias.vcas)=0.65 v(xdut.vbp)={vdd-0.62}

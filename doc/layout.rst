@@ -71,11 +71,12 @@ Capacitance on RFIN
 -------------------
 
 The drawing adds wiring capacitance to RFIN and to the CS gate, which is only a few ohms from
-RFIN at 1.5 GHz through C_C. The extracted netlist holds it, and the ac bench prints the pin's
-conductance and capacitance. The largest drawn terms are the C_C bottom plates on the CS gate
-(Metal5 over the substrate, about 70 fF by the kit's coefficients) and the coupling between
-M_CG's RFIN and OUTP columns (about 35 fF), which lowers the input capacitance because OUTP
-moves in phase with RFIN. No metal runs under the C_C array.
+RFIN at 1.5 GHz through C_C. ``signoff extract signoff/nc_core.toml nc_core`` (capacitance
+only) gives 103 fF of wiring on RFIN, 127 fF on the CS gate, 68 fF on OUTP and 137 fF on OUTN.
+The CG cell alone, extracted the same way, put 35 fF of it between M_CG's RFIN and OUTP
+columns, which lowers the input capacitance because OUTP moves in phase with RFIN. The ac
+bench prints the pin's conductance and capacitance at 0.2, 1 and 1.5 GHz. No metal runs under
+the C_C array.
 
 Supply and substrate
 --------------------
