@@ -8,7 +8,7 @@ CONFIG := signoff/irinc.toml
 MAIN_BENCHES := ac noise p1db power whole startup
 BUILD := build
 
-.PHONY: all typical test unit pending signoff layout layout-plot noise-share iip3 crossings mismatch tester-constants clean
+.PHONY: all typical test unit pending signoff layout extract layout-plot noise-share iip3 crossings mismatch macro-rc tester-constants clean
 
 all: typical
 
@@ -39,7 +39,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit pending layout signoff
+test: unit pending layout extract signoff
 
 # Core layout from its Magic script, with the rppd EXTBlock layer added
 layout:
@@ -50,6 +50,12 @@ layout:
 	@test -s $(BUILD)/layout/nc_core.gds || { echo "layout: no GDS written, see $(BUILD)/layout/magic.log" >&2; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/nc_core.gds
 	cp $(BUILD)/layout/nc_core.gds $(BUILD)/gds/nc_core.gds
+
+# Magic's extraction of the core, matched to the schematic, with the fingers of each
+# device merged into one instance for the macro benches
+extract: layout
+	$(SIGNOFF) extract $(CONFIG) nc_core -D core_extraction= --out $(BUILD)/signoff/extract --to $(BUILD)/extracted/magic
+	tclsh layout/merge_parallel.tcl $(BUILD)/extracted/magic/nc_core.spice $(BUILD)/extracted/nc_core_merged.spice
 
 # Picture of the core layout for the documents; rewrites doc/nc_core_layout.png
 layout-plot: layout
@@ -74,6 +80,10 @@ mismatch:
 		$(SIGNOFF) sim $(CONFIG) trim --corner $$corner --samples 100 --out $(BUILD)/mismatch/$$corner \
 			| tee $(BUILD)/mismatch/$$corner.txt || exit 1; \
 	done
+
+# AC bench at tt with Magic's extraction of the core with resistance, outside CI
+macro-rc:
+	$(SIGNOFF) sim $(CONFIG) ac --corner tt -D core_extraction= -D core_parasitics=rc --out $(BUILD)/macro-rc
 
 # Tester constants at typical; rewrites tester/typical.tcl
 tester-constants:

@@ -2,8 +2,8 @@
 
 .subckt trim_dac trim3 trim2 trim1 trim0 vbp idac vdd vss
 * junction areas are left to the kit model (as/ad unset)
-* Code c gives 16 + 2c units, so code 8 is 32 units. The CS gm grows more slowly than its current,
-* and at 1 unit a step 4% of slow-corner parts lay beyond code 15, hence the wide steps.
+* Code c gives 24 + c units, so a step near balance is about 0.1 to 0.2 dB. The extracted core balances
+* near code 6 at tt and near code 8 at ss, and mismatch moves the balance by up to about 8 units.
 
 * fixed units
 XMF1 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2    ; exactly the bias unit, repeated so each draws its own mismatch
@@ -22,8 +22,16 @@ XMF13 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMF14 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMF15 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMF16 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMF17 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMF18 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMF19 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMF20 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMF21 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMF22 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMF23 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+XMF24 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
-* switched units, weight 8 (16 units)
+* switched units, weight 8 (8 units)
 XMB3_1 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMB3_2 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMB3_3 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
@@ -32,40 +40,25 @@ XMB3_5 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMB3_6 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMB3_7 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMB3_8 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMB3_9 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMB3_10 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMB3_11 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMB3_12 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMB3_13 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMB3_14 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMB3_15 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMB3_16 node3 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
-* switched units, weight 4 (8 units)
+* switched units, weight 4 (4 units)
 XMB2_1 node2 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMB2_2 node2 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMB2_3 node2 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMB2_4 node2 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMB2_5 node2 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMB2_6 node2 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMB2_7 node2 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMB2_8 node2 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
-* switched units, weight 2 (4 units)
+* switched units, weight 2 (2 units)
 XMB1_1 node1 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMB1_2 node1 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMB1_3 node1 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMB1_4 node1 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
-* switched units, weight 1 (2 units)
+* switched units, weight 1 (1 unit)
 XMB0_1 node0 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XMB0_2 node0 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
 * steer bit 3 into idac or dump it to vss
 * Switch bulks sit on their own sources in separate wells to avoid body effect with idac up to 0.75 V.
 XMINVP3 trimb3 trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; static input, minimum inverter
 XMINVN3 trimb3 trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; static input, minimum inverter
-XMON3 idac trimb3 node3 node3 sg13_lv_pmos w=64u l=0.13u ng=16    ; 4 um a unit, about 70 mV drop at tt and 100 mV at ss_cold
+XMON3 idac trimb3 node3 node3 sg13_lv_pmos w=64u l=0.13u ng=16    ; 8 um a unit, half the drop of 4 um (68 mV at tt and 104 mV at ss_cold)
 XMOFF3 vss trim3 node3 node3 sg13_lv_pmos w=64u l=0.13u ng=16    ; same as the on switch so the node barely moves
 
 * steer bit 2 into idac or dump it to vss

@@ -310,27 +310,73 @@ The macro rows therefore do not see the remaining resistance.
 Cost of the extracted core in CI
 --------------------------------
 
-With the extracted core each trim transient takes about three times as long as on the
-schematic, and ``signoff run signoff/irinc.toml`` took about 32 minutes on 8 cores instead of
-10, with other runs sharing the machine. The trim bench's 80 samples take most of it, so CI
-takes about 40 minutes by that estimate, over the 30 minutes it aims at. A clean clone's ``.ci/run`` took 69
-minutes while ``make mismatch`` shared the machine.
+With the extracted core each trim transient took about 21 s against 7 s on the schematic,
+and ``signoff run signoff/irinc.toml`` took about 32 minutes on 8 cores instead of 10. The
+trim bench's 80 samples took most of it, and a clean clone's ``.ci/run`` took 36 minutes in
+CI, over the 30 minutes that it aims at. Nearly all of a transient's time was spent
+evaluating the transistors (18.5 of 20.5 s of analysis in one detector reading), because Magic
+writes every finger of a drawn device as its own instance: 427 transistor instances in the
+core, where the schematic had 95.
+
+``make extract`` now merges the fingers that share their four nets, their model and their
+geometry into one instance with m (layout/merge_parallel.tcl), which leaves 65 instances and
+every capacitor of Magic's extraction, and the macro's configuration simulates that netlist.
+Without mismatch, one detector reading at tt gave the same three levels to 13 uV (0.003%) on
+both netlists, and it took 5.8 s against 21.4 s. The trim bench at tt and ss_cold with 20
+samples each took 3 min 10 s on 8 cores.
+
+The merge changes the mismatch. The kit draws a length and a width offset for each instance
+that do not shrink with m, as it does for a schematic device with many fingers, while the
+per-finger netlist averages them over the fingers. A 10 um by 0.13 um NMOS at m = 8 spread its
+current by 3.4% (sigma, 30 seeds) against 2.0% for eight separate fingers. The merged netlist
+therefore carries the schematic's mismatch, which is the wider of the two. Over 100 samples at
+tt the untrimmed imbalance reached 1.24 dB on the merged netlist against 0.89 dB on the
+per-finger netlist (``make mismatch``, each with its own DAC of the time).
 
 Imbalance after trim on the extracted core
 ------------------------------------------
 
-With the core extracted (capacitance only) the trim bench gave 0.16 to 0.45 dB at tt for 19
-of its 20 mismatch samples, but sample 13 reached 0.52 dB at -20 C and 1.08 V with its code
-held, and 0.518 dB at ss_cold (signoff run). The first drawing of the core, before its output
-and supply routes were widened and its loop wiring was moved, had met the limit in every
-sample. Sample 13 is 0.86 dB out at code 8. The tester chose code 6 at 27 C and 1.2 V, which
-leaves 0.20 dB there, because codes 5 and 6 lie 0.39 dB apart by the detectors, and the
-balance then drifts by 0.32 dB at -20 C and 1.08 V. The extracted core balances about one code
-lower than the schematic (code 7 against 8 at tt), where the steps are larger, so half a step
-and the cold drift together reach the limit. Finer steps near the balance point (more units a
-code) or a lower cold drift of the CS path against the CG path would restore the margin; it
-is not mended, and both imbalance rows stand in signoff/pending.
+With the core extracted (capacitance only, per-finger netlist) the trim bench gave 0.16 to
+0.45 dB at tt for 19 of its 20 mismatch samples, but sample 13 reached 0.52 dB at -20 C and
+1.08 V with its code held, and 0.518 dB at ss_cold (signoff run). Sample 13 was 0.86 dB out at
+code 8, and the tester chose code 6 at 27 C and 1.2 V, which left 0.20 dB there, because codes
+5 and 6 lay 0.39 dB apart by the detectors. The balance then drifted by 0.32 dB at -20 C and
+1.08 V. The DAC then gave 16 + 2c units, and the CS gain grows faster than its current at the
+low codes, so the steps below code 8 were twice those above it. The extracted core also
+balances lower than the schematic (code 7 against 8 at tt), where the steps are larger.
 
-The same sample also stopped the tt run once, because ngspice wrote a note about gmin stepping
-into the middle of a reading and the tester refused the garbled line. The tester now keeps
-ngspice's notes apart from its readings.
+The printed imbalance at each held condition showed that the drift is largest at -20 C and
+1.08 V in nearly every sample (0.06 to 0.33 dB over 20 samples at tt, with the residual at
+27 C at most 0.08 dB), while the other four conditions stay under 0.22 dB. So the step, not
+the drift, was the part that could be cut. The DAC now gives 24 + c units with the same unit
+and switches, which halves the step: near balance a step is about 0.1 to 0.2 dB, and the code
+that balances the typical extracted core is 6. The range runs from 0.75 to 1.22 of the old
+code 8 current. This DAC had been left once for a wider range (see "Trim range too narrow for
+slow-corner mismatch"), when the CS loop's NMOS pair still spread the balance by 0.42 dB.
+
+Results with 24 + c units, each on the netlist named:
+
+- per-finger netlist, tt, 20 samples (``signoff sim ... trim -D core_extraction=``): 0.08 to
+  0.33 dB, codes 3 to 9. The part with 0.90 dB at code 8 trims to a residual of 0.004 dB and
+  reaches 0.33 dB at -20 C and 1.08 V.
+- merged netlist, ``make mismatch`` with 100 samples: 0.07 to 0.36 dB at tt with codes 1 to
+  11, and 0.00 to 0.22 dB at ss_hot with codes 1 to 13. The tester rejected no part.
+
+The range is now the narrower margin: one part in 100 needed code 1 at tt and one at ss_hot.
+With 22 + c units (code 8 balanced at tt) one part in 20 needed more than code 15 and was
+rejected, so the fixed part stays at 24 units.
+
+The same sample 13 also stopped the tt run once, because ngspice wrote a note about gmin
+stepping into the middle of a reading and the tester refused the garbled line. The tester now
+keeps ngspice's notes apart from its readings.
+
+Tester output runs that shared a name
+-------------------------------------
+
+When the tester chose code 8, its untrimmed and trimmed output runs both wrote
+``outputs_8``, so the first run's deck and log were gone when ``make mismatch`` read 86.7 dB
+of untrimmed imbalance for ss_hot sample 45. That reading could not be traced. The output runs
+are now named by their stage and code (``outputs_untrimmed_08``, ``outputs_trimmed_08``), and
+the tester's decks take the node sets of the macro benches, so that they start from the same
+operating point. No reading of that size came back in the 200 samples of the next ``make
+mismatch``.

@@ -130,7 +130,8 @@ the DAC units held at every corner that was run.
        The CS loop's small NMOS pair also spread the untrimmed balance by 0.42 dB (sigma).
      - high
      - Loop devices at four times the area; DAC of 16 + 2c units, so code 15 reaches +1.3 to
-       +1.7 dB at ss.
+       +1.7 dB at ss. On the extracted core the DAC went back to 24 + c units for finer steps,
+       with 100 samples at tt and ss_hot inside its range (design notes).
      - imbalance_corners row (trim bench with 20 samples at ss_hot, ss_cold and ff_cold);
        ``make mismatch``.
    * - C2

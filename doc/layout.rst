@@ -60,10 +60,12 @@ Matching
   end, and their cascodes sit above them in the same columns. The loop resistor sits right
   beside the pair, so that its ends and MN1's source share no wiring with other currents.
 - The loop mirror's PMOS alternate MP1 and MP2 in a common-centroid order in one N-well.
-- The trim DAC's 46 units and four dummies sit in two rows of 25 in one N-well, with the fixed
-  units and the weight-8 and weight-4 groups placed mirror-symmetrically in each row and
-  exchanged between the rows, so that each group's centroid lies at the array's centre. The
-  weight-2 and weight-1 groups sit in the three centre columns.
+- The trim DAC's 39 units and eleven dummies sit in two rows of 25 in one N-well. The fixed
+  units and the weight-8 and weight-4 groups are placed mirror-symmetrically in each row and
+  alternate between the rows, so that each group's centroid lies at the array's centre. The
+  weight-2 pair takes the two centre columns, the single weight-1 unit sits one column beside
+  the centre, and dummies fill the rest, two beside the edge dummies of each row and three
+  beside the centre.
 - M_CG and its replica share the finger and length, side by side, and so do M_SK and its
   replica.
 

@@ -125,11 +125,14 @@ via_array via3 $u1 [expr {$y_sk_rfin - $h_sk / 2.0}] $link_right [expr {$y_sk_rf
 rect metal4 $x1 [expr {$y_cg_rfin - $h_cg / 2.0}] $link_right [expr {$y_sk_rfin + $h_sk / 2.0}]
 set y_rfin [expr {($y_cg_rfin + $y_sk_rfin) / 2.0}]
 set x_rfin [expr {($x1 + $link_right) / 2.0}]
-# Arrays rather than single vias, because the CG source current and signal pass here.
-via_array via4 [expr {$x1 + 0.15}] [expr {$y_rfin - 0.45}] [expr {$link_right - 0.15}] [expr {$y_rfin + 0.45}]
-rect metal5 [expr {$x_rfin - 1.1}] [expr {$y_rfin - 0.6}] [expr {$x_rfin + 1.1}] [expr {$y_rfin + 0.6}]
-via_array via5 [expr {$x_rfin - 0.55}] $y_rfin [expr {$x_rfin + 0.55}] $y_rfin
-rect metal6 0 [expr {$y_rfin - 0.85}] [expr {$x_rfin + 1.3}] [expr {$y_rfin + 0.85}]
+# Arrays along the whole link, because the CG source current and signal pass
+# here. One TopVia1 and four Via4 left about 5 ohm in the CG source (RC extraction).
+set y_low [expr {$y_cg_rfin - $h_cg / 2.0}]
+set y_high [expr {$y_sk_rfin + $h_sk / 2.0}]
+via_array via4 [expr {$x1 + 0.15}] [expr {$y_low + 0.15}] [expr {$link_right - 0.15}] [expr {$y_high - 0.15}]
+rect metal5 [expr {$x_rfin - 1.1}] $y_low [expr {$x_rfin + 1.1}] $y_high
+via_array via5 [expr {$x_rfin - 0.55}] [expr {$y_low + 0.5}] [expr {$x_rfin + 0.55}] [expr {$y_high - 0.5}]
+rect metal6 0 [expr {$y_low - 0.25}] [expr {$x_rfin + 1.3}] [expr {$y_high + 0.25}]
 pin rfin metal6 1 $y_rfin
 
 # Double the rfin bar on Metal4 along its whole length, because a few vias at its
@@ -355,13 +358,16 @@ set y_plate [lindex [at ccg1 C1] 1]
 wire metal6 1.64 $x_vbcg $y_up $x_vbcg $y_plate
 
 # Stack vbcg to TopMetal1 right at the gate straps as well, through via arrays
-set x_stack [expr {$x_vbcg + 1.2}]
-rect metal3 $x_vbcg [expr {$y_vbcg - 0.45}] [expr {$x_stack + 0.6}] [expr {$y_vbcg + 0.45}]
+# Two Via3, two Via4 and one TopVia1 here left about 10 ohm between the gate and
+# C_CG (RC extraction), so the stack is 2 um square.
+set x_stack [expr {$x_vbcg + 1.6}]
+rect metal3 $x_vbcg [expr {$y_vbcg - 1.0}] [expr {$x_stack + 1.0}] [expr {$y_vbcg + 1.0}]
 foreach kind {via3 via4} upper {metal4 metal5} {
-    via_array $kind [expr {$x_stack - 0.4}] [expr {$y_vbcg - 0.25}] [expr {$x_stack + 0.4}] [expr {$y_vbcg + 0.25}]
-    rect $upper [expr {$x_stack - 0.6}] [expr {$y_vbcg - 0.45}] [expr {$x_stack + 0.6}] [expr {$y_vbcg + 0.45}]
+    via_array $kind [expr {$x_stack - 0.85}] [expr {$y_vbcg - 0.85}] [expr {$x_stack + 0.85}] [expr {$y_vbcg + 0.85}]
+    rect $upper [expr {$x_stack - 1.0}] [expr {$y_vbcg - 1.0}] [expr {$x_stack + 1.0}] [expr {$y_vbcg + 1.0}]
 }
-via via5 $x_stack $y_vbcg
+via_array via5 [expr {$x_stack - 0.55}] [expr {$y_vbcg - 0.55}] [expr {$x_stack + 0.55}] [expr {$y_vbcg + 0.55}]
+rect metal6 [expr {$x_stack - 1.0}] [expr {$y_vbcg - 1.0}] [expr {$x_stack + 1.0}] [expr {$y_vbcg + 1.0}]
 wire metal6 1.64 $x_stack $y_vbcg $x_stack $y_up
 wire metal6 1.64 $x_vbcg $y_up $x_stack $y_up
 wire metal6 1.64 $x_mu $y_drain $x_mu $y_plate

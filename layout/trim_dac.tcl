@@ -4,11 +4,12 @@ load trim_dac -silent
 set ::top_cell trim_dac
 
 # Unit array, top row first. F is a fixed unit, 3 to 0 the bit groups and D a
-# dummy. Each row mirrors about its centre and the two rows swap F and 3, so
-# every group has its centroid at the array centre.
+# dummy. Each row mirrors about its centre and the rows alternate F and 3, so
+# every group but the single unit of bit 0 has its centroid at the array
+# centre; bit 0 sits one pitch beside it.
 set rows {
-    {D F 3 F 3 2 F 3 F 3 2 1 0 1 2 3 F 3 F 2 3 F 3 F D}
-    {D 3 F 3 F 2 3 F 3 F 2 1 0 1 2 F 3 F 3 2 F 3 F 3 D}
+    {D D F 3 F 2 F 3 F F F 0 1 D F F F 3 F 2 F 3 F D D}
+    {D D 3 F 3 F 2 F F F F D 1 D F F F F 2 F 3 F 3 D D}
 }
 array set net_of {F idac 3 node3 2 node2 1 node1 0 node0 D vdd}
 
@@ -50,7 +51,7 @@ rect metal4 0 0 $width 4
 rect metal4 0 $rail_bottom $width $height
 
 # Place the steering switches, each bit's pair abutted in its own N-well. The
-# on switch carries up to 0.42 mA, so the straps are 0.6 um (1.2 mA).
+# on switch carries up to 0.21 mA, so the straps are 0.6 um (1.2 mA).
 set x 16.5
 foreach bit {3 2 1 0} {
     set nf [expr {2 << $bit}]
@@ -113,6 +114,10 @@ foreach pattern $rows yc $row_y row {a b} gate_side {-1 1} {
     ring_tap $array_right $ys
     wire metal4 0.38 $x0 $ys $array_right $ys
     foreach net {idac node3 node2 node1 node0} {
+        # bit 0 has no unit in the lower row
+        if {[llength $span($net)] < 2} {
+            continue
+        }
         set xs [lsort -real $span($net)]
         set yt [expr {$yc + $track($net)}]
         wire metal4 0.38 [lindex $xs 0] $yt [lindex $xs end] $yt
@@ -165,7 +170,7 @@ foreach bit {3 2 1 0} {
     rect metal3 $left [expr {$ys - 0.3}] $right [expr {$ys + 0.3}]
     ring_tap $shared $ys
 
-    # land the node drop, two vias a layer for 0.42 mA
+    # land the node drop, two vias a layer for 0.21 mA
     set x $m5_x(node$bit)
     wire metal5 0.9 $x [expr {$y_top + $track(node$bit)}] $x $ys
     rect metal4 [expr {$x - 0.45}] [expr {$ys - 0.2}] [expr {$x + 0.45}] [expr {$ys + 0.2}]

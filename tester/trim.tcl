@@ -85,6 +85,7 @@ proc circuit {code} {
         ".include $netlist" \
         ".include [file join $root cells irinc.spice]" \
         ".include [file join $root benches fixtures.spice]" \
+        ".include [file join $root benches operating_point.spice]" \
         "VDD vdd 0 {vdd}" \
         "XBOARD drive rfin rf_board" \
         "XDUT rfin outp outn testin test_en trim3 trim2 trim1 trim0 detp detn detr vdd 0 irinc" \
@@ -125,8 +126,9 @@ proc read_detectors {code tone} {
     return [procedure::parse_readings [ngspice_run $name $body] {detp detn detr}]
 }
 
-# Measure the outputs' 1 GHz amplitudes in normal mode at each condition
-proc measure_outputs {code conditions} {
+# Measure the outputs' 1 GHz amplitudes in normal mode at each condition. The
+# stage names the run, so the untrimmed and trimmed runs of one code keep their own files.
+proc measure_outputs {stage code conditions} {
     set body "Irinc output amplitudes\n[circuit $code]\n"
     append body "VSOURCE source 0 dc 0 ac 1\nRSOURCE source drive 50\n"
     append body "RTEST testin 0 50\nVTEST_EN test_en 0 0\n"
@@ -139,8 +141,9 @@ proc measure_outputs {code conditions} {
         append body " differential \$&differential pin \$&pin\"\n"
     }
     append body ".endc\n.end\n"
-    puts "tester: measure outputs at code $code"
-    return [measure::parse_conditions [ngspice_run "outputs_$code" $body] [expr {[llength $conditions]/2}]]
+    puts "tester: measure $stage outputs at code $code"
+    set name [format "outputs_%s_%02d" $stage $code]
+    return [measure::parse_conditions [ngspice_run $name $body] [expr {[llength $conditions]/2}]]
 }
 
 # Injection ratio, pin over tap, in test mode
@@ -195,8 +198,8 @@ if {$mode eq "trim"} {
     } else {
         set judged [list $corner_temp $corner_vdd]
     }
-    set untrimmed [measure_outputs 8 {27 1.2}]
-    set trimmed [measure_outputs $code $judged]
+    set untrimmed [measure_outputs untrimmed 8 {27 1.2}]
+    set trimmed [measure_outputs trimmed $code $judged]
     puts [format "imbalance_untrimmed_db = %.4f" [measure::worst_imbalance_db $untrimmed]]
     foreach condition $trimmed {
         puts [format "tester: %s C %s V imbalance %.3f dB" [dict get $condition temp] [dict get $condition vdd] \
@@ -204,7 +207,7 @@ if {$mode eq "trim"} {
     }
     puts [format "imbalance_db = %.4f" [measure::worst_imbalance_db $trimmed]]
 } else {
-    set measured [lindex [measure_outputs $code [list $test_temp $test_vdd]] 0]
+    set measured [lindex [measure_outputs trimmed $code [list $test_temp $test_vdd]] 0]
     set measured_gain [measure::gain_db $measured]
     if {![dict exists $result gain_db]} {
         error "the tester rejected the part before its gain estimate: [dict get $result reason]"

@@ -17,7 +17,7 @@ attenuator and three matched envelope detectors. The macro contains no logic.
               │                          ▲ VBP                         │
               └─C_C─[cs_stage: M_CS, cascode, R_G, R_L/3, CS loop]─── OUTN ─► mixer switches
                         ▲ idac (replica)               │ vbpcs
- TRIM[3:0] ──[trim_dac: 16 + 2 x code units]◄──────────┘
+ TRIM[3:0] ──[trim_dac: 24 + code units]◄──────────────┘
  [bias: global constant-gm cell with start-up] ──► VBP (CG stage, detectors)
 ```
 
@@ -111,8 +111,8 @@ to 0.41 dB at tt and 0.00 to 0.34 dB at ss_hot).
 | Block | File | Design |
 |---|---|---|
 | CG stage | cells/cg_stage.spice | M_CG 300 um by 0.2 um, rppd load R_L near 280 ohm, degenerated NMOS sink at the source, gate bias from a 1/20 replica, 11 pF of gate decoupling in eight MIM units |
-| CS stage | cells/cs_stage.spice | M_CS 320 um by 0.13 um with an equal cascode, about 4.2 mA at code 8, 10 pF C_C from RFIN in eight MIM units, 10 kohm R_G from the 1/5 replica, three R_L units, 0.3 pF at OUTN to match the OUTP pole, own constant-gm loop of CS-type devices with its start-up |
-| Trim DAC | cells/trim_dac.spice | 16 fixed and 16, 8, 4, 2 switched PMOS units (16 + 2 x code) into the CS replica, gates from the CS loop, inverters inside |
+| CS stage | cells/cs_stage.spice | M_CS 320 um by 0.13 um with an equal cascode, about 4.3 mA at code 8, 10 pF C_C from RFIN in eight MIM units, 10 kohm R_G from the 1/5 replica, three R_L units, 0.3 pF at OUTN to match the OUTP pole, own constant-gm loop of CS-type devices with its start-up |
+| Trim DAC | cells/trim_dac.spice | 24 fixed and 8, 4, 2, 1 switched PMOS units (24 + code) into the CS replica, gates from the CS loop, inverters inside |
 | Core | cells/nc_core.spice | CG stage, CS stage and trim DAC, drawn in layout/nc_core.tcl (doc/layout.rst) |
 | Bias | cells/bias.spice | Constant-gm cell (1:4 NMOS at 2 um, rppd resistor, cascoded), start-up, 25 uA units on VBP |
 | Test attenuator | cells/test_atten.spice | R_INJ of 1.36 kohm rppd, NMOS switch, DC block, 1/11 tap for the reference detector |
@@ -140,6 +140,17 @@ doc/layout.rst. The picture below is made from that GDS by `make layout-plot`
 
 The estimated wire loads are gone from the three drawn cells, and the extraction now gives
 them. The bias cell, the test attenuator and the detectors stay schematic.
+
+Magic writes every finger of a drawn transistor as its own instance. `make extract` takes
+Magic's extraction of the core (capacitance only, matched to the schematic by `signoff
+extract`) and writes the fingers that share their nets and geometry as one instance with m
+(layout/merge_parallel.tcl), and signoff/irinc.toml simulates the macro with that netlist.
+Without mismatch a detector reading at tt agrees with the per-finger netlist to 0.003%, and the
+trim bench runs about three times faster. The
+kit draws one length and width offset for each instance, so the merged netlist has the
+schematic's mismatch, which is wider than that of the per-finger netlist (see
+doc/design_notes.rst). `signoff sim signoff/irinc.toml BENCH -D core_extraction=` simulates
+Magic's per-finger netlist instead.
 
 ## Trim and test procedure
 
@@ -175,11 +186,13 @@ signed off; SIGNOFF OPEN means that everything that fails is on the pending list
 | `make` | Main benches at tt, with a table of their figures |
 | `make test` | Unit tests of the tester code and of the benches' measurements, the core layout, then `signoff run` on every configuration in signoff/ (the CI command) |
 | `make layout` | Draws the core into build/gds/nc_core.gds |
+| `make extract` | Extracts the core with Magic through `signoff extract` and merges the fingers of each device (build/extracted/nc_core_merged.spice) |
 | `make layout-plot` | Redraws doc/nc_core_layout.png from the layout |
 | `make noise-share` | CG device's share of output noise at tt, with the core as schematic |
 | `make iip3` | Two-tone intercept at tt |
 | `make crossings` | Shortest bench of each block at the crossings of the specification's ranges |
 | `make mismatch` | Trim bench with 100 mismatch samples at tt and ss_hot |
+| `make macro-rc` | ac bench at tt with the core extracted with resistance (Magic, per finger) |
 | `make tester-constants` | Regenerates tester/typical.tcl |
 
 To run one bench at one corner while designing, use `signoff sim signoff/irinc.toml BENCH
