@@ -300,12 +300,29 @@ extraction chooses code 7, with 1.55 dB at code 8, a lowest gain of 14.71 dB aga
 S11 of -8.93 dB against -9.02 dB, a phase error of up to 5.64 degrees against 1.11 degrees and
 an input conductance of 14.1 to 15.8 mS against 16.3 to 17.9 mS (``signoff sim`` ac at tt with
 ``parasitics = "rc"`` on the core). The solved network from RFIN to M_CG's source terminals is
-still about 6 ohm, and full via coverage on M_CG's columns did not lower it, so the remaining
-resistance lies in the device's own contacts and columns or in the vias to TopMetal1, which
-were not resolved further. The core's own configuration extracts resistance, but the macro's
-configuration keeps the C-only extraction, because the trim bench's 80 mismatch samples would
-not fit the CI time with the RC netlist (one AC bench run took minutes rather than seconds).
-The macro rows therefore do not see the remaining resistance.
+still about 6 ohm, and full via coverage on M_CG's columns did not lower it.
+
+Solving the RC netlist's resistor network with 1 A into RFIN later showed that 5.0 of the
+6.0 ohm lay in one element next to the CG stage's RFIN landing, which went up to TopMetal1
+through a single TopVia1 (2.2 ohm in the kit's extraction rules) and four Via4 (9 ohm each).
+The landing now runs the whole height of the Metal4 link between the M_CG and M_SK bars, with
+a column of TopVia1 and a Via4 array, and the network is 2.7 ohm. The same solution for the
+CG gate gave 10.0 ohm from the M_CG gates to the C_CG terminals, mostly in the stack beside
+the replica (two Via3, two Via4 and one TopVia1). That stack is now 2 um square with full
+arrays and four TopVia1, which gives 5.5 ohm. With both changes, the ac bench on the RC
+extraction at tt (``make macro-rc``, DAC of 24 + c units) chooses code 2 where the C-only
+extraction chooses code 6, with 1.05 dB at code 8, a lowest gain of 15.21 dB against 16.17 dB,
+S11 of -8.84 dB against -8.98 dB and a phase error of up to 7.09 degrees against 1.11 degrees.
+Before the two changes the same run chose code 0 with 1.56 dB at code 8 and a lowest gain of
+14.72 dB, and after the RFIN landing alone code 2 with 1.11 dB and 6.10 degrees. The C-only
+figures moved by less than 0.002 dB. The phase error rose as the resistance fell and was not
+explained.
+
+The core's own configuration extracts resistance, but the macro's configuration keeps the
+C-only extraction, because the finger merge that keeps CI inside its time needs every finger
+of a device on the same nets, and an RC netlist gives each finger its own terminal nodes. The
+macro rows therefore do not see the remaining resistance, and the trim range would be short
+by two codes at the bottom if the RC figures hold.
 
 Cost of the extracted core in CI
 --------------------------------
@@ -323,7 +340,7 @@ geometry into one instance with m (layout/merge_parallel.tcl), which leaves 65 i
 every capacitor of Magic's extraction, and the macro's configuration simulates that netlist.
 Without mismatch, one detector reading at tt gave the same three levels to 13 uV (0.003%) on
 both netlists, and it took 5.8 s against 21.4 s. The trim bench at tt and ss_cold with 20
-samples each took 3 min 10 s on 8 cores.
+samples each took 3 min 10 s on 8 cores, and a clean clone's ``.ci/run`` took 12 min 15 s.
 
 The merge changes the mismatch. The kit draws a length and a width offset for each instance
 that do not shrink with m, as it does for a schematic device with many fingers, while the

@@ -32,67 +32,69 @@ that code at the corner's temperature and supply.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Gain, lowest from 0.2 to 1.5 GHz | at least 11 dB | 16.17 | 15.53 | 15.53 | 16.69 |
-| Noise figure, highest in the band | at most 3.8 dB | 2.98 | 3.45 | 2.72 | 2.61 |
-| S11, highest in the band | at most -8 dB | -8.99 | -8.26 | -8.69 | -9.55 |
-| Input 1 dB compression at 1 GHz | at least -20 dBm | -7.12 | -8.49 | -8.12 | -6.15 |
-| Imbalance after trim, 20 mismatch samples | at most 0.5 dB | 0.16 to 0.52, missed | 0.01 to 0.22 | 0.03 to 0.52, missed | 0.00 to 0.18 |
-| Imbalance at code 8, 20 mismatch samples | reported | 0.01 to 0.89 | | | |
-| Detector gain estimate error | at most 1 dB | 0.19 | 0.28 | 0.01 | 0.56 |
-| Power in normal mode | at most 18 mW at tt | 8.51 | | | |
+| Gain, lowest from 0.2 to 1.5 GHz | at least 11 dB | 16.17 | 15.62 | 15.63 | 16.78 |
+| Noise figure, highest in the band | at most 3.8 dB | 2.98 | 3.43 | 2.69 | 2.60 |
+| S11, highest in the band | at most -8 dB | -8.98 | -8.25 | -8.68 | -9.55 |
+| Input 1 dB compression at 1 GHz | at least -20 dBm | -7.13 | -8.70 | -8.39 | -6.35 |
+| Imbalance after trim, 20 mismatch samples | at most 0.5 dB | 0.11 to 0.33 | 0.00 to 0.15 | 0.04 to 0.38 | 0.01 to 0.09 |
+| Imbalance at code 8, 20 mismatch samples | reported | 0.01 to 0.83 | | | |
+| Detector gain estimate error | at most 1 dB | 0.18 | 0.28 | 0.00 | 0.56 |
+| Power in normal mode | at most 18 mW at tt | 8.31 | | | |
 | Noise figure (stretch) | at most 3.0 dB at tt | 2.98 | | | |
-| IIP3 at 1 GHz (stretch) | at least 0 dBm at tt | +6.57 | | | |
-| Whole macro from a supply ramp, gain at 1 GHz | at least 11 dB | 17.08 | 16.54 | 16.63 | 17.49 |
+| IIP3 at 1 GHz (stretch) | at least 0 dBm at tt | +6.60 | | | |
+| Whole macro from a supply ramp, gain at 1 GHz | at least 11 dB | 17.08 | 16.63 | 16.72 | 17.57 |
 | Start-up, current after ramps over intended | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
 | Detector matching, 20 mismatch samples | at most 1% | 0.03 to 0.23 | | | |
-| Core gain at 1 GHz, code 8, core alone (RC extraction) | at least 11 dB | 16.73 | 16.19 | 16.37 | 17.12 |
+| Core gain at 1 GHz, code 8, core alone (RC extraction) | at least 11 dB | 16.97 | 16.41 | 16.60 | 17.39 |
 | Model gain against transistors | at most 0.5 dB | not built | | | |
 
-The figures come from the last CI run on a clean clone, which ran `signoff run` on the macro
-and on the core (`signoff/nc_core.toml`, which also passed DRC, LVS and both planted faults and
-ended SIGNOFF PASS). The imbalance after trim is judged with the code that the tester chose at
-27 C and 1.2 V held at the corner; at tt the trim bench also holds it at -20 and 85 C with 1.08
-and 1.32 V. It misses the limit in one mismatch sample (sample 13, 0.52 dB at -20 C and 1.08 V
-at tt and 0.518 dB at ss_cold) and stands in signoff/pending. The balancing codes lay between
-6 and 9 and the tester rejected none. In an earlier run that shared the machine with other
-work, the macro's sign-off took 32 minutes of wall time on 8 cores, most of it in the trim
-bench, so CI as a whole takes about 40 minutes by that estimate, over its 30-minute aim.
+The figures come from the last CI run on a clean clone (`.ci/run`, 12 min 15 s on 8 cores),
+which ran `signoff run` on the macro and on the core (`signoff/nc_core.toml`, which also
+passed DRC, LVS and both planted faults and ended SIGNOFF PASS). The macro ended SIGNOFF OPEN
+with only the model row open. The imbalance after trim is judged with the code that the
+tester chose at 27 C and 1.2 V held at the corner; at tt the trim bench also holds it at -20
+and 85 C with 1.08 and 1.32 V, and -20 C with 1.08 V is the worst of these in nearly every
+sample. The tester rejected no part. The macro's extracted core is Magic's extraction with
+the fingers of each device merged (see Layout of the core).
 
 The macro rows run on the C-only extraction of the core. An RC extraction moves the balance
-by about three codes at tt; the figures are in doc/design_notes.rst and the item stays open.
+by about four codes at tt (`make macro-rc`); the figures are in doc/design_notes.rst and the
+item stays open.
 
 Rows still open, with their reasons, are listed in signoff/pending, which CI prints.
 
 ## Crossings
 
 `make crossings` runs the shortest bench of each block once at the crossings of the
-specification's ranges, outside CI. Its last run, with the core extracted (capacitance only),
-met every row:
+specification's ranges, outside CI. Its last run, with the core extracted (capacitance only,
+fingers merged) and the DAC of 24 + c units, met every row in 3 min 59 s:
 
 | Crossing | Corner | Core (ac): lowest gain, S11 | Bias and core start-up | Detector gain error |
 |---|---|---|---|---|
-| slow and cold | ss, -20 C, 1.08 V | 15.53 dB, -8.69 dB | 1.000 | 0.01 dB |
-| slow and cold, high supply | ss, -20 C, 1.32 V | 16.14 dB, -9.17 dB | 1.000 | 0.16 dB |
-| fast and hot, low supply | ff, 85 C, 1.08 V | 16.17 dB, -8.56 dB | 1.000 | 0.45 dB |
-| slow transistors, fast passives | ss, 85 C, 1.08 V, res and cap bcs | 15.89 dB, -8.72 dB | 1.000 | 0.63 dB |
-| fast transistors, slow passives | ff, -20 C, 1.32 V, res and cap wcs | 16.24 dB, -9.06 dB | 1.000 | 0.15 dB |
+| slow and cold | ss, -20 C, 1.08 V | 15.63 dB, -8.68 dB | 1.000 | 0.00 dB |
+| slow and cold, high supply | ss, -20 C, 1.32 V | 16.23 dB, -9.16 dB | 1.000 | 0.15 dB |
+| fast and hot, low supply | ff, 85 C, 1.08 V | 16.25 dB, -8.55 dB | 1.000 | 0.45 dB |
+| slow transistors, fast passives | ss, 85 C, 1.08 V, res and cap bcs | 15.96 dB, -8.72 dB | 1.000 | 0.63 dB |
+| fast transistors, slow passives | ff, -20 C, 1.32 V, res and cap wcs | 16.14 dB, -9.07 dB | 1.000 | 0.14 dB |
 
 ## Longer mismatch sweep
 
 `make mismatch` runs the trim bench with 100 fixed-seed mismatch samples at tt and at ss_hot,
-outside CI. Its last run, with the core extracted (capacitance only), gave:
+outside CI. Its last run, with the core extracted (capacitance only, fingers merged) and the
+DAC of 24 + c units, gave:
 
 | Corner | Imbalance after trim | Imbalance at code 8 | Chosen codes | Rejected |
 |---|---|---|---|---|
-| tt | 0.11 to 0.52 dB, 1 sample of 100 over 0.5 dB | 0.00 to 0.89 dB | 6 to 9 | none |
-| ss_hot | 0.00 to 0.25 dB | 0.00 to 0.86 dB, one reading of 86.7 dB not trusted | 6 to 10 | none |
+| tt | 0.07 to 0.36 dB | 0.01 to 1.24 dB | 1 to 11 | none |
+| ss_hot | 0.00 to 0.22 dB | 0.00 to 1.23 dB | 1 to 13 | none |
 
-The sample over the limit at tt is sample 13, the same one that misses in the signoff run. At
-ss_hot sample 45 read 86.7 dB at code 8. Its tester chose code 8, so its two output runs at
-code 8 (before and after the search) wrote the same files, and the first reading could not be
-checked afterwards; that figure is not trusted and the tester item stands in signoff/pending.
-The last run on the schematic, before the core was drawn, met the limit in every sample (0.11
-to 0.41 dB at tt and 0.00 to 0.34 dB at ss_hot).
+It ran before the CG stage's RFIN landing and gate stack were widened, which moved the C-only
+ac figures at tt by less than 0.002 dB. One part in 100 needed code 1 at each corner, so the
+bottom of the trim range is the narrower margin. The same 20 samples at tt on Magic's
+per-finger netlist (`signoff sim signoff/irinc.toml trim --corner tt -D core_extraction=`) gave
+0.08 to 0.33 dB with codes 3 to 9. The earlier DAC of 16 + 2c units missed the limit in one
+sample of 100 at tt on the per-finger netlist (0.52 dB at -20 C and 1.08 V), because its steps
+below code 8 were about 0.4 dB; doc/design_notes.rst has the cause.
 
 ## Ports
 
@@ -102,7 +104,7 @@ to 0.41 dB at tt and 0.00 to 0.34 dB at ss_hot).
 | OUTP, OUTN | output | Balanced output to the passive mixer. OUTP (CG side) is in phase with RFIN. |
 | TESTIN | input | Test tone from the tester's 50 ohm port. |
 | TEST_EN | input | High in test mode: injection switch closed, detectors biased. Static CMOS level. |
-| TRIM3..TRIM0 | input | CS current trim, static CMOS levels. Code 8 is nominal. |
+| TRIM3..TRIM0 | input | CS current trim, static CMOS levels, 24 + code DAC units. The tester starts at code 8, and the typical extracted core balances near code 6. |
 | DETP, DETN, DETR | output | Detector DC outputs (OUTP, OUTN and the test-tone tap), valid in test mode. |
 | VDD, VSS | supply | 1.08 to 1.32 V. |
 
