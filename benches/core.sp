@@ -22,9 +22,8 @@ XCORE rfin outp outn trim3 trim2 trim1 trim0 vbp vdd 0 nc_core
 XLOADP outp 0 mixer_load
 XLOADN outn 0 mixer_load
 
-* the bias loops' working state, from the supply, as in the macro benches
+* the bias loops' working state, from the supply
 .nodeset v(xbias.vpc)={vdd-0.53} v(xbias.vgn)=0.5 v(xbias.vcas)=0.65 v(vbp)={vdd-0.62}
-.nodeset v(xcore.vbpcs)={vdd-0.62} v(xcore.idac)=0.52
 
 .control
 op

@@ -397,3 +397,15 @@ are now named by their stage and code (``outputs_untrimmed_08``, ``outputs_trimm
 the tester's decks take the node sets of the macro benches, so that they start from the same
 operating point. No reading of that size came back in the 200 samples of the next ``make
 mismatch``.
+
+Operating point of the core bench
+---------------------------------
+
+The core bench (signoff/nc_core.toml, RC extraction) finds its operating point only through
+ngspice's transient fallback, which signoff notes at every run. Node sets on the core's
+vbpcs and idac, as in the macro benches, let true gmin stepping converge and gave the same
+gain (16.975 dB at tt), but under the planted layout fault signoff keeps only the nets that
+are labelled in the top cell, so the node set line lost its net and every fault run stopped
+with a syntax error (clean-clone CI run). The bench keeps the bias cell's node sets only, and
+the note stands; labelling vbpcs and idac in the top cell would allow the node sets.
+
