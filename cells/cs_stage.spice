@@ -18,7 +18,7 @@ XRG idac gcs vss rppd w=1u l=38u b=0    ; 10 kohm, 0.1 us settling after a code 
 
 * amplifier and cascode
 * M_CS runs near 13.5 uA/um because its input capacitance is n G/wT, which sets S11 at 1.5 GHz.
-XMCS cas gcs vss vss sg13_lv_nmos w=320u l=0.13u ng=32    ; n = 3 at code 8, about 4.3 mA with the replica's 6 fingers
+XMCS cas gcs vss vss sg13_lv_nmos w=320u l=0.13u ng=32    ; n = 3 at code 8, about 4.2 mA with the replica's 6 fingers
 XMCAS outn vcas cas vss sg13_lv_nmos w=320u l=0.13u ng=32    ; same width keeps OUTN's pole near OUTP's
 
 * load, three R_L units

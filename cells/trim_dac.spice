@@ -3,7 +3,7 @@
 .subckt trim_dac trim3 trim2 trim1 trim0 vbp idac vdd vss
 * junction areas are left to the kit model (as/ad unset)
 * Code c gives 24 + c units, so a step near balance is about 0.1 to 0.2 dB. The extracted core balances
-* near code 6 at tt and near code 8 at ss, and mismatch moves the balance by up to about 8 units.
+* near code 6 at tt and code 7 at ss, and mismatch moved the balance by up to 6 units in 100 samples.
 
 * fixed units
 XMF1 idac vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2    ; exactly the bias unit, repeated so each draws its own mismatch
@@ -58,7 +58,7 @@ XMB0_1 node0 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 * Switch bulks sit on their own sources in separate wells to avoid body effect with idac up to 0.75 V.
 XMINVP3 trimb3 trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; static input, minimum inverter
 XMINVN3 trimb3 trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; static input, minimum inverter
-XMON3 idac trimb3 node3 node3 sg13_lv_pmos w=64u l=0.13u ng=16    ; 8 um a unit, half the drop of 4 um (68 mV at tt and 104 mV at ss_cold)
+XMON3 idac trimb3 node3 node3 sg13_lv_pmos w=64u l=0.13u ng=16    ; 8 um a unit, so the drop scales to about half the 68 mV (tt) and 104 mV (ss_cold) seen at 4 um
 XMOFF3 vss trim3 node3 node3 sg13_lv_pmos w=64u l=0.13u ng=16    ; same as the on switch so the node barely moves
 
 * steer bit 2 into idac or dump it to vss

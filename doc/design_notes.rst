@@ -363,12 +363,12 @@ low codes, so the steps below code 8 were twice those above it. The extracted co
 balances lower than the schematic (code 7 against 8 at tt), where the steps are larger.
 
 The printed imbalance at each held condition showed that the drift is largest at -20 C and
-1.08 V in nearly every sample (0.06 to 0.33 dB over 20 samples at tt, with the residual at
-27 C at most 0.08 dB), while the other four conditions stay under 0.22 dB. So the step, not
+1.08 V in nearly every sample (trim bench at tt, merged netlist, 20 samples: 0.06 to 0.33 dB,
+with the residual at 27 C at most 0.08 dB), while the other four conditions stay under 0.22 dB. So the step, not
 the drift, was the part that could be cut. The DAC now gives 24 + c units with the same unit
 and switches, which halves the step: near balance a step is about 0.1 to 0.2 dB, and the code
-that balances the typical extracted core is 6. The range runs from 0.75 to 1.22 of the old
-code 8 current. This DAC had been left once for a wider range (see "Trim range too narrow for
+that balances the typical extracted core is 6. The range runs from 0.75 to 1.22 of the code 8
+current, which is 32 units as before. This DAC had been left once for a wider range (see "Trim range too narrow for
 slow-corner mismatch"), when the CS loop's NMOS pair still spread the balance by 0.42 dB.
 
 Results with 24 + c units, each on the netlist named:
@@ -381,7 +381,7 @@ Results with 24 + c units, each on the netlist named:
 
 The range is now the narrower margin: one part in 100 needed code 1 at tt and one at ss_hot.
 With 22 + c units (code 8 balanced at tt) one part in 20 needed more than code 15 and was
-rejected, so the fixed part stays at 24 units.
+rejected at tt and at ss_cold (trim bench, merged netlist, 20 samples each), so the fixed part stays at 24 units.
 
 The same sample 13 also stopped the tt run once, because ngspice wrote a note about gmin
 stepping into the middle of a reading and the tester refused the garbled line. The tester now

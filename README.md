@@ -90,9 +90,9 @@ DAC of 24 + c units, gave:
 
 It ran before the CG stage's RFIN landing and gate stack were widened, which moved the C-only
 ac figures at tt by less than 0.002 dB. One part in 100 needed code 1 at each corner, so the
-bottom of the trim range is the narrower margin. The same 20 samples at tt on Magic's
-per-finger netlist (`signoff sim signoff/irinc.toml trim --corner tt -D core_extraction=`) gave
-0.08 to 0.33 dB with codes 3 to 9. The earlier DAC of 16 + 2c units missed the limit in one
+bottom of the trim range is the narrower margin. Twenty samples at tt on Magic's per-finger
+netlist (`signoff sim signoff/irinc.toml trim --corner tt -D core_extraction=`), whose
+mismatch draws differ from the merged netlist's, gave 0.08 to 0.33 dB with codes 3 to 9. The earlier DAC of 16 + 2c units missed the limit in one
 sample of 100 at tt on the per-finger netlist (0.52 dB at -20 C and 1.08 V), because its steps
 below code 8 were about 0.4 dB; doc/design_notes.rst has the cause.
 
@@ -113,7 +113,7 @@ below code 8 were about 0.4 dB; doc/design_notes.rst has the cause.
 | Block | File | Design |
 |---|---|---|
 | CG stage | cells/cg_stage.spice | M_CG 300 um by 0.2 um, rppd load R_L near 280 ohm, degenerated NMOS sink at the source, gate bias from a 1/20 replica, 11 pF of gate decoupling in eight MIM units |
-| CS stage | cells/cs_stage.spice | M_CS 320 um by 0.13 um with an equal cascode, about 4.3 mA at code 8, 10 pF C_C from RFIN in eight MIM units, 10 kohm R_G from the 1/5 replica, three R_L units, 0.3 pF at OUTN to match the OUTP pole, own constant-gm loop of CS-type devices with its start-up |
+| CS stage | cells/cs_stage.spice | M_CS 320 um by 0.13 um with an equal cascode, about 4.2 mA at code 8, 10 pF C_C from RFIN in eight MIM units, 10 kohm R_G from the 1/5 replica, three R_L units, 0.3 pF at OUTN to match the OUTP pole, own constant-gm loop of CS-type devices with its start-up |
 | Trim DAC | cells/trim_dac.spice | 24 fixed and 8, 4, 2, 1 switched PMOS units (24 + code) into the CS replica, gates from the CS loop, inverters inside |
 | Core | cells/nc_core.spice | CG stage, CS stage and trim DAC, drawn in layout/nc_core.tcl (doc/layout.rst) |
 | Bias | cells/bias.spice | Constant-gm cell (1:4 NMOS at 2 um, rppd resistor, cascoded), start-up, 25 uA units on VBP |
