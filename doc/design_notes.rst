@@ -340,7 +340,7 @@ geometry into one instance with m (layout/merge_parallel.tcl), which leaves 65 i
 every capacitor of Magic's extraction, and the macro's configuration simulates that netlist.
 Without mismatch, one detector reading at tt gave the same three levels to 13 uV (0.003%) on
 both netlists, and it took 5.8 s against 21.4 s. The trim bench at tt and ss_cold with 20
-samples each took 3 min 10 s on 8 cores, and a clean clone's ``.ci/run`` took 12 min 15 s and, in its last run, 15 min 34 s.
+samples each took 3 min 10 s on 8 cores, and a clean clone's ``.ci/run`` took 12 to 16 minutes (14 min 17 s on commit 99c1614).
 
 The merge changes the mismatch. The kit draws a length and a width offset for each instance
 that do not shrink with m, as it does for a schematic device with many fingers, while the

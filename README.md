@@ -48,8 +48,8 @@ that code at the corner's temperature and supply.
 | Core gain at 1 GHz, code 8, core alone (RC extraction) | at least 11 dB | 16.97 | 16.41 | 16.60 | 17.39 |
 | Model gain against transistors | at most 0.5 dB | not built | | | |
 
-The figures come from the last CI run on a clean clone (`.ci/run` with an empty HOME and
-nothing beside the clone, 15 min 34 s on 8 cores), which ran `signoff run` on the macro and on the core (`signoff/nc_core.toml`, which also
+The figures come from a CI run on a clean clone of commit 99c1614 (`.ci/run` with an empty
+HOME and nothing beside the clone, 14 min 17 s on 8 cores), which ran `signoff run` on the macro and on the core (`signoff/nc_core.toml`, which also
 passed DRC, LVS and both planted faults and ended SIGNOFF PASS). The macro ended SIGNOFF OPEN
 with only the model row open. The imbalance after trim is judged with the code that the
 tester chose at 27 C and 1.2 V held at the corner; at tt the trim bench also holds it at -20
