@@ -8,7 +8,7 @@ CONFIG := signoff/irinc.toml
 MAIN_BENCHES := ac noise p1db power whole startup
 BUILD := build
 
-.PHONY: all typical test unit pending signoff layout extract layout-plot noise-share iip3 crossings mismatch macro-rc tester-constants clean
+.PHONY: all typical test unit model-trim pending signoff layout extract layout-plot noise-share iip3 crossings mismatch macro-rc model-parameters tester-constants datasheet-plots clean
 
 all: typical
 
@@ -26,6 +26,10 @@ typical:
 unit:
 	tclsh tests/run.tcl
 
+# Tester trim procedure on the real-number model, against the model's own balance
+model-trim:
+	tclsh model/trim_search.tcl
+
 # Sign-off of every configuration
 signoff:
 	@status=0; for config in signoff/*.toml; do \
@@ -39,7 +43,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit pending layout extract signoff
+test: unit model-trim pending layout extract signoff
 
 # Core layout from its Magic script, with the rppd EXTBlock layer added
 layout:
@@ -85,10 +89,20 @@ mismatch:
 macro-rc:
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt -D core_extraction= -D core_parasitics=rc --out $(BUILD)/macro-rc
 
+# Model parameters at typical for the trim-search bench; rewrites tests/cases/model_tt.params
+model-parameters:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	cp $(BUILD)/signoff/irinc.sim.model/spec/model/tt/irinc.params tests/cases/model_tt.params
+
 # Tester constants at typical; rewrites tester/typical.tcl
 tester-constants:
 	$(SIGNOFF) sim $(CONFIG) characterise --corner tt
 	cp $(BUILD)/signoff/irinc.sim.characterise/spec/characterise/tt/typical.tcl tester/typical.tcl
+
+# Datasheet curves from the last sign-off run; rewrites the PNGs in doc/plots
+LABEL ?= signoff run of commit $(shell git rev-parse --short HEAD)
+datasheet-plots:
+	tclsh scripts/datasheet_plots.tcl $(BUILD)/signoff/irinc/spec doc/plots "$(LABEL)"
 
 clean:
 	rm -rf $(BUILD)

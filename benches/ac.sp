@@ -70,6 +70,9 @@ echo "phase_error_1g_deg = $&phase_error_1g"
 echo "phase_error_1g5_deg = $&phase_error_high"
 echo "phase_error_max_deg = $&phase_error_max"
 
+* keep the band for the datasheet's curves
+wrdata band.dat gain s11 phase_error
+
 * admittance into RFIN behind the pad, pad excluded
 let yin = i(vpin)/v(rfin)
 let yin_re = 1e3*real(yin)

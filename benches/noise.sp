@@ -52,5 +52,8 @@ echo "nf_0g2_db = $&nf_low"
 echo "nf_1g_db = $&nf_1g"
 echo "nf_1g5_db = $&nf_high"
 echo "nf_max_db = $&nf_max"
+
+* keep the band for the datasheet's curves
+wrdata band.dat nf
 .endc
 .end

@@ -31,8 +31,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter etrim1 gain = $bit1
   alter etrim0 gain = $bit0
   ac lin 1 1e9 1e9
-  let imbalance = abs(db(v(outp)) - db(v(outn)))
-  echo "code $code: imbalance $&imbalance dB at 1 GHz"
+  let signed_imbalance = db(v(outp)) - db(v(outn))
+  let imbalance = abs(signed_imbalance)
+  echo "code $code: imbalance $&signed_imbalance dB at 1 GHz, OUTP over OUTN"
   if imbalance < $best_imbalance
     set best_imbalance = "$&imbalance"
     set best_code = $code

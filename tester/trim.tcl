@@ -4,14 +4,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tester procedure.tcl]
 source [file join $root tester measure.tcl]
-
-# Read the signoff environment
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "environment variable $name is not set; run this through signoff"
-    }
-    return $::env($name)
-}
+source [file join $root scripts ngspice.tcl]
+namespace import ngspice::environment
 
 set mode [lindex $argv 0]
 if {$mode ni {trim detector characterise}} {
@@ -28,16 +22,7 @@ set pdk_root [environment PDK_ROOT]
 cd $work
 
 # Load the kit's compact models in every ngspice run here
-set handle [open .spiceinit w]
-puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
-foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-    set path [file join $pdk_root ihp-sg13g2 libs.tech ngspice osdi $model.osdi]
-    if {![file exists $path]} {
-        error "kit model $path is missing"
-    }
-    puts $handle "osdi $path"
-}
-close $handle
+ngspice::write_spiceinit $pdk_root
 
 # The tester trims at room temperature and nominal supply
 if {$mode eq "detector"} {
@@ -46,35 +31,6 @@ if {$mode eq "detector"} {
 } else {
     set test_temp 27
     set test_vdd 1.2
-}
-
-set run_count 0
-
-# Run one deck through ngspice and return its log
-proc ngspice_run {name body} {
-    global run_count
-    incr run_count
-    set deck "$name.sp"
-    set log "$name.log"
-    set notes "$name.notes"
-    set handle [open $deck w]
-    puts -nonewline $handle $body
-    close $handle
-
-    # keep ngspice's notes apart, because a note written mid-line garbled a reading
-    if {[catch {exec ngspice -b $deck > $log 2> $notes} message]} {
-        error "ngspice failed on $deck (see $log): $message"
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    set handle [open $notes]
-    set noted [read $handle]
-    close $handle
-    if {[regexp -line {^.*(Error|error:|Simulation interrupted|timestep too small).*$} "$text\n$noted" line]} {
-        error "ngspice reported a fault in $deck: $line"
-    }
-    return $text
 }
 
 # Circuit around the macro, with the trim pins strapped to the supply by code
@@ -123,7 +79,7 @@ proc read_detectors {code tone} {
     }
     append body ".endc\n.end\n"
     puts "tester: read code $code tone $tone"
-    return [procedure::parse_readings [ngspice_run $name $body] {detp detn detr}]
+    return [procedure::parse_readings [ngspice::run $name $body] {detp detn detr}]
 }
 
 # Measure the outputs' 1 GHz amplitudes in normal mode at each condition. The
@@ -143,7 +99,7 @@ proc measure_outputs {stage code conditions} {
     append body ".endc\n.end\n"
     puts "tester: measure $stage outputs at code $code"
     set name [format "outputs_%s_%02d" $stage $code]
-    return [measure::parse_conditions [ngspice_run $name $body] [expr {[llength $conditions]/2}]]
+    return [measure::parse_conditions [ngspice::run $name $body] [expr {[llength $conditions]/2}]]
 }
 
 # Injection ratio, pin over tap, in test mode
@@ -154,7 +110,7 @@ proc injection_ratio {} {
     append body "ETEST_EN test_en 0 vdd 0 1\n"
     append body ".control\noption temp=$test_temp\nalter vdd dc = $test_vdd\nac lin 1 1e9 1e9\n"
     append body "let ratio = mag(v(rfin))/mag(v(xdut.tap))\necho \"reading ratio = \$&ratio\"\n.endc\n.end\n"
-    return [dict get [procedure::parse_readings [ngspice_run injection $body] {ratio}] ratio]
+    return [dict get [procedure::parse_readings [ngspice::run injection $body] {ratio}] ratio]
 }
 
 # Tester constants
@@ -216,4 +172,4 @@ if {$mode eq "trim"} {
     puts [format "measured_gain_db = %.4f" $measured_gain]
     puts [format "gain_error_db = %.4f" [expr {abs([dict get $result gain_db] - $measured_gain)}]]
 }
-puts "ngspice_runs = $run_count"
+puts "ngspice_runs = $ngspice::runs"

@@ -1,0 +1,255 @@
+# Model parameter fits and measurements
+
+namespace eval fit {
+    variable pi 3.14159265358979
+    variable boltzmann 1.380649e-23
+}
+
+# Check a word as a finite number
+proc fit::number {word context} {
+    if {![string is double -strict $word] || [string match -nocase *nan* $word]
+            || [string match -nocase *inf* $word]} {
+        error "$context: '$word' is not a number"
+    }
+    return [expr {double($word)}]
+}
+
+# Read "TAG name value name value ..." lines into a list of dicts
+proc fit::records {text tag names} {
+    set records {}
+    foreach line [split $text \n] {
+        set words [regexp -inline -all {\S+} $line]
+        if {[lindex $words 0] ne $tag} {
+            continue
+        }
+        set pairs [lrange $words 1 end]
+        if {[llength $pairs] % 2 != 0} {
+            error "a $tag line cannot be read: $line"
+        }
+        set record [dict create]
+        foreach {name value} $pairs {
+            dict set record $name [number $value "$tag line, $name"]
+        }
+        foreach name $names {
+            if {![dict exists $record $name]} {
+                error "a $tag line has no $name: $line"
+            }
+        }
+        lappend records $record
+    }
+    if {[llength $records] == 0} {
+        error "the output has no $tag line"
+    }
+    return $records
+}
+
+# Magnitude and phase in degrees of a phasor {re im}
+proc fit::magnitude {phasor} {
+    lassign $phasor re im
+    return [expr {hypot($re, $im)}]
+}
+
+proc fit::phase_deg {phasor} {
+    variable pi
+    lassign $phasor re im
+    return [expr {atan2($im, $re)*180.0/$pi}]
+}
+
+proc fit::ratio {numerator denominator} {
+    lassign $numerator a b
+    lassign $denominator c d
+    set size [expr {double($c)*$c + double($d)*$d}]
+    if {$size == 0.0} {
+        error "division by a zero phasor"
+    }
+    return [list [expr {($a*$c + $b*$d)/$size}] [expr {($b*$c - $a*$d)/$size}]]
+}
+
+proc fit::difference {first second} {
+    return [list [expr {[lindex $first 0] - [lindex $second 0]}] [expr {[lindex $first 1] - [lindex $second 1]}]]
+}
+
+# One pole through a path's gain at one frequency: G = G0/(1 + j f/fp)
+# An inverting path is passed negated. A lead or a lag of 90 degrees or more has no such fit.
+proc fit::one_pole {phasor hz} {
+    variable pi
+    set lag [expr {-[phase_deg $phasor]}]
+    if {$lag <= 0.0 || $lag >= 90.0} {
+        error [format "a one-pole fit needs a lag between 0 and 90 degrees, the path has %.2f" $lag]
+    }
+    set pole [expr {$hz/tan($lag*$pi/180.0)}]
+    set gain [expr {[magnitude $phasor]/cos($lag*$pi/180.0)}]
+    return [dict create gain $gain pole_hz $pole]
+}
+
+# Fundamental of tanh(u sin x) over u, the gain ratio of a tanh limit at drive u
+proc fit::tanh_ratio {u} {
+    variable pi
+    set points 256
+    set sum 0.0
+    for {set k 0} {$k < $points} {incr k} {
+        set angle [expr {2.0*$pi*($k + 0.5)/$points}]
+        set sum [expr {$sum + tanh($u*sin($angle))*sin($angle)}]
+    }
+    return [expr {2.0*$sum/$points/$u}]
+}
+
+# Limit of a tanh path that gives the measured gain ratio at a drive amplitude
+# A ratio of 1 or more (no compression, or expansion) gives the limit at 50 times the output
+# swing, where the path compresses by less than 0.001 dB.
+proc fit::tanh_limit {gain amplitude ratio} {
+    if {$gain <= 0 || $amplitude <= 0 || $ratio <= 0} {
+        error "a tanh fit needs a positive gain, amplitude and ratio"
+    }
+    if {$ratio >= 0.99999} {
+        return [expr {50.0*$gain*$amplitude}]
+    }
+    if {$ratio < 0.05} {
+        error [format "gain ratio %.4f is beyond a tanh fit" $ratio]
+    }
+    set low 1e-3
+    set high 40.0
+    for {set k 0} {$k < 60} {incr k} {
+        set middle [expr {0.5*($low + $high)}]
+        if {[tanh_ratio $middle] > $ratio} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {$gain*$amplitude/(0.5*($low + $high))}]
+}
+
+# Read ngspice wrdata columns "t v t v ..." into a time list and value lists
+proc fit::read_columns {path count} {
+    if {![file exists $path]} {
+        error "waveform file $path is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set times {}
+    set columns [lrepeat $count {}]
+    foreach line [split $text \n] {
+        set words [regexp -inline -all {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
+        }
+        if {[llength $words] != 2*$count} {
+            error "$path: a line has [llength $words] columns, not [expr {2*$count}]: $line"
+        }
+        lappend times [number [lindex $words 0] $path]
+        for {set k 0} {$k < $count} {incr k} {
+            lset columns $k [concat [lindex $columns $k] [number [lindex $words [expr {2*$k + 1}]] $path]]
+        }
+    }
+    if {[llength $times] < 2} {
+        error "$path holds no waveform"
+    }
+    return [list $times $columns]
+}
+
+# Mean of a waveform between two times
+proc fit::mean_between {times values start stop} {
+    set sum 0.0
+    set count 0
+    foreach t $times v $values {
+        if {$t >= $start && $t <= $stop} {
+            set sum [expr {$sum + $v}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "no samples between $start and $stop"
+    }
+    return [expr {$sum/$count}]
+}
+
+# First time after start that a waveform reaches a level, going the way of the level from its start value
+proc fit::crossing_time {times values start level} {
+    set previous_t ""
+    foreach t $times v $values {
+        if {$t < $start} {
+            continue
+        }
+        if {$previous_t eq ""} {
+            set rising [expr {$level >= $v}]
+        } elseif {($rising && $v >= $level) || (!$rising && $v <= $level)} {
+            if {$v == $previous_v} {
+                return $previous_t
+            }
+            return [expr {$previous_t + ($t - $previous_t)*double($level - $previous_v)/($v - $previous_v)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return ""
+}
+
+# Time after start by which a waveform stays within band of final, or "" if it never does
+proc fit::settling_time {times values start final band} {
+    set settled ""
+    foreach t $times v $values {
+        if {$t < $start} {
+            continue
+        }
+        if {abs($v - $final) > $band} {
+            set settled ""
+        } elseif {$settled eq ""} {
+            set settled $t
+        }
+    }
+    if {$settled eq ""} {
+        return ""
+    }
+    return [expr {$settled - $start}]
+}
+
+# One-sided noise density at a lock-in's frequency from windows of length T
+# Each window's in-phase and quadrature parts have variance density / T.
+proc fit::noise_density {windows window_s} {
+    set count [llength $windows]
+    if {$count < 10} {
+        error "a noise density needs at least 10 windows, got $count"
+    }
+    foreach part {0 1} {
+        set sum 0.0
+        foreach window $windows {
+            set sum [expr {$sum + [lindex $window $part]}]
+        }
+        set mean($part) [expr {$sum/$count}]
+        set squares 0.0
+        foreach window $windows {
+            set squares [expr {$squares + ([lindex $window $part] - $mean($part))**2}]
+        }
+        set variance($part) [expr {$squares/($count - 1)}]
+    }
+    return [expr {$window_s*($variance(0) + $variance(1))/2.0}]
+}
+
+# Noise figure of a noise density at the pin, with the source's 290 K noise divided to the pin
+proc fit::noise_figure_db {pin_density source_ohm pin_over_source} {
+    variable boltzmann
+    set source_density [expr {4.0*$boltzmann*290.0*$source_ohm*$pin_over_source**2}]
+    return [expr {10.0*log10(1.0 + $pin_density/$source_density)}]
+}
+
+# Input level of 1 dB compression from gains at rising levels, the first level as reference
+proc fit::compression_point {levels gains} {
+    if {[llength $levels] != [llength $gains] || [llength $levels] < 2} {
+        error "compression needs two or more levels, each with a gain"
+    }
+    set reference [lindex $gains 0]
+    set previous_level [lindex $levels 0]
+    set previous_compression 0.0
+    foreach level [lrange $levels 1 end] gain [lrange $gains 1 end] {
+        set compression [expr {$reference - $gain}]
+        if {$compression >= 1.0} {
+            return [expr {$previous_level + ($level - $previous_level)*(1.0 - $previous_compression)
+                          /($compression - $previous_compression)}]
+        }
+        set previous_level $level
+        set previous_compression $compression
+    }
+    return ""
+}

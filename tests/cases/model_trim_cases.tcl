@@ -1,0 +1,54 @@
+# Trim-search cases on the model
+
+# A case is a dict with a name, its overrides of tests/cases/model_tt.params and what it expects.
+# An override gives a parameter a value, or "factor F" scales every entry of the parameter.
+# The expectation is "least" (the tester picks the model's code of least imbalance) or
+# "reject STEP". The optional keys are window 1 (the rises at code 8 must pass the tester's
+# window), balance above|below (the model's own balance lies beyond code 15 or below code 0)
+# and miss (the reason of a listed miss).
+set model_trim_cases {
+    {
+        name tt
+        overrides {}
+        expect least
+    }
+    {
+        name cs_gain_low
+        overrides {cs_gain {factor 0.93}}
+        expect least
+    }
+    {
+        name cs_gain_high
+        overrides {cs_gain {factor 1.07}}
+        expect least
+    }
+    {
+        name balance_beyond_15
+        overrides {cs_gain {factor 0.85}}
+        expect {reject 4}
+        window 1
+        balance above
+    }
+    {
+        name balance_below_0
+        overrides {cs_gain {factor 1.2}}
+        expect {reject 4}
+        window 1
+        balance below
+    }
+    {
+        name dead_detector
+        overrides {det_slope_n 0}
+        expect {reject 2}
+    }
+    {
+        name no_tone
+        overrides {inject_gain 0 tap_gain 0}
+        expect {reject 2}
+    }
+    {
+        name baseline_drift
+        overrides {det_drift 500}
+        expect {reject 5}
+    }
+}
