@@ -382,6 +382,8 @@ set gate_tau [characterise_settling]
 # source and the limit applies to the pin amplitude that the small tone's match would give.
 # The limit is fitted at the level where the differential gain at code 8 compresses nearest 1 dB,
 # because a tanh limit fitted far below that point put the model's P1dB 1.6 dB low at ss_hot.
+# A level at which a path still expands at some code is passed over, because a tanh limit cannot
+# expand and fitted there it would hardly compress at all (ff_cold).
 set levels {-35 -11 -8 -5}
 set compression [characterise_compression $levels]
 proc compression_record {records code level} {
@@ -401,15 +403,28 @@ proc source_gain_db {record output} {
     return [expr {20*log10([fit::magnitude [dict get $phasors $output]]/$source)}]
 }
 set reference [source_gain_db [compression_record $compression 8 [lindex $levels 0]] diff]
-set fit_level ""
+set candidates {}
 foreach level [lrange $levels 1 end] {
     set drop [expr {$reference - [source_gain_db [compression_record $compression 8 $level] diff]}]
-    puts [format "model: differential compression %.3f dB at %d dBm, code 8" $drop $level]
-    if {$fit_level eq "" || abs($drop - 1.0) < $closest} {
-        set fit_level $level
-        set closest [expr {abs($drop - 1.0)}]
+    set expanding 0
+    foreach code $compression_codes {
+        foreach output {outp outn} {
+            set small [source_gain_db [compression_record $compression $code [lindex $levels 0]] $output]
+            if {[source_gain_db [compression_record $compression $code $level] $output] >= $small - 0.01} {
+                set expanding 1
+            }
+        }
+    }
+    puts [format "model: differential compression %.3f dB at %d dBm, code 8%s" $drop $level \
+        [expr {$expanding ? ", a path expands" : ""}]]
+    if {!$expanding} {
+        lappend candidates [list [expr {abs($drop - 1.0)}] $level]
     }
 }
+if {[llength $candidates] == 0} {
+    error "no level of the compression run compresses both paths at every code"
+}
+set fit_level [lindex [lsort -real -index 0 $candidates] 0 1]
 puts "model: limits fitted at $fit_level dBm"
 set cg_limits {}
 set cs_limits {}
