@@ -22,6 +22,15 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
+# write a test input into a folder and return its path
+proc write_case {folder name text} {
+    set path [file join $folder $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
 # print the count and exit non-zero on any failure
 proc finish {} {
     global passed failed

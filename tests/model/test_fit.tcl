@@ -20,15 +20,6 @@ proc fails {script pattern} {
     expr {$status == 1 && [string match $pattern $message]}
 }
 
-proc write_file {name text} {
-    global work
-    set path [file join $work $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
-
 # numbers
 puts "case: numbers"
 check "1.5e-3 read" {[near [fit::number 1.5e-3 test] 1.5e-3 1e-15]}
@@ -116,16 +107,16 @@ check "negative amplitude fails" {[fails {fit::tanh_limit 4.0 -0.25 0.9} "*posit
 
 # wrdata columns
 puts "case: wrdata columns"
-set path [write_file two.dat " 0.0e+00  1.0  0.0e+00  -1.0\n\n 1.0e-09  2.0  1.0e-09  -2.5\n 2.0e-09  3.0  2.0e-09  -4.0\n"]
+set path [write_case $work two.dat " 0.0e+00  1.0  0.0e+00  -1.0\n\n 1.0e-09  2.0  1.0e-09  -2.5\n 2.0e-09  3.0  2.0e-09  -4.0\n"]
 lassign [fit::read_columns $path 2] times columns
 check "three times read" {[llength $times] == 3 && [near [lindex $times 2] 2e-9 1e-21]}
 check "first column 1 2 3" {[lindex $columns 0] eq {1.0 2.0 3.0}}
 check "second column -1 -2.5 -4" {[lindex $columns 1] eq {-1.0 -2.5 -4.0}}
 check "two columns read as one fails" {[fails {fit::read_columns $path 1} "*4 columns, not 2*"]}
-check "one column read as two fails" {[fails {fit::read_columns [write_file one.dat "0 1\n1 2\n"] 2} "*2 columns, not 4*"]}
-check "a short line fails" {[fails {fit::read_columns [write_file short.dat "0 1 0 2\n1 1 1\n"] 2} "*3 columns*"]}
-check "a nan fails" {[fails {fit::read_columns [write_file nan.dat "0 1\n1 nan\n"] 1} "*not a number*"]}
-check "one line is no waveform" {[fails {fit::read_columns [write_file single.dat "0 1\n"] 1} "*no waveform*"]}
+check "one column read as two fails" {[fails {fit::read_columns [write_case $work one.dat "0 1\n1 2\n"] 2} "*2 columns, not 4*"]}
+check "a short line fails" {[fails {fit::read_columns [write_case $work short.dat "0 1 0 2\n1 1 1\n"] 2} "*3 columns*"]}
+check "a nan fails" {[fails {fit::read_columns [write_case $work nan.dat "0 1\n1 nan\n"] 1} "*not a number*"]}
+check "one line is no waveform" {[fails {fit::read_columns [write_case $work single.dat "0 1\n"] 1} "*no waveform*"]}
 check "a missing file fails" {[fails {fit::read_columns [file join $work absent.dat] 1} "*missing*"]}
 
 # waveform times, on a ramp up to 1 and back down over 2 s

@@ -62,17 +62,8 @@ proc round_parameters {} {
     return $text
 }
 
-proc write_parameters {name text} {
-    global work
-    set path [file join $work $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
-
 set good_text [round_parameters]
-set parameters [write_parameters round.params $good_text]
+set parameters [write_case $work round.params $good_text]
 
 # small-signal paths at 1 GHz
 set tone_hz 1e9
@@ -179,7 +170,7 @@ foreach {from to} {0 15 15 0} {
 # the gain. The gain is timed with the same level at every code.
 regsub -all -line {^outn_dc (\d+) .*$} $good_text {outn_dc \1 0.8} flat_text
 set main_channel $channel
-set channel [harness::start $program [write_parameters flat_level.params $flat_text] $seed]
+set channel [harness::start $program [write_case $work flat_level.params $flat_text] $seed]
 run "noise 0"
 run "rf 0.001 $tone_hz"
 foreach {from to} {0 15 15 0} {
@@ -307,7 +298,7 @@ foreach {name text pattern} [list \
     code_half "${good_text}cs_gain 2.5 3.0\n" "*code 2.5 out of 0..15*" \
     zero_pole [replace_line $good_text "cg_pole_hz *" "cg_pole_hz 0"] "*out of range*" \
 ] {
-    set path [write_parameters $name.params $text]
+    set path [write_case $work $name.params $text]
     set channel [harness::start $program $path 1]
     set status [catch {harness::command $channel "wait 1"} message]
     catch {close $channel}
@@ -317,7 +308,7 @@ foreach {name text pattern} [list \
 }
 
 # a number with two points is garbled too
-set path [write_parameters two_points.params [replace_line $good_text "cg_gain *" "cg_gain 4.0.1"]]
+set path [write_case $work two_points.params [replace_line $good_text "cg_gain *" "cg_gain 4.0.1"]]
 set channel [harness::start $program $path 1]
 set status [catch {harness::command $channel "wait 1"} message]
 if {$status == 0} {
