@@ -1,0 +1,237 @@
+Irinc datasheet
+===============
+
+Irinc is an inductorless wideband balun LNA hard macro on IHP SG13G2 for the multi-band
+receiver of a software-defined radio. It takes a single-ended 50 ohm antenna input from 0.2 to
+1.5 GHz and drives a balanced voltage into a passive mixer. A common-gate (CG) stage matches the
+input with its own transconductance, and a scaled, cascoded common-source (CS) stage senses the
+same input with inverting gain. The CG device's noise and distortion appear in phase at both
+outputs and cancel in the differential output, while the signal adds. Cancellation needs equal
+path gains, so the CS current carries a 4-bit trim that the production tester sets through an
+on-chip test attenuator and three matched envelope detectors.
+
+The macro contains no logic. It has no OpenROAD flow, no Icarus reset test and no logic fault,
+and its trim pins are static levels that the tester or the receiver's control register holds.
+
+Ports
+-----
+
+=================  =========  ==============================================================
+Port               Direction  Description
+=================  =========  ==============================================================
+RFIN               input      Antenna input, 50 ohm. It sits at 0.3 to 0.4 V DC, so the board
+                              must AC-couple it.
+OUTP, OUTN         output     Balanced output to the passive mixer. OUTP (CG side) is in phase
+                              with RFIN.
+TESTIN             input      Test tone from the tester's 50 ohm port. Leave it terminated in
+                              50 ohm in normal mode.
+TEST_EN            input      High in test mode: the injection switch is closed and the
+                              detectors are biased. Static CMOS level.
+TRIM3..TRIM0       input      CS current trim, static CMOS levels. The DAC gives 24 + code
+                              units. Code 8 is the tester's start.
+DETP, DETN, DETR   output     Detector DC outputs for OUTP, OUTN and the test-tone tap, valid
+                              in test mode and pulled to VSS in normal mode.
+VDD, VSS           supply     1.08 to 1.32 V.
+=================  =========  ==============================================================
+
+Operating conditions
+--------------------
+
+===========================  ===============================================================
+Condition                    Value
+===========================  ===============================================================
+Supply                       1.08 to 1.32 V
+Temperature                  -20 to 85 C
+Source                       50 ohm, AC-coupled, with 200 fF of pad capacitance on the board
+Load                         Each output drives the gates of a passive mixer's switches,
+                             four sg13_lv_nmos of 16 um by 0.13 um
+Test port                    50 ohm into TESTIN, 0 dBm available at 1 GHz in test mode
+Detector meters              1 Mohm or more on DETP, DETN and DETR
+Trim                         Held static. A code change needs 1 us to settle.
+===========================  ===============================================================
+
+Results
+-------
+
+The figures below come from the CI run on a clean clone of commit f81e6b1 (``.ci/run`` with an
+empty HOME and nothing beside the clone, 13 min 53 s on 8 cores), in which ``signoff run``
+ended SIGNOFF PASS on the macro (``signoff/irinc.toml``) and on the core alone
+(``signoff/nc_core.toml``). The core is extracted from its layout (capacitance
+only, fingers merged) and the bias cell, the test attenuator and the detectors are schematics
+(view "extracted core"), except the core-alone row, which uses the core's extraction with
+resistance and capacitance. Ranges are over 20 fixed-seed mismatch samples. The model rows
+come from the model bench: its NF and P1dB are printed beside the transistors' and gate
+nothing. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold
+(1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with worst-case passives at the slow corners and
+best-case at the fast one. Every bench trims at 27 C and 1.2 V with the corner's process, as
+the tester does, and holds that code at the corner.
+
+==============================================  ==============  ==========  ==========  ==========  ==========
+Figure                                          Limit           tt          ss_hot      ss_cold     ff_cold
+==============================================  ==============  ==========  ==========  ==========  ==========
+Gain, lowest from 0.2 to 1.5 GHz (dB)           at least 11     16.17       15.62       15.63       16.78
+Noise figure, highest in the band (dB)          at most 3.8     2.98        3.43        2.69        2.60
+S11, highest in the band (dB)                   at most -8      -8.98       -8.25       -8.68       -9.55
+Input 1 dB compression at 1 GHz (dBm)           at least -20    -7.13       -8.70       -8.39       -6.35
+Imbalance after trim, 20 samples (dB)           at most 0.5     0.11-0.33   0.00-0.15   0.04-0.38   0.01-0.09
+Imbalance at code 8, 20 samples (dB)            reported        0.01-0.83
+Detector gain estimate error (dB)               at most 1       0.18        0.28        0.00        0.56
+Power in normal mode (mW)                       at most 18      8.31
+IIP3 at 1 GHz (dBm, stretch)                    at least 0      +6.60
+Whole macro from a supply ramp, gain (dB)       at least 11     17.08       16.63       16.72       17.57
+Start-up, current over intended                 0.95 to 1.05    1.000       1.000       1.000       1.000
+Detector matching, 20 samples (%)               at most 1       0.03-0.23
+Core alone, gain at code 8 (dB, RC extraction)  at least 11     16.97       16.41       16.60       17.39
+Model gain less transistors' gain (dB)          at most 0.5     0.049       0.052       0.061       0.045
+Detector settling to 1% (ns)                    at most 50      22          28          29          19
+Model noise figure at 1 GHz (dB)                reported        2.75        3.18        2.50        2.42
+Transistors' noise figure at 1 GHz (dB)         reported        2.80        3.21        2.51        2.45
+Model input 1 dB compression (dBm)              reported        -6.41       -9.33       -8.23       -7.32
+==============================================  ==============  ==========  ==========  ==========  ==========
+
+Typical curves
+--------------
+
+The curves below are drawn by ``make datasheet-plots`` (``scripts/datasheet_plots.tcl``) from
+the run folders of a sign-off run, and each names its run. Gain, noise figure, S11 and phase
+error are those of the ac and noise benches at the code that each bench trimmed, on the macro
+with the extracted core. The imbalance curve is the ac bench's search at 27 C and 1.2 V with
+each corner's process, and the dashed line is the real-number model at tt. The detector
+transfer comes from the model bench's detector block at tt, with the model's square law for
+each detector.
+
+.. image:: plots/gain.png
+
+.. image:: plots/noise_figure.png
+
+.. image:: plots/s11.png
+
+.. image:: plots/phase_error.png
+
+.. image:: plots/imbalance_code.png
+
+.. image:: plots/detector_transfer.png
+
+The drawn core, about 250 um by 280 um (``make layout-plot``):
+
+.. image:: nc_core_layout.png
+
+Trim and test procedure
+-----------------------
+
+Every part must be trimmed once at test. The CS path's gain varies with process and mismatch
+by up to about 1.3 dB against the CG path's, and noise and distortion cancel only when the two
+paths are equal. The tester finds the code of least output imbalance from three on-chip
+envelope detectors and writes it into the part's trim register or fuses.
+
+Set-up
+~~~~~~
+
+- Terminate RFIN in 50 ohm through its AC coupling.
+- Connect a 50 ohm signal source to TESTIN, set to 1 GHz and 0 dBm available (0.632 V peak
+  open-circuit), with its output switchable on and off.
+- Connect DC voltmeters of 1 Mohm or more to DETP, DETN and DETR.
+- Drive TEST_EN high and the trim pins to code 8.
+
+R_INJ puts about -30 dBm onto RFIN, 10 dB below compression, which gives about 55 mV peak at
+each output. The tap gives a similar amplitude to the reference detector. Each detector's
+output settles within 1% in 50 ns of a tone step (model bench, detector block on transistors,
+at most 29 ns at every corner).
+
+Steps
+~~~~~
+
+1. With the tone off and code 8 set, wait 1 us and read DETP, DETN and DETR. These are the
+   baselines.
+2. Turn the tone on, wait 50 ns and average each detector over 10 ns. The rises are the
+   readings less the baselines. Reject the part if any rise is not positive or lies more than
+   3 dB from its typical value (``tester/typical.tcl``: 7.01 mV, 6.92 mV and 11.68 mV). The
+   ratio of the OUTP and OUTN rises, 10 log10(rise_P/rise_N), is the untrimmed imbalance.
+3. Find the code by successive approximation from the MSB. For each bit, set the trial code,
+   wait 1 us and read the rises as in step 2. Keep the bit if OUTP's rise is at least OUTN's,
+   because a larger OUTP means that the CS path is short of current. Then read the codes on
+   either side of the result and keep the one of least imbalance.
+4. At the chosen code, reject the part if the residual imbalance exceeds 0.4 dB, or if the
+   code is 15 with OUTP still larger, or 0 with OUTN still larger (the balance lies beyond the
+   range).
+5. Estimate the gain (below), turn the tone off, wait 1 us and read the baselines again.
+   Reject the part if any baseline has moved by more than 10% of its typical rise.
+
+A part that passes keeps the chosen code. The tester caches the readings of a code, so a
+typical part needs seven reads: the baselines, code 8 (which is also the first trial), three
+more trial codes, one neighbour not yet read, and the final baselines.
+
+Test time
+~~~~~~~~~
+
+The waits that the macro needs add up to 6.4 us for the seven reads of a typical part
+(``make model-trim``, the tt case on the model). A part that needs no neighbour read takes as
+few as six reads and one that reads both neighbours eight. The time per part on a real tester
+is therefore set by its own source switching and its 18 to 24 DC readings (three for each
+read), not by the macro.
+
+Reading the gain estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Step 5 estimates the differential gain from the RFIN pin without a calibrated RF path:
+
+    G_est = 20 log10( (sqrt(rise_P / rise_R) + sqrt(rise_N / rise_R)) / r_inj )
+
+where r_inj = 0.2034 is the ratio of the RFIN amplitude to the tap amplitude in test mode at tt
+(``tester/typical.tcl``). Because the three detectors are matched, their common slope cancels.
+The estimate lands within 1 dB of the gain measured at the outputs at every corner with the
+constants taken at tt (detector bench, results above). The procedure records the estimate and
+does not reject on it. To screen gain with it, allow for that 1 dB: an estimate of 12 dB or
+more shows at least the specification's 11 dB at 1 GHz.
+
+Using the model in a chip simulation
+------------------------------------
+
+``model/irinc.sv`` is a timed real-number SystemVerilog model of the macro with its ports.
+It holds a package ``irinc_text`` that reads its parameter file and the module ``irinc``.
+RFIN, TESTIN, OUTP, OUTN and the detector outputs are ``real`` voltages, and TEST_EN and TRIM
+are logic. The model samples its inputs every ``STEP_PS`` (20 ps) from its own timer, so it
+needs no clock, and drive RFIN and TESTIN from processes at least that fine.
+
+=====================  ======================================================================
+Parameter              Meaning
+=====================  ======================================================================
+PARAMETERS             Parameter file; the plusarg ``+irinc_parameters=FILE`` overrides it
+STEP_PS                Sample step in ps, 20 by default
+SEED                   Seed of the noise generator; ``+irinc_seed=N`` overrides it
+=====================  ======================================================================
+
+The model bench (``model/bench.tcl``, run by ``signoff run`` at every corner) writes a
+parameter file for each corner into ``build/signoff/irinc/spec/model/CORNER/irinc.params``.
+Its values come from block simulations at that corner (the core with its bias and loads, the
+detectors alone, the attenuator alone), never from the whole-macro runs that it is compared
+with. ``tests/cases/model_tt.params`` is the tt file (``make model-parameters``).
+
+The model carries:
+
+- each path's gain as a one-pole response, exact in gain and phase at 1 GHz, with the CS
+  path's gain, pole and DC level tabulated for every code;
+- the settling of the CS gate after a code change, with the time constant of R_G into C_C;
+- compression as a tanh limit in each path, fitted at the level where the differential gain
+  compresses nearest 1 dB, and interpolated in code between codes 0, 8 and 15;
+- the noise figure as an input-referred noise voltage at the pin, from a seeded generator;
+- the test injection and the tap ratio, active when TEST_EN is high;
+- the three detectors' baselines, square-law slopes and a first-order time constant.
+
+Drive RFIN with the voltage that your source gives at the pin in small signal, the source's
+open-circuit voltage times ``pin_over_source`` in the parameter file (0.52 at tt). The model
+does not model the input impedance, so it neither loads your source nor shows S11, and the
+rise of the pin's swing in compression is folded into its tanh limits. The noise is white and
+flat over the band at its 1 GHz value. The one-pole paths are exact only at 1 GHz. The tanh
+limit is softer than the transistors, so the model's P1dB differs from the transistors' by up
+to about 1 dB (results above). The detectors are fitted at the tester's level, and at twice
+that amplitude the transistors rise 10 to 16% below the model's square law. The model draws no
+mismatch, has one parameter file for each corner and nothing between them, and carries no
+even-order distortion, supply dependence or start-up. To switch its noise off, set
+``noise_enable`` in the instance to 0.
+
+``make model-trim`` runs the tester's procedure (``tester/procedure.tcl``, unchanged) on the
+Verilator-built model with a reader that drives the harness ``model/harness.sv`` in place of
+ngspice. Its cases (``tests/cases/model_trim_cases.tcl``) cover imbalance of both signs at code
+8, balance beyond either end of the range, a dead detector, no tone and baseline drift, and
+check each chosen code against the model's own code of least imbalance.

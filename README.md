@@ -8,7 +8,8 @@ the CG transconductance and a load of R_L/3 senses the same input with inverting
 CG device's noise and distortion appear in phase at both outputs and cancel in the
 differential output while the signal adds. Cancellation needs equal path gains, so the CS
 current carries a 4-bit trim that the production tester sets through an on-chip test
-attenuator and three matched envelope detectors. The macro contains no logic.
+attenuator and three matched envelope detectors. The macro contains no logic, so it has no
+OpenROAD flow, no Icarus reset test and no logic fault. doc/datasheet.rst is its user guide.
 
 ```
  TESTIN ─[test_atten: R_INJ, switch, tap]──┬─ tap ───────────────[detectors]── DETP, DETN, DETR
@@ -46,12 +47,18 @@ that code at the corner's temperature and supply.
 | Start-up, current after ramps over intended | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
 | Detector matching, 20 mismatch samples | at most 1% | 0.03 to 0.23 | | | |
 | Core gain at 1 GHz, code 8, core alone (RC extraction) | at least 11 dB | 16.97 | 16.41 | 16.60 | 17.39 |
-| Model gain against transistors | at most 0.5 dB | not built | | | |
+| Model gain less transistors' gain at 1 GHz, codes 0, 8, 15 | at most 0.5 dB | 0.049 | 0.052 | 0.061 | 0.045 |
+| Detector settling to 1% after the tone starts (project row) | at most 50 ns | 22 | 28 | 29 | 19 |
+| Model noise figure at 1 GHz, beside the transistors' | reported | 2.75 (2.80) | 3.18 (3.21) | 2.50 (2.51) | 2.42 (2.45) |
+| Model input 1 dB compression, beside the transistors' | reported | -6.41 (-7.13) | -9.33 (-8.70) | -8.23 (-8.39) | -7.32 (-6.35) |
 
-The figures come from a CI run on a clean clone of commit 99c1614 (`.ci/run` with an empty
-HOME and nothing beside the clone, 14 min 17 s on 8 cores), which ran `signoff run` on the macro and on the core (`signoff/nc_core.toml`, which also
-passed DRC, LVS and both planted faults and ended SIGNOFF PASS). The macro ended SIGNOFF OPEN
-with only the model row open. The imbalance after trim is judged with the code that the
+The figures come from a CI run on a clean clone of commit f81e6b1 (`.ci/run` with an empty
+HOME and nothing beside the clone, 13 min 53 s on 8 cores), which ran `signoff run` on the
+macro and on the core (`signoff/nc_core.toml`, which also passed DRC, LVS and its planted
+layout fault). Both ended SIGNOFF PASS, the macro with its two planted circuit faults caught.
+The model's figures come from the model bench (block simulations, the model on Verilator, and
+the macro on transistors for the comparison), and the transistors' NF at 1 GHz and P1dB are in
+brackets beside the model's. The imbalance after trim is judged with the code that the
 tester chose at 27 C and 1.2 V held at the corner; at tt the trim bench also holds it at -20
 and 85 C with 1.08 and 1.32 V, and -20 C with 1.08 V is the worst of these in nearly every
 sample. The tester rejected no part. The macro's extracted core is Magic's extraction with
@@ -95,6 +102,38 @@ netlist (`signoff sim signoff/irinc.toml trim --corner tt -D core_extraction=`),
 mismatch draws differ from the merged netlist's, gave 0.08 to 0.33 dB with codes 3 to 9. The earlier DAC of 16 + 2c units missed the limit in one
 sample of 100 at tt on the per-finger netlist (0.52 dB at -20 C and 1.08 V), because its steps
 below code 8 were about 0.4 dB; doc/design_notes.rst has the cause.
+
+## Real-number model
+
+model/irinc.sv is a timed real-number SystemVerilog model of the macro for chip simulations,
+with the macro's ports (RFIN, TESTIN and the outputs as real voltages, TEST_EN and TRIM as
+logic). It carries each path's gain against trim code as one pole exact at 1 GHz, the CS gate's
+settling after a code change, a tanh compression in each path, the noise figure as
+input-referred noise from a seeded generator, the test injection and tap ratios, and the
+detectors' baselines, square-law slopes and time constant. doc/datasheet.rst says how to use
+it and what it leaves out.
+
+The model bench (model/bench.tcl, a command bench of signoff/irinc.toml) takes its parameters
+from block simulations at each corner: the core with its bias and its real loads for the path
+gains, DC levels, noise and compression at every code, a code step for the gate's settling,
+the detectors alone for their transfer and the attenuator alone for its ratios. It writes the
+parameter file, builds the model with Verilator, runs it, and compares the model's
+differential gain at 1 GHz at codes 0, 8 and 15 with a whole-macro run on the transistors (the
+extracted core), printing the worst magnitude as model.gain_error_db. It also prints the
+model's main parameters, its NF and P1dB, and the detectors' settling time, on which the
+project's own row detector_settling holds the 50 ns that the tester waits.
+
+model/trim_search.tcl (`make model-trim`, before sign-off in `make test`) runs the tester's
+procedure, tester/procedure.tcl unchanged, on the Verilator-built model through the harness
+model/harness.sv, with one model process per case so that the model's time runs through the
+whole test. Its cases (tests/cases/model_trim_cases.tcl) are the tt part, imbalance of both
+signs at code 8, balance beyond code 15 and below code 0, a dead detector, no tone and baseline
+drift. Each states the code or rejection that it expects, and the bench checks each chosen code
+against the model's own code of least imbalance, swept in normal mode.
+
+The third planted fault, tests/cases/fault_detector_sink_narrow.patch, draws the detectors'
+sink at a tenth of its width, which slows the detectors (1% settling 60 to 95 ns over the corners, `signoff run --only faults`)
+and fails detector_settling.
 
 ## Ports
 
@@ -173,12 +212,14 @@ ngspice as the tester would:
    part if a baseline has drifted by more than 10% of its typical rise.
 
 The typical rises and injection ratio are in tester/typical.tcl, which `make
-tester-constants` generates at tt.
+tester-constants` generates at tt. doc/datasheet.rst gives the procedure in full, with each
+wait, the rejection rules, the test time and the reading of the gain estimate.
 
 ## Building and testing
 
-You need ngspice (45), Tcl 8.6, make, Magic, Netgen, KLayout with its Python module (in
-`$PYTHON_EXE`, by default /opt/eda/bin/python3), the IHP SG13G2 kit under PDK_ROOT, and the
+You need ngspice (45), Tcl 8.6, make, Magic, Netgen, Verilator (5), KLayout with its Python
+module (in `$PYTHON_EXE`, by default /opt/eda/bin/python3), the IHP SG13G2 kit under PDK_ROOT,
+gnuplot for `make datasheet-plots` only, and the
 sign-off command `signoff`, which is not part of this repository. `signoff` runs the benches at every
 corner and holds each figure to the specification. Only a last line of SIGNOFF PASS means
 signed off; SIGNOFF OPEN means that everything that fails is on the pending list.
@@ -186,7 +227,7 @@ signed off; SIGNOFF OPEN means that everything that fails is on the pending list
 | Command | What it does |
 |---|---|
 | `make` | Main benches at tt, with a table of their figures |
-| `make test` | Unit tests of the tester code and of the benches' measurements, the core layout, then `signoff run` on every configuration in signoff/ (the CI command) |
+| `make test` | Unit tests of the tester code, the model and its fits and the benches' measurements, the model's trim search, the core layout, then `signoff run` on every configuration in signoff/ (the CI command) |
 | `make layout` | Draws the core into build/gds/nc_core.gds |
 | `make extract` | Extracts the core with Magic through `signoff extract` and merges the fingers of each device (build/extracted/nc_core_merged.spice) |
 | `make layout-plot` | Redraws doc/nc_core_layout.png from the layout |
@@ -196,6 +237,9 @@ signed off; SIGNOFF OPEN means that everything that fails is on the pending list
 | `make mismatch` | Trim bench with 100 mismatch samples at tt and ss_hot |
 | `make macro-rc` | ac bench at tt with the core extracted with resistance (Magic, per finger) |
 | `make tester-constants` | Regenerates tester/typical.tcl |
+| `make model-trim` | Tester's trim search on the Verilator-built model, self-checking |
+| `make model-parameters` | Regenerates tests/cases/model_tt.params from the model bench at tt |
+| `make datasheet-plots` | Redraws doc/plots/*.png from the last `signoff run` (needs gnuplot, with `LABEL="..."` naming the run) |
 
 To run one bench at one corner while designing, use `signoff sim signoff/irinc.toml BENCH
 --corner tt`. signoff/irinc.toml simulates the macro with the core extracted from its layout
@@ -217,6 +261,7 @@ extraction with resistance and capacitance, and the core_gain row.
 | detector | tester/trim.tcl detector | gain_error_db of the detector estimate |
 | detector_match | benches/detector_match.sp | mismatch_pct of the three detectors |
 | core | benches/core.sp, in signoff/nc_core.toml | gain_db of the drawn core alone at code 8, between the bias cell and the mixer load |
+| model | model/bench.tcl | gain_error_db of the model against the macro, the model's parameters, NF and P1dB, detector_settling_ns |
 
 The benches of the whole macro (ac, noise, p1db, power, iip3 and whole) share the trim search
 in benches/trim_search.ctl and the check of the stage currents in benches/stage_currents.ctl,
@@ -227,6 +272,8 @@ benches/operating_point.spice lead the operating point to the intended state.
 
 ## Documents
 
+- doc/datasheet.rst: the user guide, with the results at each corner, the typical curves, the
+  trim and test procedure and the use of the model.
 - doc/design_review.rst: the review of the plan, with each failing case, its fix and the
   test that covers it.
 - doc/design_notes.rst: each design failure met, with its cause and fix, and the cost of the
