@@ -133,16 +133,16 @@ Set-up
 - Connect DC voltmeters of 1 Mohm or more to DETP, DETN and DETR.
 - Drive TEST_EN high and the trim pins to code 8.
 
-R_INJ puts about -30 dBm onto RFIN, 10 dB below compression, which gives about 55 mV peak at
-each output. The tap gives a similar amplitude to the reference detector. Each detector's
+R_INJ puts about -30 dBm onto RFIN (10.6 mV peak), well below compression, which gives about
+38 mV peak at each output and 52 mV at the tap for the reference detector (model bench, tt). Each detector's
 output settles within 1% in 50 ns of a tone step (model bench, detector block on transistors,
 at most 29 ns at every corner).
 
 Steps
 ~~~~~
 
-1. With the tone off and code 8 set, wait 1 us and read DETP, DETN and DETR. These are the
-   baselines.
+1. With the tone off and code 8 set, wait 1 us for the code to settle and read DETP, DETN
+   and DETR. These are the baselines.
 2. Turn the tone on, wait 50 ns and average each detector over 10 ns. The rises are the
    readings less the baselines. Reject the part if any rise is not positive or lies more than
    3 dB from its typical value (``tester/typical.tcl``: 7.01 mV, 6.92 mV and 11.68 mV). The
@@ -154,8 +154,9 @@ Steps
 4. At the chosen code, reject the part if the residual imbalance exceeds 0.4 dB, or if the
    code is 15 with OUTP still larger, or 0 with OUTN still larger (the balance lies beyond the
    range).
-5. Estimate the gain (below), turn the tone off, wait 1 us and read the baselines again.
-   Reject the part if any baseline has moved by more than 10% of its typical rise.
+5. Estimate the gain (below), turn the tone off, wait 50 ns for the detectors to fall and read
+   the baselines again at the chosen code. Reject the part if any baseline has moved by more
+   than 10% of its typical rise.
 
 A part that passes keeps the chosen code. The tester caches the readings of a code, so a
 typical part needs seven reads: the baselines, code 8 (which is also the first trial), three
@@ -164,9 +165,9 @@ more trial codes, one neighbour not yet read, and the final baselines.
 Test time
 ~~~~~~~~~
 
-The waits that the macro needs add up to 6.4 us for the seven reads of a typical part
-(``make model-trim``, the tt case on the model). A part that needs no neighbour read takes as
-few as six reads and one that reads both neighbours eight. The time per part on a real tester
+The waits that the macro needs add up to 6.4 us for the seven reads of a typical part, and
+4.4 us for a part that needs six (``make model-trim`` in the CI run above, the tt and
+cs_gain_high cases on the model). A part that reads both neighbours needs eight. The time per part on a real tester
 is therefore set by its own source switching and its 18 to 24 DC readings (three for each
 read), not by the macro.
 
@@ -228,7 +229,12 @@ to about 1 dB (results above). The detectors are fitted at the tester's level, a
 that amplitude the transistors rise 10 to 16% below the model's square law. The model draws no
 mismatch, has one parameter file for each corner and nothing between them, and carries no
 even-order distortion, supply dependence or start-up. To switch its noise off, set
-``noise_enable`` in the instance to 0.
+``noise_enable`` in the instance to 0. Drive TEST_EN and TRIM to 0 or 1, because the model
+does not resolve unknown levels.
+
+The model has been run in Verilator 5.046 (``--binary --timing``) only. Icarus Verilog 13 does
+not compile it, because it lacks the ``inside`` operator, the associative array and the output
+arguments of functions that the parameter reader uses.
 
 ``make model-trim`` runs the tester's procedure (``tester/procedure.tcl``, unchanged) on the
 Verilator-built model with a reader that drives the harness ``model/harness.sv`` in place of

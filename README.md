@@ -68,7 +68,10 @@ The macro rows run on the C-only extraction of the core. An RC extraction moves 
 by about four codes at tt (`make macro-rc`); the figures are in doc/design_notes.rst and the
 item stays open.
 
-Rows still open, with their reasons, are listed in signoff/pending, which CI prints.
+`signoff run --release` on both configurations, run in the working tree beside the locked
+limits at commit 03557a9 (documents only since f81e6b1), ended SIGNOFF PASS with the lock
+compared. Two of the project's own items stay open in signoff/pending, which CI prints: the
+-9 dB S11 aim and the macro on the core's RC extraction.
 
 ## Crossings
 
@@ -131,9 +134,14 @@ signs at code 8, balance beyond code 15 and below code 0, a dead detector, no to
 drift. Each states the code or rejection that it expects, and the bench checks each chosen code
 against the model's own code of least imbalance, swept in normal mode.
 
-The third planted fault, tests/cases/fault_detector_sink_narrow.patch, draws the detectors'
-sink at a tenth of its width, which slows the detectors (1% settling 60 to 95 ns over the corners, `signoff run --only faults`)
-and fails detector_settling.
+Three faults are planted, each a patch that signoff applies to a copy of the project. In
+tests/cases/fault_bias_diode_doubled.patch the bias cell's unit diode is drawn at twice the
+unit, which halves the CG current and fails s11. In tests/cases/fault_load_via_missing.patch
+the Via4 array that ties the load row to the VDD trunk is left out of the layout, so both loads float at their supply end and core_gain fails in
+signoff/nc_core.toml. In tests/cases/fault_detector_sink_narrow.patch the detectors' sink is
+drawn at a tenth of its width, which moves the model's detector time constant and slows the
+detectors' 1% settling to 60 to 95 ns over the corners (`signoff run --only faults`), so it
+fails detector_settling.
 
 ## Ports
 
