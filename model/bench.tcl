@@ -308,7 +308,7 @@ wrdata detectors.dat v(detp) v(detn) v(detr)
 # Differential gain of the whole macro from the pin at the compared codes
 proc macro_gains {} {
     global header netlist root tone_hz compared_codes
-    set body "Irinc macro gain at 1 GHz
+    set body "Irinc macro gain over the band
 .include $header
 .include $netlist
 .include [file join $root benches fixtures.spice]
@@ -329,14 +329,16 @@ XMETERS detp detn detr detector_meters
 "
     foreach code $compared_codes {
         append body [trim_lines $code]
-        append body "ac lin 1 $tone_hz $tone_hz\n"
+        append body "ac lin 27 0.2e9 1.5e9\n"
         append body "let gain = db(mag(v(outp) - v(outn))/mag(v(rfin)))\n"
-        append body "let imbalance = db(mag(v(outp))/mag(v(outn)))\n"
-        append body "echo \"macro code $code gain_db \$&gain imbalance_db \$&imbalance\"\n"
+        append body "let gain_1g = gain\[16\]\nlet gain_low = gain\[0\]\nlet gain_high = gain\[26\]\n"
+        append body "let imbalance = db(mag(v(outp)\[16\])/mag(v(outn)\[16\]))\n"
+        append body "echo \"macro code $code gain_db \$&gain_1g imbalance_db \$&imbalance"
+        append body " gain_0g2_db \$&gain_low gain_1g5_db \$&gain_high\"\n"
     }
     append body ".endc\n.end\n"
     puts "model: whole macro at codes $compared_codes"
-    return [fit::records [ngspice::run macro $body] macro {code gain_db imbalance_db}]
+    return [fit::records [ngspice::run macro $body] macro {code gain_db imbalance_db gain_0g2_db gain_1g5_db}]
 }
 
 # Block characterisation
@@ -359,20 +361,16 @@ set detectors [characterise_detectors [list \
 # path fits: one pole for each path, exact at 1 GHz
 set cg_fit [fit::one_pole $cg8 $tone_hz]
 set cs_fits {}
-set balance_code 8
-set least_imbalance 1e9
+set block_imbalances {}
 foreach record $paths {
     set rfin [list [dict get $record rfin_re] [dict get $record rfin_im]]
     set cs [fit::ratio [list [dict get $record outn_re] [dict get $record outn_im]] $rfin]
     set negated [list [expr {-[lindex $cs 0]}] [expr {-[lindex $cs 1]}]]
     lappend cs_fits [fit::one_pole $negated $tone_hz]
     set cg [fit::ratio [list [dict get $record outp_re] [dict get $record outp_im]] $rfin]
-    set imbalance [expr {abs(20*log10([fit::magnitude $cg]/[fit::magnitude $cs]))}]
-    if {$imbalance < $least_imbalance} {
-        set least_imbalance $imbalance
-        set balance_code [expr {int([dict get $record code])}]
-    }
+    lappend block_imbalances [expr {20*log10([fit::magnitude $cg]/[fit::magnitude $cs])}]
 }
+set balance_code [lindex $codes [fit::least_index $block_imbalances]]
 
 set noise [characterise_noise $balance_code]
 set gate_tau [characterise_settling]
@@ -502,8 +500,7 @@ set amplitude 1e-3
 harness::command $channel "noise 0"
 harness::command $channel "rf $amplitude $tone_hz"
 set model_gain [dict create]
-set model_balance 8
-set model_least 1e9
+set model_imbalance [dict create]
 foreach code $codes {
     harness::command $channel "trim $code"
     harness::command $channel "wait 1000"
@@ -515,10 +512,19 @@ foreach code $codes {
     dict set model_gain $code $gain
     dict set model_imbalance $code $imbalance
     puts [format "model: code %2d gain %.3f dB imbalance %+.3f dB" $code $gain $imbalance]
-    if {abs($imbalance) < $model_least} {
-        set model_least [expr {abs($imbalance)}]
-        set model_balance $code
-    }
+}
+set model_balance [lindex $codes [fit::least_index [dict values $model_imbalance]]]
+
+# band edges at code 8, where the one-pole paths are no longer exact
+harness::command $channel "trim 8"
+harness::command $channel "wait 1000"
+set model_edges {}
+foreach hz {0.2e9 1.5e9} {
+    harness::command $channel "rf $amplitude $hz"
+    harness::command $channel "wait 20"
+    set measured [harness::command $channel "measure 50 $hz"]
+    lappend model_edges [expr {20*log10([fit::magnitude [fit::difference [harness::phasor $measured outp] \
+        [harness::phasor $measured outn]]]/$amplitude)}]
 }
 
 # noise at the balance code from lock-in windows of the output noise
@@ -557,7 +563,8 @@ if {$model_p1db eq ""} {
 
 # Transistor comparison
 set macro [macro_gains]
-set worst 0.0
+set model_compared {}
+set transistor_compared {}
 foreach record $macro {
     set code [expr {int([dict get $record code])}]
     set error [expr {[dict get $model_gain $code] - [dict get $record gain_db]}]
@@ -565,11 +572,21 @@ foreach record $macro {
         $code [dict get $model_gain $code] [dict get $record gain_db] $error]
     puts [format "transistor_gain_code%02d_db = %.4f" $code [dict get $record gain_db]]
     puts [format "gain_code%02d_db = %.4f" $code [dict get $model_gain $code]]
-    set worst [expr {max($worst, abs($error))}]
+    lappend model_compared [dict get $model_gain $code]
+    lappend transistor_compared [dict get $record gain_db]
 }
+set worst [fit::worst_difference $model_compared $transistor_compared]
+foreach record $macro {
+    if {[dict get $record code] == 8} {
+        set transistor_edges [list [dict get $record gain_0g2_db] [dict get $record gain_1g5_db]]
+    }
+}
+puts [format "model: code 8 at 0.2 and 1.5 GHz, model %.3f and %.3f dB, transistors %.3f and %.3f dB" \
+    {*}$model_edges {*}$transistor_edges]
 
 # Figures
 puts [format "gain_error_db = %.4f" $worst]
+puts [format "band_edge_error_db = %.4f" [fit::worst_difference $model_edges $transistor_edges]]
 puts [format "balance_code = %d" $model_balance]
 puts [format "imbalance_code08_db = %.4f" [expr {abs([dict get $model_imbalance 8])}]]
 puts [format "nf_1g_db = %.4f" $model_nf]

@@ -43,6 +43,35 @@ proc fit::records {text tag names} {
     return $records
 }
 
+# Index of the value of least magnitude, the first of equals
+proc fit::least_index {values} {
+    if {[llength $values] == 0} {
+        error "no values to choose from"
+    }
+    set best 0
+    set index 0
+    foreach value $values {
+        number $value "a value to choose from"
+        if {abs($value) < abs([lindex $values $best])} {
+            set best $index
+        }
+        incr index
+    }
+    return $best
+}
+
+# Largest magnitude of the differences of two lists, pair by pair
+proc fit::worst_difference {first second} {
+    if {[llength $first] == 0 || [llength $first] != [llength $second]} {
+        error "worst difference needs two lists of the same length, got [llength $first] and [llength $second]"
+    }
+    set worst 0.0
+    foreach a $first b $second {
+        set worst [expr {max($worst, abs([number $a "a compared value"] - [number $b "a compared value"]))}]
+    }
+    return $worst
+}
+
 # Magnitude and phase in degrees of a phasor {re im}
 proc fit::magnitude {phasor} {
     lassign $phasor re im

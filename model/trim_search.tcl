@@ -182,12 +182,7 @@ proc run_case {case seed} {
     # find the model's own balance
     set imbalances [sweep_codes]
     harness::stop [dict get $session channel]
-    set least_code 0
-    for {set code 1} {$code < 16} {incr code} {
-        if {abs([lindex $imbalances $code]) < abs([lindex $imbalances $least_code])} {
-            set least_code $code
-        }
-    }
+    set least_code [fit::least_index $imbalances]
     set least_db [lindex $imbalances $least_code]
     puts "model: imbalance against code (dB) [join [lmap value $imbalances {format %+.3f $value}]]"
     puts [format "model: least imbalance at code %d, %+.3f dB" $least_code $least_db]

@@ -214,4 +214,19 @@ check "expansion then compression" {[near [fit::compression_point {0 1 2 3} {20.
 check "a missing gain fails" {[fails {fit::compression_point {-20 -19 -18} {20 19}} "*each with a gain*"]}
 check "one level fails" {[fails {fit::compression_point {-20} {20}} "*two or more*"]}
 
+# least magnitude and worst difference, in both orders
+puts "case: choices"
+check "least magnitude of {0.8 -0.1 0.3} is at 1" {[fit::least_index {0.8 -0.1 0.3}] == 1}
+check "least magnitude of {0.3 -0.1 0.8} is at 1" {[fit::least_index {0.3 -0.1 0.8}] == 1}
+check "a negative value counts by its magnitude" {[fit::least_index {-0.05 0.2}] == 0 && [fit::least_index {0.2 -0.05}] == 1}
+check "the first of equal magnitudes wins" {[fit::least_index {0.2 -0.2}] == 0}
+check "no values fail" {[fails {fit::least_index {}} "*no values*"]}
+check "a nan fails" {[fails {fit::least_index {0.1 nan}} "*not a number*"]}
+check "worst of {17.0 16.5} against {16.9 16.8} is 0.3" {[near [fit::worst_difference {17.0 16.5} {16.9 16.8}] 0.3 1e-12]}
+check "worst of {16.5 17.0} against {16.8 16.9} is 0.3" {[near [fit::worst_difference {16.5 17.0} {16.8 16.9}] 0.3 1e-12]}
+check "a negative error counts by its magnitude" {[near [fit::worst_difference {1.0 2.0} {1.2 1.9}] 0.2 1e-12]}
+check "lists of two lengths fail" {[fails {fit::worst_difference {1 2} {1}} "*same length*"]}
+check "empty lists fail" {[fails {fit::worst_difference {} {}} "*same length*"]}
+check "a garbled value fails" {[fails {fit::worst_difference {1 x} {1 2}} "*not a number*"]}
+
 finish
