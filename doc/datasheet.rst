@@ -53,8 +53,8 @@ Trim                         Held static. A code change needs 1 us to settle.
 Results
 -------
 
-The figures below come from the CI run on a clean clone of commit f81e6b1 (``.ci/run`` with an
-empty HOME and nothing beside the clone, 13 min 53 s on 8 cores), in which ``signoff run``
+The figures below come from the CI run on a clean clone of commit 54ae148 (``.ci/run`` with an
+empty HOME and nothing beside the clone, 14 min 36 s on 8 cores), in which ``signoff run``
 ended SIGNOFF PASS on the macro (``signoff/irinc.toml``) and on the core alone
 (``signoff/nc_core.toml``). The core is extracted from its layout (capacitance
 only, fingers merged) and the bias cell, the test attenuator and the detectors are schematics
@@ -87,6 +87,7 @@ Detector settling to 1% (ns)                    at most 50      22          28  
 Model noise figure at 1 GHz (dB)                reported        2.75        3.18        2.50        2.42
 Transistors' noise figure at 1 GHz (dB)         reported        2.80        3.21        2.51        2.45
 Model input 1 dB compression (dBm)              reported        -6.41       -9.33       -8.23       -7.32
+Model gain error at 0.2 and 1.5 GHz (dB)        reported        0.16        0.21        0.21        0.12
 ==============================================  ==============  ==========  ==========  ==========  ==========
 
 Typical curves
@@ -223,7 +224,8 @@ Drive RFIN with the voltage that your source gives at the pin in small signal, t
 open-circuit voltage times ``pin_over_source`` in the parameter file (0.52 at tt). The model
 does not model the input impedance, so it neither loads your source nor shows S11, and the
 rise of the pin's swing in compression is folded into its tanh limits. The noise is white and
-flat over the band at its 1 GHz value. The one-pole paths are exact only at 1 GHz. The tanh
+flat over the band at its 1 GHz value. The one-pole paths are exact only at 1 GHz, and at code
+8 the model's gain lies within 0.21 dB of the transistors' at 0.2 and 1.5 GHz (results above). The tanh
 limit is softer than the transistors, so the model's P1dB differs from the transistors' by up
 to about 1 dB (results above). The detectors are fitted at the tester's level, and at twice
 that amplitude the transistors rise 10 to 16% below the model's square law. The model draws no

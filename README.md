@@ -51,9 +51,10 @@ that code at the corner's temperature and supply.
 | Detector settling to 1% after the tone starts (project row) | at most 50 ns | 22 | 28 | 29 | 19 |
 | Model noise figure at 1 GHz, beside the transistors' | reported | 2.75 (2.80) | 3.18 (3.21) | 2.50 (2.51) | 2.42 (2.45) |
 | Model input 1 dB compression, beside the transistors' | reported | -6.41 (-7.13) | -9.33 (-8.70) | -8.23 (-8.39) | -7.32 (-6.35) |
+| Model gain less transistors' gain at 0.2 and 1.5 GHz, code 8 | reported | 0.16 | 0.21 | 0.21 | 0.12 |
 
-The figures come from a CI run on a clean clone of commit f81e6b1 (`.ci/run` with an empty
-HOME and nothing beside the clone, 13 min 53 s on 8 cores), which ran `signoff run` on the
+The figures come from a CI run on a clean clone of commit 54ae148 (`.ci/run` with an empty
+HOME and nothing beside the clone, 14 min 36 s on 8 cores), which ran `signoff run` on the
 macro and on the core (`signoff/nc_core.toml`, which also passed DRC, LVS and its planted
 layout fault). Both ended SIGNOFF PASS, the macro with its two planted circuit faults caught.
 The model's figures come from the model bench (block simulations, the model on Verilator, and
@@ -68,9 +69,9 @@ The macro rows run on the C-only extraction of the core. An RC extraction moves 
 by about four codes at tt (`make macro-rc`); the figures are in doc/design_notes.rst and the
 item stays open.
 
-`signoff run --release` on both configurations, run in the working tree beside the locked
-limits at commit 03557a9 (documents only since f81e6b1), ended SIGNOFF PASS with the lock
-compared. Two of the project's own items stay open in signoff/pending, which CI prints: the
+`signoff run --release`, run in the working tree beside the locked limits with the lock
+compared, ended SIGNOFF PASS on the macro at commit 54ae148 and on the core at commit 03557a9,
+after which nothing that signoff/nc_core.toml reads has changed. Two of the project's own items stay open in signoff/pending, which CI prints: the
 -9 dB S11 aim and the macro on the core's RC extraction.
 
 ## Crossings
@@ -269,7 +270,7 @@ extraction with resistance and capacitance, and the core_gain row.
 | detector | tester/trim.tcl detector | gain_error_db of the detector estimate |
 | detector_match | benches/detector_match.sp | mismatch_pct of the three detectors |
 | core | benches/core.sp, in signoff/nc_core.toml | gain_db of the drawn core alone at code 8, between the bias cell and the mixer load |
-| model | model/bench.tcl | gain_error_db of the model against the macro, the model's parameters, NF and P1dB, detector_settling_ns |
+| model | model/bench.tcl | gain_error_db of the model against the macro at 1 GHz, band_edge_error_db at 0.2 and 1.5 GHz, the model's parameters, NF and P1dB, detector_settling_ns |
 
 The benches of the whole macro (ac, noise, p1db, power, iip3 and whole) share the trim search
 in benches/trim_search.ctl and the check of the stage currents in benches/stage_currents.ctl,
