@@ -98,8 +98,8 @@ the run folders of a sign-off run, and each names its run. Gain, noise figure, S
 error are those of the ac and noise benches at the code that each bench trimmed, on the macro
 with the extracted core. The imbalance curve is the ac bench's search at 27 C and 1.2 V with
 each corner's process, and the dashed line is the real-number model at tt. The detector
-transfer comes from the model bench's detector block at tt, with the model's square law for
-each detector.
+transfer comes from the model bench's detector block at tt (schematic transistors), with the
+model's square law for each detector.
 
 .. image:: plots/gain.png
 
@@ -135,9 +135,10 @@ Set-up
 - Drive TEST_EN high and the trim pins to code 8.
 
 R_INJ puts about -30 dBm onto RFIN (10.6 mV peak), well below compression, which gives about
-38 mV peak at each output and 52 mV at the tap for the reference detector (model bench, tt). Each detector's
-output settles within 1% in 50 ns of a tone step (model bench, detector block on transistors,
-at most 29 ns at every corner).
+38 mV peak at each output and 52 mV at the tap for the reference detector (model bench at tt
+in the CI run above, from the blocks' gains). Each detector's output settles within 1% in 50 ns
+of a tone step (same run, detector block as schematic transistors, at most 29 ns at every
+corner).
 
 Steps
 ~~~~~
@@ -221,14 +222,16 @@ The model carries:
 - the three detectors' baselines, square-law slopes and a first-order time constant.
 
 Drive RFIN with the voltage that your source gives at the pin in small signal, the source's
-open-circuit voltage times ``pin_over_source`` in the parameter file (0.52 at tt). The model
+open-circuit voltage times ``pin_over_source`` in the parameter file (0.522 at tt in the CI
+run above, core extracted). The model
 does not model the input impedance, so it neither loads your source nor shows S11, and the
 rise of the pin's swing in compression is folded into its tanh limits. The noise is white and
 flat over the band at its 1 GHz value. The one-pole paths are exact only at 1 GHz, and at code
 8 the model's gain lies within 0.21 dB of the transistors' at 0.2 and 1.5 GHz (results above). The tanh
 limit is softer than the transistors, so the model's P1dB differs from the transistors' by up
 to about 1 dB (results above). The detectors are fitted at the tester's level, and at twice
-that amplitude the transistors rise 10 to 16% below the model's square law. The model draws no
+that amplitude the transistors rise 10 to 16% below the model's square law (detector block at
+tt in the CI run above, schematic). The model draws no
 mismatch, has one parameter file for each corner and nothing between them, and carries no
 even-order distortion, supply dependence or start-up. To switch its noise off, set
 ``noise_enable`` in the instance to 0. Drive TEST_EN and TRIM to 0 or 1, because the model

@@ -414,8 +414,9 @@ Compression of the real-number model
 ------------------------------------
 
 The model's first compression fit took each path's gain ratio between -35 and -8 dBm at the
-pin and gave the model a P1dB of -10.98 dB at tt against the transistors' -7.13 dBm (model
-bench, tt). Two faults added up. The pin swings more at a large tone, because the CG device's
+pin and gave the model a P1dB of -10.98 dBm at tt against the transistors' -7.13 dBm
+(``signoff sim`` of the model bench at tt, core extracted, against the p1db bench of the CI run
+on 99c1614). Two faults added up. The pin swings more at a large tone, because the CG device's
 gm rises, so the ratio at the pin overstated each path's compression; the fit now takes the
 ratio from the source. And the tanh limit acts before each path's pole on its low-frequency
 gain, which is about 1.12 times the gain at 1 GHz, while the fit had used the gain at 1 GHz,
@@ -423,7 +424,7 @@ so the model compressed at a lower drive than the fit assumed.
 
 With both mended, a limit fitted at -8 dBm still put the P1dB 0.6 dB low at ss_hot, because the
 transistors' compression is steeper than a tanh's (0.33, 1.31 and 3.01 dB at -11, -8 and -5
-dBm at code 8, model bench, ss_hot). The bench now fits at the level where the differential
+dBm at code 8, ``signoff sim signoff/irinc.toml model --corner ss_hot``, core extracted). The bench now fits at the level where the differential
 gain compresses nearest 1 dB. At ff_cold a path expands by up to 0.26 dB at -11 and -8 dBm,
 and a tanh limit fitted there barely compressed at all (no 1 dB point up to -2 dBm), so a
 level at which any path expands is passed over. The remaining difference is the tanh's shape;
@@ -434,7 +435,7 @@ Noise analysis at one frequency
 
 With a single frequency point, ``noise ... lin 1 1e9 1e9 1`` leaves only the spectrum plot
 (noise1) and no integrated plot, so ``setplot previous`` went to the AC plot and
-``onoise_spectrum`` was not found (model bench, first run). The bench names the plot
+``onoise_spectrum`` was not found (first ``signoff sim`` run of the model bench at tt). The bench names the plot
 ``noise1``.
 
 Reading numbers in the model
@@ -447,3 +448,12 @@ each line into words and reads each word alone. The unit tests then found that a
 checks the whole word against the form of a number. They also found the harness's lock-in one
 sample step (7.2 degrees at 1 GHz) late against RFIN, and integer division in two of the bench's
 fits when given integers; both are mended, and no figure of the bench depended on them.
+
+Start-up state of the model's trim
+----------------------------------
+
+The model first set its CS gain from TRIM in its initial block, while the harness set TRIM to
+8 in another initial block at the same time, so the model could start settling from code 0
+(found by reading the two files, not by a failing run; every bench waited 1 us before its
+first reading). The model now takes the settled state of the code that its pins give at its
+first sample.

@@ -141,8 +141,8 @@ unit, which halves the CG current and fails s11. In tests/cases/fault_load_via_m
 the Via4 array that ties the load row to the VDD trunk is left out of the layout, so both loads float at their supply end and core_gain fails in
 signoff/nc_core.toml. In tests/cases/fault_detector_sink_narrow.patch the detectors' sink is
 drawn at a tenth of its width, which moves the model's detector time constant and slows the
-detectors' 1% settling to 60 to 95 ns over the corners (`signoff run --only faults`), so it
-fails detector_settling.
+detectors' 1% settling to 60 to 95 ns over the corners (fault run of the CI run on 54ae148,
+detectors as schematic), so it fails detector_settling.
 
 ## Ports
 
