@@ -5,6 +5,7 @@ Irinc gain and S11 over the band at the trimmed code
 .include benches/operating_point.spice
 
 VDD vdd 0 {vdd}
+EEN en 0 vdd 0 1
 BTEMP tcorner 0 V=temper
 
 * antenna source, 50 ohm
@@ -25,7 +26,7 @@ ETRIM2 trim2 0 vdd 0 0
 ETRIM1 trim1 0 vdd 0 0
 ETRIM0 trim0 0 vdd 0 0
 
-XDUT rfin outp outn testin test_en trim3 trim2 trim1 trim0 detp detn detr vdd 0 irinc
+XDUT rfin outp outn testin test_en en trim3 trim2 trim1 trim0 detp detn detr vdd 0 irinc
 XLOADP outp 0 mixer_load
 XLOADN outn 0 mixer_load
 XMETERS detp detn detr detector_meters

@@ -4,6 +4,7 @@ Irinc core alone at code 8: gain, balance, phase, match and noise
 .include cells/bias.spice
 
 VDD vdd 0 {vdd}
+EEN en 0 vdd 0 1
 
 * antenna source, 50 ohm, noiseless: its 290 K noise is added in the figure
 VSRC src 0 dc 0 ac 1
@@ -20,8 +21,8 @@ ETRIM1 trim1 0 vdd 0 0
 ETRIM0 trim0 0 vdd 0 0
 
 * core between the global bias and the mixer switches
-XBIAS vbp vdd 0 bias
-XCORE rfin outp outn trim3 trim2 trim1 trim0 vbp vdd 0 nc_core
+XBIAS vbp en vdd 0 bias
+XCORE rfin outp outn trim3 trim2 trim1 trim0 en vbp vdd 0 nc_core
 XLOADP outp 0 mixer_load
 XLOADN outn 0 mixer_load
 

@@ -4,6 +4,7 @@ Irinc core branch currents at code 15
 .include cells/bias.spice
 
 VDD vdd 0 {vdd}
+EEN en 0 vdd 0 1
 
 * antenna source, 50 ohm
 VSRC src 0 dc 0
@@ -16,8 +17,8 @@ VTRIM2 trim2 0 {vdd}
 VTRIM1 trim1 0 {vdd}
 VTRIM0 trim0 0 {vdd}
 
-XBIAS vbp vdd 0 bias
-XCORE rfin outp outn trim3 trim2 trim1 trim0 vbp vdd 0 nc_core
+XBIAS vbp en vdd 0 bias
+XCORE rfin outp outn trim3 trim2 trim1 trim0 en vbp vdd 0 nc_core
 XLOADP outp 0 mixer_load
 XLOADN outn 0 mixer_load
 

@@ -3,9 +3,10 @@ Irinc envelope detector matching
 .include benches/fixtures.spice
 
 VDD vdd 0 {vdd}
+EEN en 0 vdd 0 1
 
 * bias and the three detectors, enabled
-XBIAS vbp vdd 0 bias
+XBIAS vbp en vdd 0 bias
 VTEST_EN test_en 0 {vdd}
 XDET outp outn tap detp detn detr test_en vbp vdd 0 detectors
 XMETERS detp detn detr detector_meters

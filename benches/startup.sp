@@ -2,15 +2,16 @@ Irinc start-up of both constant-gm loops under supply ramps
 
 * supply: dc value for the reference point, ramps for the transients
 VDD vdd 0 dc {vdd} pwl(0 0 1n {vdd})
+EEN en 0 vdd 0 1
 
 * bias with one unit into 0 V: the global constant-gm loop
-XBIAS vbp vdd 0 bias
+XBIAS vbp en vdd 0 bias
 XMUNIT unit vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 VUNIT unit 0 0
 
 * core at code 8 on its own supply branch: its current needs the CS stage's constant-gm loop
 VCORE vdd vddcore 0
-XCORE rfin outp outn vdd 0 0 0 vbp vddcore 0 nc_core
+XCORE rfin outp outn vdd 0 0 0 en vbp vddcore 0 nc_core
 CPAD rfin 0 200f
 
 * intended state of both loops, for the reference point only

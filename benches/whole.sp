@@ -5,6 +5,7 @@ Irinc whole macro from a supply ramp
 .include benches/operating_point.spice
 
 VDD vdd 0 dc {vdd} pwl(0 0 1n {vdd})
+EEN en 0 vdd 0 1
 BTEMP tcorner 0 V=temper
 
 * antenna source, 50 ohm, 1 GHz tone at -30 dBm available from 2.2 us
@@ -28,7 +29,7 @@ ETRIM2 trim2 0 vdd 0 0
 ETRIM1 trim1 0 vdd 0 0
 ETRIM0 trim0 0 vdd 0 0
 
-XDUT rfin outp outn testin test_en trim3 trim2 trim1 trim0 detp detn detr vdd 0 irinc
+XDUT rfin outp outn testin test_en en trim3 trim2 trim1 trim0 detp detn detr vdd 0 irinc
 XLOADP outp 0 mixer_load
 XLOADN outn 0 mixer_load
 XMETERS detp detn detr detector_meters

@@ -1,6 +1,6 @@
 * Constant-gm bias
 
-.subckt bias vbp vdd vss
+.subckt bias vbp en vdd vss
 * junction areas are left to the kit model (as/ad unset)
 
 * core pmos mirror
@@ -30,9 +30,20 @@ XMC3 vbp vcas y3 vss sg13_lv_nmos w=8u l=1u ng=1      ; same as MC1
 XMP3 vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2      ; exactly the unit
 
 * start-up
-XMS1 st vss vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1    ; weak pull-up, 0.5 to 1.3 uA once running
+XMS1 st enb vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1    ; weak pull-up, 0.5 to 1.3 uA once running, off with EN low
 XMS2 st vgn vss vss sg13_lv_nmos w=2u l=1u ng=1       ; overpowers MS1 once vgn is up
 XMS3 vpc st vss vss sg13_lv_nmos w=1u l=0.5u ng=1     ; pulls vpc to ground while st is high, off once vgn is up
+
+* power-down, EN low
+* Every gate of the loop is pulled to its off rail, so EN rising starts the loop from the
+* same state as a supply ramp.
+XMINVP enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; static input, minimum inverter
+XMINVN enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMOFF1 vpc en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      ; pmos mirror off
+XMOFF2 vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      ; every unit that copies vbp off
+XMOFF3 vgn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1     ; nmos pair off
+XMOFF4 vcas enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; cascodes off
+XMOFF5 st enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; start-up held off
 
 * decoupling to vdd so supply steps keep Vsg
 XC1 vbp vdd cap_cmim w=30u l=30u                      ; about 1.35 pF
@@ -42,4 +53,5 @@ XC2 vpc vdd cap_cmim w=10u l=10u                      ; about 0.15 pF
 C1 vbp vss 50f
 C2 vpc vss 10f
 C3 vgn vss 10f
+C4 enb vss 2f
 .ends

@@ -1,6 +1,6 @@
 * Common-gate matching stage
 
-.subckt cg_stage rfin outp vbp vdd vss
+.subckt cg_stage rfin outp vbp vdd vss en
 * junction areas and perimeters are left to the kit model
 * Wire loads come from the extracted layout.
 
@@ -39,4 +39,9 @@ XCSK1 vbsk vss cap_cmim w=29u l=29u    ; three units, 3.8 pF, 4 MHz corner
 XCSK2 vbsk vss cap_cmim w=29u l=29u
 XCSK3 vbsk vss cap_cmim w=29u l=29u
 
+* power-down, EN low
+XMINVP enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; static input, minimum inverter
+XMINVN enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMOFFG vbcg enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1    ; CG gate and, through R_SKF, the sink gate; 11 pF in about 20 ns
+XMOFFR rfin enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; holds RFIN at 0 V; the smallest drain keeps its load on RFIN near 1 fF
 .ends

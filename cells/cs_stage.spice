@@ -1,6 +1,6 @@
 * Scaled common-source stage
 
-.subckt cs_stage rfin outn idac vdd vss vbpcs
+.subckt cs_stage rfin outn idac vdd vss vbpcs en
 * junction areas and perimeters are left to the kit model
 * Wire loads come from the extracted layout.
 
@@ -70,10 +70,19 @@ XMC2D vbpcs vcas loop2 vss sg13_lv_nmos w=30u l=0.13u ng=4
 XRLOOP nr vss vss rppd w=4u l=3.1u b=0    ; about 0.22 kohm, 24 uA a DAC unit at tt; 3.1 um puts code 8 at balance on the RC extraction
 
 * loop start-up
-XMS1 st vss vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1    ; weak pull-up
+XMS1 st enb vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1    ; weak pull-up, off with EN low
 XMS2 st vcas vss vss sg13_lv_nmos w=2u l=1u ng=1    ; overpowers MS1 once vcas is up
 XMS3 vbpcs st vss vss sg13_lv_nmos w=4u l=0.13u ng=1    ; pulls vbpcs down while st is high, strong against the 128 um diode
 * Sense vcas, not vgn, because the loop cascodes block all current until vcas is up.
 XCP vbpcs vdd cap_cmim w=30u l=30u    ; 1.35 pF to vdd so supply steps keep the Vsg of the loop and DAC units
 
+* power-down, EN low
+* The loop starts from the same state as after a supply ramp, with every gate on its off rail.
+XMINVP enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; static input, minimum inverter
+XMINVN enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMOFFL vbpcs en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; loop mirror, DAC units and cascode feed off
+XMOFFN vgn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; loop pair off
+XMOFFC vcas enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1    ; cascode gates and C_VC
+XMOFFI idac enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1    ; DAC output and, through R_G, the M_CS gate
+XMOFFS st enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; start-up held off
 .ends

@@ -1,14 +1,21 @@
 * Test tone attenuator and tap
 
-.subckt test_atten testin rfin tap test_en vdd vss
-* vdd is not used because test_en drives the switch gate directly.
+.subckt test_atten testin rfin tap test_en en test_on vdd vss
 * Junction areas are left to the kit model (as/ad unset).
 
 * injection resistor
 XRINJ testin inject vss rppd w=2u l=10.2u b=0      ; 1.36 kohm, -30 dBm at rfin with the switch and DC block
 
+* test mode only while EN is high, test_on = test_en and en
+XMNP1 test_onb test_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; static inputs, minimum NAND
+XMNP2 test_onb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNN1 test_onb test_en nand vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMNN2 nand en vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMINVP test_on test_onb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; drives the switch gate and the detectors' inverter
+XMINVN test_on test_onb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
 * injection switch
-XMSW inject test_en blocked vss sg13_lv_nmos w=10u l=0.13u ng=2   ; about 60 ohm on, 4% of R_INJ, 20 fF at each side
+XMSW inject test_on blocked vss sg13_lv_nmos w=10u l=0.13u ng=2   ; about 60 ohm on, 4% of R_INJ, 20 fF at each side
 
 * DC block into rfin
 XCDC rfin blocked cap_cmim w=26u l=26u             ; 1 pF, 40 times the switch side load, top plate on rfin

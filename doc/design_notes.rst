@@ -514,3 +514,43 @@ Slow operating points on the RC extraction
 Each operating point of the core's RC netlist (about 7,000 resistors) fails Newton and gmin
 stepping and converges by source stepping in 6 to 11 s, so the core bench does not sweep the
 codes. It prints the signed imbalance at code 8, whose sign shows where the balance lies.
+
+Power-down mode
+---------------
+
+EN is a static CMOS input like the trim pins. With EN high the macro runs as before. With EN
+low every current source is off, every gate of a loop is pulled to the rail that keeps it off,
+and the trim code stays on its pins, so the part wakes with the code that the tester chose.
+Each block buffers EN with its own minimum inverter, so only EN crosses between blocks.
+
+The switches, all minimum-length devices of 0.5 to 2 um that are off in normal operation:
+
+- Bias cell: PMOS pull-ups on vpc and vbp (the PMOS mirror and every unit copied from vbp,
+  which are the CG replica feed and the detectors' units), NMOS pull-downs on vgn, vcas and
+  the start-up node st. The start-up pull-up MS1 takes its gate from the inverted EN instead
+  of VSS, so it draws nothing when off.
+- CG stage: NMOS pull-downs on vbcg (the M_CG gate, and through R_SKF the sink gate) and on
+  RFIN, whose drain is the smallest that the kit draws because it loads the input.
+- CS stage: a PMOS pull-up on vbpcs (the loop mirror, every DAC unit and the cascode feed),
+  NMOS pull-downs on the loop's vgn, on vcas, on idac (and through R_G on the M_CS gate) and
+  on st, and the loop's MS1 gated like the bias cell's.
+- Test attenuator: a NAND of TEST_EN and EN drives the injection switch and the detectors'
+  enable, so EN low overrides TEST_EN and no test tone reaches RFIN.
+
+In the off state RFIN sits at 0 V, OUTP and OUTN at VDD through their loads, and the
+detector outputs at 0 V through their clamps. The only nodes without a switch are the inner
+nodes of stacks whose devices are all off (the CS drains under the cascodes, the loops'
+cascode sources, the DAC's steering nodes and the detectors' follower sources). They carry no
+signal and rest where the leakage of the two sides balances. The leakage is set by the wide
+devices with the full supply across them, of which M_CG (300 um at 0.2 um, VDD on its drain
+through R_L and 0 V on its source) is the largest. A single device of its size leaks about
+0.05 uA at tt and 0.1 uA at ss_hot, but 2.9 uA at ff, 85 C and 1.32 V. Holding RFIN at 0 V
+rather than letting it float costs that leakage, but keeps the antenna node defined and lets
+the CG stage pull RFIN up to its 0.3 V quickly on wake-up, where a node left near VDD would
+have to be pulled down by the 1 mA sink through the board's coupling capacitor.
+
+EN rising releases the switches in the state that a supply ramp leaves: both loops' PMOS gates
+at VDD, their NMOS gates at 0 V, and st free to rise through MS1. Each start-up then fires as
+on a ramp. The wake-up time is set by the loops' start (tens of ns), by the CG gate's 11 pF
+charged from the 50 uA replica (about 0.2 us) and by the M_CS gate settling through R_G into
+C_C (0.1 us time constant, from 0 V to about 0.5 V).

@@ -46,8 +46,9 @@ proc core_circuit {} {
 .include $netlist
 .include [file join $root benches fixtures.spice]
 VDD vdd 0 {vdd}
-XBIAS vbp vdd 0 bias
-XCORE rfin outp outn trim3 trim2 trim1 trim0 vbp vdd 0 nc_core
+EEN en 0 vdd 0 1
+XBIAS vbp en vdd 0 bias
+XCORE rfin outp outn trim3 trim2 trim1 trim0 en vbp vdd 0 nc_core
 [trim_sources]
 * loads
 XLOADP outp 0 mixer_load
@@ -177,7 +178,8 @@ proc characterise_attenuator {yin} {
 .include $netlist
 .include [file join $root benches fixtures.spice]
 VDD vdd 0 {vdd}
-XATTEN testin rfin tap test_en vdd 0 test_atten
+EEN en 0 vdd 0 1
+XATTEN testin rfin tap test_en en test_on vdd 0 test_atten
 ETEST_EN test_en 0 vdd 0 1
 * tester port
 VTONE tone 0 dc 0 ac 1
@@ -188,7 +190,7 @@ XBOARD drive rfin rf_board
 RCORE rfin 0 [expr {1.0/$conductance}]
 CCORE rfin 0 $capacitance
 * detectors on the tap, their output inputs idle at the outputs' DC level
-XBIAS vbp vdd 0 bias
+XBIAS vbp en vdd 0 bias
 XDET outp_idle outp_idle tap detp detn detr test_en vbp vdd 0 detectors
 VIDLE outp_idle 0 {vdd-0.3}
 XMETERS detp detn detr detector_meters
@@ -241,7 +243,8 @@ proc characterise_detectors {amplitudes} {
 .include $netlist
 .include [file join $root benches fixtures.spice]
 VDD vdd 0 {vdd}
-XBIAS vbp vdd 0 bias
+EEN en 0 vdd 0 1
+XBIAS vbp en vdd 0 bias
 XDET outp outn tap detp detn detr test_en vbp vdd 0 detectors
 ETEST_EN test_en 0 vdd 0 1
 XMETERS detp detn detr detector_meters
@@ -315,13 +318,14 @@ proc macro_gains {} {
 .include [file join $root cells irinc.spice]
 .include [file join $root benches operating_point.spice]
 VDD vdd 0 {vdd}
+EEN en 0 vdd 0 1
 VSRC src 0 dc 0 ac 1
 RSRC src drive 50
 XBOARD drive rfin rf_board
 RTEST testin 0 50
 VTEST_EN test_en 0 0
 [trim_sources]
-XDUT rfin outp outn testin test_en trim3 trim2 trim1 trim0 detp detn detr vdd 0 irinc
+XDUT rfin outp outn testin test_en en trim3 trim2 trim1 trim0 detp detn detr vdd 0 irinc
 XLOADP outp 0 mixer_load
 XLOADN outn 0 mixer_load
 XMETERS detp detn detr detector_meters

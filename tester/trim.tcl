@@ -43,8 +43,9 @@ proc circuit {code} {
         ".include [file join $root benches fixtures.spice]" \
         ".include [file join $root benches operating_point.spice]" \
         "VDD vdd 0 {vdd}" \
+        "EEN en 0 vdd 0 1" \
         "XBOARD drive rfin rf_board" \
-        "XDUT rfin outp outn testin test_en trim3 trim2 trim1 trim0 detp detn detr vdd 0 irinc" \
+        "XDUT rfin outp outn testin test_en en trim3 trim2 trim1 trim0 detp detn detr vdd 0 irinc" \
         "XLOADP outp 0 mixer_load" \
         "XLOADN outn 0 mixer_load" \
         "XMETERS detp detn detr detector_meters"]

@@ -1,6 +1,6 @@
 * Known-answer stand-in that compresses, for the 1 dB compression bench test
 
-.subckt irinc rfin outp outn testin test_en trim3 trim2 trim1 trim0 detp detn detr vdd vss
+.subckt irinc rfin outp outn testin test_en en trim3 trim2 trim1 trim0 detp detn detr vdd vss
 RIN rfin vss 50
 
 * each output limits at 0.2 V as a hyperbolic tangent, balanced at every code

@@ -1,7 +1,7 @@
 * Known-answer stand-ins for the bias and the detectors, for the matching bench test
 * Each detector gives 0.2 V plus its own coefficient times the square of its input.
 
-.subckt bias vbp vdd vss
+.subckt bias vbp en vdd vss
 RBIAS vbp vss 10k
 .ends
 

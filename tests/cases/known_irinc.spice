@@ -1,6 +1,6 @@
 * Known-answer stand-in for the macro, for the bench tests
 
-.subckt irinc rfin outp outn testin test_en trim3 trim2 trim1 trim0 detp detn detr vdd vss balance=10 supply_shift=0 temp_shift=0 lag=0 cin=0
+.subckt irinc rfin outp outn testin test_en en trim3 trim2 trim1 trim0 detp detn detr vdd vss balance=10 supply_shift=0 temp_shift=0 lag=0 cin=0
 * 50 ohm input of two noisy halves, and a pin capacitance
 RIN rfin vss 100
 RHALF rfin vss 100

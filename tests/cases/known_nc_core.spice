@@ -1,6 +1,6 @@
 * Known-answer stand-ins for the core and its bias, for the core bench test
 
-.subckt bias vbp vdd vss
+.subckt bias vbp en vdd vss
 * the bias loops' nets that the bench's node sets name
 RVPC vdd vpc 1k
 RVGN vgn vss 1k
@@ -8,7 +8,7 @@ RVCAS vcas vss 1k
 RVBP vdd vbp 1k
 .ends
 
-.subckt nc_core rfin outp outn trim3 trim2 trim1 trim0 vbp vdd vss balance=10 lag=0 cin=0 cs_gain=3.5
+.subckt nc_core rfin outp outn trim3 trim2 trim1 trim0 en vbp vdd vss balance=10 lag=0 cin=0 cs_gain=3.5
 * 50 ohm input of two noisy halves, and a pin capacitance
 RIN rfin vss 100
 RHALF rfin vss 100
