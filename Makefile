@@ -8,7 +8,7 @@ CONFIG := signoff/irinc.toml
 MAIN_BENCHES := ac noise p1db power whole startup
 BUILD := build
 
-.PHONY: all typical test unit model-trim pending signoff layout extract layout-plot noise-share iip3 crossings mismatch macro-rc core-currents model-parameters tester-constants datasheet-plots clean
+.PHONY: all typical test unit model-trim pending signoff layout extract layout-plot noise-share iip3 crossings off-leakage mismatch macro-rc core-currents model-parameters tester-constants datasheet-plots clean
 
 all: typical
 
@@ -50,7 +50,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit model-trim pending layout extract signoff
+test: unit model-trim pending layout extract signoff off-leakage
 
 # Core layout from its Magic script, with the rppd EXTBlock layer added
 layout:
@@ -83,6 +83,15 @@ iip3:
 # Shortest benches at the crossings of the specification's ranges
 crossings:
 	tclsh scripts/crossings.tcl
+
+# Off current at ff, 85 C and 1.32 V, the crossing where leakage is highest, printed by CI
+# The row's verdict is printed and gates nothing here; a run that gives no figure fails.
+off-leakage:
+	@mkdir -p $(BUILD)
+	@$(SIGNOFF) sim $(CONFIG) off --corner ff_cold --at temp=85 --out $(BUILD)/off-leakage > $(BUILD)/off-leakage.txt 2>&1; \
+		cat $(BUILD)/off-leakage.txt; \
+		grep -qE "^off ff_cold temp=85[.0]*: .*off_current_ua=" $(BUILD)/off-leakage.txt || \
+		{ echo "off-leakage: the off bench gave no off current at ff, 85 C, 1.32 V" >&2; exit 1; }
 
 # Trim bench with 100 mismatch samples at tt and ss_hot, outside sign-off
 mismatch:

@@ -2,7 +2,9 @@ Irinc start-up of both constant-gm loops under supply ramps
 
 * supply: dc value for the reference point, ramps for the transients
 VDD vdd 0 dc {vdd} pwl(0 0 1n {vdd})
-EEN en 0 vdd 0 1
+
+* EN follows the supply in the ramps, then steps with the supply steady
+VEN en 0 dc {vdd} pwl(0 0 1n {vdd})
 
 * bias with one unit into 0 V: the global constant-gm loop
 XBIAS vbp en vdd 0 bias
@@ -56,6 +58,7 @@ echo "current_ratio = $&fast_core_ratio"
 
 * slow ramp, 100 us from zero
 alter @vdd[pwl] = [ 0 0 100u $supply ]
+alter @ven[pwl] = [ 0 0 100u $supply ]
 tran 20n 105u uic
 meas tran slow_end avg i(vunit) from=104u to=105u
 meas tran slow_core avg i(vcore) from=104u to=105u
@@ -64,5 +67,30 @@ let slow_core_ratio = slow_core/$core_reference
 echo "slow ramp: bias ratio $&slow_ratio, core ratio $&slow_core_ratio"
 echo "current_ratio = $&slow_ratio"
 echo "current_ratio = $&slow_core_ratio"
+
+* EN rising in 1 ns with the supply steady, from the settled off state
+alter @vdd[pwl] = [ 0 $supply 1 $supply ]
+alter @ven[pwl] = [ 0 0 1u 0 1.001u $supply ]
+tran 5n 6u
+meas tran en_fast_off avg i(vdd) from=0.5u to=1u
+meas tran en_fast_end avg i(vunit) from=5u to=6u
+meas tran en_fast_core avg i(vcore) from=5u to=6u
+let en_fast_ratio = en_fast_end/$reference
+let en_fast_core_ratio = en_fast_core/$core_reference
+let en_fast_off_ua = -en_fast_off*1e6
+echo "EN fast edge: off current $&en_fast_off_ua uA before, bias ratio $&en_fast_ratio, core ratio $&en_fast_core_ratio"
+echo "current_ratio = $&en_fast_ratio"
+echo "current_ratio = $&en_fast_core_ratio"
+
+* EN rising over 10 us with the supply steady
+alter @ven[pwl] = [ 0 0 1u 0 11u $supply ]
+tran 20n 16u
+meas tran en_slow_end avg i(vunit) from=15u to=16u
+meas tran en_slow_core avg i(vcore) from=15u to=16u
+let en_slow_ratio = en_slow_end/$reference
+let en_slow_core_ratio = en_slow_core/$core_reference
+echo "EN slow edge: bias ratio $&en_slow_ratio, core ratio $&en_slow_core_ratio"
+echo "current_ratio = $&en_slow_ratio"
+echo "current_ratio = $&en_slow_core_ratio"
 .endc
 .end

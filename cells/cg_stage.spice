@@ -43,5 +43,5 @@ XCSK3 vbsk vss cap_cmim w=29u l=29u
 XMINVP enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; static input, minimum inverter
 XMINVN enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMOFFG vbcg enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1    ; CG gate and, through R_SKF, the sink gate; 11 pF in about 20 ns
-XMOFFR rfin enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; holds RFIN at 0 V; the smallest drain keeps its load on RFIN near 1 fF
+XMOFFR rfin enb vss vss sg13_lv_nmos w=0.15u l=20u ng=1    ; about 0.5 Mohm, so M_CG's leakage lifts RFIN and turns M_CG further off; the narrowest drain keeps its load on RFIN small
 .ends

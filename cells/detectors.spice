@@ -8,10 +8,15 @@ XCC in gate cap_cmim w=16u l=16u                   ; 0.38 pF, 20 times the gate 
 XRB gate vbias vss rppd w=0.5u l=38u b=0           ; 20 kohm; shorter loads the RF node more, longer adds spreading capacitance at the gate
 
 * detecting follower
-XMD1 vdd gate source vss sg13_lv_nmos w=6u l=0.25u ng=1   ; weak inversion at 1.5 uA (gm/Id near 29), so the rise hardly follows the current
-XMD2 vdd gate source vss sg13_lv_nmos w=6u l=0.25u ng=1
+XMD1 follow gate source vss sg13_lv_nmos w=6u l=0.25u ng=1   ; weak inversion at 1.5 uA (gm/Id near 29), so the rise hardly follows the current
+XMD2 follow gate source vss sg13_lv_nmos w=6u l=0.25u ng=1
 XMS1 source vsink vss vss sg13_lv_nmos w=4u l=32u ng=1    ; 2.6 uA sink in strong inversion (gm/Id near 6); 128 um2 keeps its spread near 0.2% of current
 XCH source vss cap_cmim w=12u l=12u                ; 0.22 pF hold, 5 mV pp ripple at 1 GHz
+
+* follower supply, cut when off
+* The followers leaked 0.15 uA each detector at ff, 85 C with their sources clamped to 0 V.
+XMHDR follow enable_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; drops about 3 mV at the followers' 3 uA
+XCFOL follow vss cap_cmim w=8u l=8u                 ; 96 fF, holds the follower drains at RF
 
 * output filter
 XRF1 source filter vss rppd w=0.5u l=9.5u b=0      ; 5 kohm

@@ -554,3 +554,29 @@ at VDD, their NMOS gates at 0 V, and st free to rise through MS1. Each start-up 
 on a ramp. The wake-up time is set by the loops' start (tens of ns), by the CG gate's 11 pF
 charged from the 50 uA replica (about 0.2 us) and by the M_CS gate settling through R_G into
 C_C (0.1 us time constant, from 0 V to about 0.5 V).
+
+Off current at the hot fast crossing
+------------------------------------
+
+The first cut held RFIN at 0 V with a 0.5 um switch. The off bench on the schematic read
+0.085 uA at tt and 0.12 uA at ss_hot, but 3.66 uA at ff, 85 C and 1.32 V, the crossing where
+leakage is highest. A probe of every device's drain current in the off state at that crossing
+found M_CG carrying 2.6 uA (its full 1.32 V from OUTP to a grounded RFIN at Vgs = 0), the CS
+stack 0.25 uA, and each detector's followers 0.15 uA into the clamp on their filtered source.
+
+Three changes were tried, each on the schematic at that crossing:
+
+1. RFIN's switch as a 0.15 um by 5 um device (about 0.13 Mohm), so that M_CG's own leakage
+   lifts RFIN and its gate-source voltage goes negative: 1.81 uA in the operating point.
+2. The same at 20 um (about 0.5 Mohm): 1.57 uA. At 60 um the gate leakage of the switch
+   itself grew and only 1.52 uA was reached.
+3. A PMOS header on each detector's followers, off with the detectors: 1.16 uA at the end of
+   the off bench's 4 ms transient (RFIN settles through the 0.5 Mohm switch from the board's
+   1 nF block with a 0.5 ms time constant, hence the long run).
+
+The 20 um switch and the headers were kept. The rest is the CS device and its cascode
+(0.25 uA as a stack of two off devices), M_CG and the sink as a stack (0.33 uA with RFIN near
+0.07 V) and about 0.2 uA spread over the bias switches and gate leakage. Lowering it further
+would need a gate below VSS or a series switch in the loads, which costs gain and the balance
+of the loads that the RC repairs set. The figure at the four corners is at most 0.12 uA, and
+the crossing stays listed in signoff/pending with its figure.

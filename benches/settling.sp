@@ -1,0 +1,91 @@
+Irinc detector readings after a code step and after the tone's fall
+
+.include benches/fixtures.spice
+.include cells/irinc.spice
+.include benches/operating_point.spice
+
+VDD vdd 0 {vdd}
+EEN en 0 vdd 0 1
+BTEMP tcorner 0 V=temper
+
+* RFIN terminated on the board
+RSRC drive 0 50
+XBOARD drive rfin rf_board
+
+* test mode, 0 dBm available at 1 GHz into TESTIN until 2.1 us
+VTEST_EN test_en 0 {vdd}
+BTONE tone 0 V=(time < 2.1u) ? 0.632*sin(2*pi*1e9*time) : 0
+RTEST tone testin 50
+
+* trim pins step from code 0 to code 15 at 0.1 us, 1 ns edges
+VTRIM3 trim3 0 pwl(0 0 0.1u 0 0.101u {vdd})
+VTRIM2 trim2 0 pwl(0 0 0.1u 0 0.101u {vdd})
+VTRIM1 trim1 0 pwl(0 0 0.1u 0 0.101u {vdd})
+VTRIM0 trim0 0 pwl(0 0 0.1u 0 0.101u {vdd})
+
+XDUT rfin outp outn testin test_en en trim3 trim2 trim1 trim0 detp detn detr vdd 0 irinc
+XLOADP outp 0 mixer_load
+XLOADN outn 0 mixer_load
+XMETERS detp detn detr detector_meters
+
+.control
+* tester's waits
+let code_wait = 1e-6
+let fall_wait = 50e-9
+
+save detp detn detr
+tran 25p 2.35u 0 25p
+linearize detp detn detr
+
+* baselines at code 15 once the tone has fallen
+meas tran base_p avg v(detp) from=2.3u to=2.35u
+meas tran base_n avg v(detn) from=2.3u to=2.35u
+meas tran base_r avg v(detr) from=2.3u to=2.35u
+
+* imbalance as the tester reads it, 10 ns averages from the code step to the tone's fall
+let windows = 199
+let reading = vector(199)
+let reading_end = vector(199)
+let k = 0
+while k < windows
+  let start = 0.1e-6 + k*10e-9
+  let mask = (time ge start) * (time lt start + 10e-9)
+  let rise_p = mean(v(detp)*mask)/mean(mask) - base_p
+  let rise_n = mean(v(detn)*mask)/mean(mask) - base_n
+  set index = "$&k"
+  let reading[$index] = 10*log10(max(rise_p, 1e-9)/max(rise_n, 1e-9))
+  let reading_end[$index] = start + 10e-9
+  let k = k + 1
+end
+
+* code step: the last read more than 0.05 dB from the settled one
+let settled = reading[198]
+let last_out = 0.1e-6
+let k = 0
+while k < windows
+  set index = "$&k"
+  if abs(reading[$index] - settled) > 0.05
+    let last_out = reading_end[$index]
+  end
+  let k = k + 1
+end
+let code_settling_ns = (last_out - 0.1e-6)*1e9
+let at_wait = reading[99]
+let read_error = at_wait - settled
+echo "code 0 to 15: settled imbalance $&settled dB, read at the tester's wait $&at_wait dB"
+echo "code_read_error_db = $&read_error"
+echo "code_step_settling_ns = $&code_settling_ns"
+
+* tone's fall: the last time any detector is more than 1% of its rise from its baseline
+meas tran rise_p_on avg v(detp) from=2.09u to=2.1u
+meas tran rise_n_on avg v(detn) from=2.09u to=2.1u
+meas tran rise_r_on avg v(detr) from=2.09u to=2.1u
+let after = time ge 2.1e-6
+let away_p = abs(v(detp) - base_p) gt 0.01*(rise_p_on - base_p)
+let away_n = abs(v(detn) - base_n) gt 0.01*(rise_n_on - base_n)
+let away_r = abs(v(detr) - base_r) gt 0.01*(rise_r_on - base_r)
+let away = after*((away_p + away_n + away_r) gt 0)
+let fall_ns = (vecmax(away*time) - 2.1e-6)*1e9
+echo "tone_fall_settling_ns = $&fall_ns"
+.endc
+.end
