@@ -38,7 +38,9 @@ XMETERS detp detn detr detector_meters
 op
 let supply = v(vdd)
 let on_current_ma = -i(vdd)*1e3
+let test_power_mw = on_current_ma*supply
 echo "on_current_ma = $&on_current_ma"
+echo "test_power_mw = $&test_power_mw"
 
 * EN falls at 0.5 us; the tone window forces the small steps
 * RFIN falls through the 0.5 Mohm pull-down from the board's 1 nF block, so the run lasts 4 ms.

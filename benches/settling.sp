@@ -69,6 +69,10 @@ while k < windows
   end
   let k = k + 1
 end
+if abs(reading[0] - settled) < 0.05
+  echo "error: the code step from 0 to 15 moved the imbalance by less than 0.05 dB"
+  quit
+end
 let code_settling_ns = (last_out - 0.1e-6)*1e9
 let at_wait = reading[99]
 let read_error = at_wait - settled
@@ -80,6 +84,11 @@ echo "code_step_settling_ns = $&code_settling_ns"
 meas tran rise_p_on avg v(detp) from=2.09u to=2.1u
 meas tran rise_n_on avg v(detn) from=2.09u to=2.1u
 meas tran rise_r_on avg v(detr) from=2.09u to=2.1u
+let smallest_rise = min(min(rise_p_on - base_p, rise_n_on - base_n), rise_r_on - base_r)
+if smallest_rise < 1e-3
+  echo "error: a detector rose by less than 1 mV with the tone on"
+  quit
+end
 let after = time ge 2.1e-6
 let away_p = abs(v(detp) - base_p) gt 0.01*(rise_p_on - base_p)
 let away_n = abs(v(detn) - base_n) gt 0.01*(rise_n_on - base_n)

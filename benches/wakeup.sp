@@ -31,14 +31,28 @@ XLOADN outn 0 mixer_load
 XMETERS detp detn detr detector_meters
 
 .control
+* settled gain from the small-signal analysis with EN high
+* A failed analysis leaves the gain at -1000 dB, which the checks below refuse.
+op
+let supply = v(vdd)
+set supply_level = "$&supply"
+alter ven dc = $supply_level
+op
+ac lin 1 1e9 1e9
+let ac_gain = -1000
+let ac_gain = db(mag(v(outp) - v(outn))/mag(v(rfin)))
+set settled_gain = "$&ac_gain"
+echo "settled_gain_db = $&ac_gain"
+
 * start from the settled off state, then EN rises
-save outp outn rfin vdd
+alter ven dc = 0
+save outp outn rfin
 tran 25p 3.2u 0 25p
 linearize outp outn rfin
 
 * gain from the pin in 20 ns windows, the tone's I and Q over whole periods
-* Each window's mean is taken out first, because the outputs' DC offset leaks into I and Q
-* when a window holds a sample more or less than the whole periods.
+* Each window's straight-line fit is taken out first, because the outputs' DC moves by
+* hundreds of mV while the bias settles and a ramp leaks into I and Q.
 let omega = 2*pi*1e9
 let output = v(outp) - v(outn)
 let input = v(rfin)
@@ -52,8 +66,10 @@ while k < windows
   let start = 0.2e-6 + k*20e-9
   let mask = (time ge start) * (time lt start + 20e-9)
   let count = mean(mask)
-  let output_ac = (output - mean(output*mask)/count)*mask
-  let input_ac = (input - mean(input*mask)/count)*mask
+  let centred = (time - mean(time*mask)/count)*mask
+  let spread = mean(centred*centred)
+  let output_ac = (output - mean(output*mask)/count)*mask - centred*mean(output*centred)/spread
+  let input_ac = (input - mean(input*mask)/count)*mask - centred*mean(input*centred)/spread
   let out_amplitude = 2*sqrt((mean(output_ac*phase_cos)/count)^2 + (mean(output_ac*phase_sin)/count)^2)
   let in_amplitude = 2*sqrt((mean(input_ac*phase_cos)/count)^2 + (mean(input_ac*phase_sin)/count)^2)
   set index = "$&k"
@@ -61,11 +77,27 @@ while k < windows
   let window_end[$index] = start + 20e-9
   let k = k + 1
 end
+let gain_0u5 = window_gain[24]
+let gain_1u = window_gain[49]
+let gain_2u = window_gain[99]
+let gain_end = window_gain[149]
+echo "gain after 0.5, 1, 2 and 3 us: $&gain_0u5, $&gain_1u, $&gain_2u, $&gain_end dB"
 
-* settled value from the last window, checked against the small-signal gain
-let settled = window_gain[149]
-let out_of_band = abs(window_gain - settled) gt 0.5
-let last_out = 0
+* refuse a run whose last window has not reached the settled gain
+let end_error = gain_end - $settled_gain
+echo "end_error_db = $&end_error"
+if abs(end_error) > 0.15
+  echo "error: the last window is $&end_error dB from the settled gain, so the run is too short"
+  quit
+end
+
+* wake-up: the end of the last window more than 0.5 dB from the settled gain
+let out_of_band = abs(window_gain - $settled_gain) gt 0.5
+if out_of_band[0] = 0
+  echo "error: the gain was already settled in the window of EN's edge, so the part never turned off"
+  quit
+end
+let last_out = 0.2e-6
 let k = 0
 while k < windows
   set index = "$&k"
@@ -75,26 +107,6 @@ while k < windows
   let k = k + 1
 end
 let wake_time_us = (last_out - 0.2e-6)*1e6
-if last_out = 0
-  let wake_time_us = 0.02
-end
-let gain_0u5 = window_gain[24]
-let gain_1u = window_gain[49]
-let gain_2u = window_gain[99]
-echo "gain after 0.5, 1 and 2 us: $&gain_0u5, $&gain_1u, $&gain_2u dB, settled $&settled dB"
-
-* the same gain from the small-signal analysis with EN high
-alter ven dc = $&v(vdd)[0]
-op
-ac lin 1 1e9 1e9
-let ac_gain = db(mag(v(outp) - v(outn))/mag(v(rfin)))
-let difference = settled - ac_gain
-echo "settled_gain_db = $&settled"
-echo "ac_gain_db = $&ac_gain"
-if abs(difference) > 0.25
-  echo "error: the last window differs from the small-signal gain by $&difference dB, so the run has not settled"
-  quit
-end
 echo "wake_time_us = $&wake_time_us"
 .endc
 .end

@@ -290,4 +290,88 @@ check "mismatch 3.03% with the tap highest, OUTP lowest" {[near [figure $match m
 set match [run_bench detector_match_dead detector_match known_detectors.spice {{vdd 0 detectors} {vdd 0 detectors slope_p=0}}]
 check "a dead detector gives no finite figure" {![string is double -strict [figure $match mismatch_pct]] || [figure $match mismatch_pct] > 1e6}
 
+puts "case: off bench on a part that leaks 0.4 uA with EN low"
+set off [run_bench off off known_switched_irinc.spice]
+# The mixer loads' gate leakage adds about 5 nA from VDD through the loads.
+check "off current 0.4 uA" {[near [figure $off off_current_ua] 0.4 0.01]}
+check "on current 4 mA in test mode" {[near [figure $off on_current_ma] 4.0004 0.001]}
+check "RFIN at 0 V when off" {[near [figure $off rfin_off_v] 0 0.001]}
+check "OUTP at the supply when off" {[near [figure $off outp_off_v] 1.2 0.001]}
+check "OUTN at the supply when off" {[near [figure $off outn_off_v] 1.2 0.001]}
+check "detectors at 0 V when off" {[near [figure $off detector_off_max_mv] 0 0.01]}
+check "no test tone at RFIN when off" {[near [figure $off rfin_test_tone_mv] 0 0.01]}
+check "S11 of the bare pad when off near 0 dB" {[near [figure $off s11_off_max_db] 0 0.05]}
+set leaky [run_bench off_leaky off known_switched_irinc.spice {{vdd 0 irinc} {vdd 0 irinc leak=0.6meg}}]
+check "off current 2 uA" {[near [figure $leaky off_current_ua] 2.0 0.01]}
+set gone [run_bench off_missing off absent_macro.spice]
+check "a missing macro gives no off current" {[figure $gone off_current_ua] eq "missing"}
+
+puts "case: wake-up bench on a part whose gain returns with a 0.3 us time constant"
+# the last 20 ns window below 10^(-0.5/20) of the settled amplitude ends near tau ln(1/(1 - 0.9441))
+set expected_wake [expr {0.3*log(1.0/(1 - pow(10, -0.5/20)))}]
+puts "expected wake-up time: $expected_wake us"
+set wake [run_bench wakeup wakeup known_switched_irinc.spice]
+check "wake-up time of a 0.3 us return" {[near [figure $wake wake_time_us] $expected_wake 0.03]}
+check "settled gain 16.90 dB from the pin" {[near [figure $wake settled_gain_db] 16.902 0.02]}
+set slower [run_bench wakeup_slow wakeup known_switched_irinc.spice {{vdd 0 irinc} {vdd 0 irinc wake=0.6u}}]
+check "wake-up time of a 0.6 us return" {[near [figure $slower wake_time_us] [expr {2*$expected_wake}] 0.04]}
+set unsettled [run_bench wakeup_unsettled wakeup known_switched_irinc.spice {{vdd 0 irinc} {vdd 0 irinc wake=3u}}]
+check "a return slower than the run gives no wake-up time" {[figure $unsettled wake_time_us] eq "missing"}
+set never_off [run_bench wakeup_never_off wakeup known_switched_irinc.spice {{vdd 0 irinc} {vdd 0 irinc wake=1p}}]
+check "a gain already there at EN's edge gives no wake-up time" {[figure $never_off wake_time_us] eq "missing"}
+
+puts "case: settling bench on a code that settles with 100 ns and detectors of 5 ns"
+# OUTP's rise is 1 + 0.05 (code - 8); within 0.05 dB of code 15 once the code passes 14.69
+set expected_code [expr {100*log(15.0/(15 - ((1.35*pow(10, -0.005) - 1)/0.05 + 8)))}]
+set expected_fall [expr {5*log(100)}]
+puts "expected code settling $expected_code ns, tone fall $expected_fall ns"
+set settle [run_bench settling settling known_switched_irinc.spice]
+check "code step settling of a 100 ns code" {[near [figure $settle code_step_settling_ns] $expected_code 15]}
+check "read at the tester's wait settled" {[near [figure $settle code_read_error_db] 0 0.002]}
+check "tone fall of a 5 ns detector" {[near [figure $settle tone_fall_settling_ns] $expected_fall 3]}
+set slow_code [run_bench settling_slow settling known_switched_irinc.spice {{vdd 0 irinc} {vdd 0 irinc code_tau=200n}}]
+set expected_error [expr {10*log10((1 + 0.05*(15*(1 - exp(-995.0/200)) - 8))/1.35)}]
+check "code step settling of a 200 ns code" {[near [figure $slow_code code_step_settling_ns] [expr {2*$expected_code}] 25]}
+check "read error at the tester's wait of a 200 ns code" {[near [figure $slow_code code_read_error_db] $expected_error 0.003]}
+set dead_code [run_bench settling_dead_code settling known_switched_irinc.spice {{vdd 0 irinc} {vdd 0 irinc code_gain=0}}]
+check "a code that moves nothing gives no settling" {[figure $dead_code code_step_settling_ns] eq "missing"}
+
+puts "case: outputs bench on 1 mA into 200 ohm and a CS current 1% a code from code 8"
+set outputs [run_bench outputs outputs known_switched_irinc.spice]
+foreach {code outn} {0 0.648 8 0.6 15 0.558} {
+    check "OUTP at 1.0 V at code $code" {[near [figure $outputs outp_code${code}_v] 1.0 0.0005]}
+    check "OUTN at $outn V at code $code" {[near [figure $outputs outn_code${code}_v] $outn 0.0005]}
+    check "offset at code $code" {[near [figure $outputs offset_code${code}_mv] [expr {1000*(1.0 - $outn)}] 0.5]}
+}
+# 200 ohm in parallel with the coupling capacitor to the stand-in's ideal source
+proc parallel_rc {frequency capacitance} {
+    set reactance [expr {1.0/(2*acos(-1)*$frequency*$capacitance)}]
+    expr {200*$reactance/hypot(200, $reactance)}
+}
+check "OUTP impedance at 0.2 GHz" {[near [figure $outputs zout_p_0g2_ohm] [parallel_rc 0.2e9 1e-9] 0.002]}
+check "OUTN impedance at 0.2 GHz, twice OUTP's" {[near [figure $outputs zout_n_0g2_ohm] [parallel_rc 0.2e9 0.5e-9] 0.004]}
+check "OUTP impedance at 1.5 GHz" {[near [figure $outputs zout_p_1g5_ohm] [parallel_rc 1.5e9 1e-9] 0.001]}
+# VDD reaches each output through its 200 ohm load against the coupling capacitor, and OUTP
+# through the coupled source as well
+proc supply_gain_db {frequency coupling} {
+    set omega [expr {2*acos(-1)*$frequency}]
+    set xp [expr {-1.0/($omega*1e-9)}]
+    set xn [expr {-1.0/($omega*0.5e-9)}]
+    # Z/(200 + Z) for a reactance x is (x^2 + j 200 x)/(200^2 + x^2)
+    set denominator_p [expr {40000 + $xp*$xp}]
+    set denominator_n [expr {40000 + $xn*$xn}]
+    set real [expr {($xp*$xp + $coupling*200*200)/$denominator_p - $xn*$xn/$denominator_n}]
+    set imag [expr {(200*$xp - $coupling*200*$xp)/$denominator_p - 200*$xn/$denominator_n}]
+    expr {20*log10(hypot($real, $imag))}
+}
+set expected_1m [supply_gain_db 1e6 0.1]
+set expected_1g [supply_gain_db 1e9 0.1]
+puts "expected supply gain $expected_1m dB at 1 MHz, $expected_1g dB at 1 GHz"
+check "supply to output at 1 MHz" {[near [figure $outputs supply_to_output_1m_db] $expected_1m 0.05]}
+check "supply to output at 1 GHz" {[near [figure $outputs supply_to_output_1g_db] $expected_1g 0.05]}
+check "supply to output, highest from 1 MHz up" {[figure $outputs supply_to_output_max_db] >= $expected_1m - 0.05}
+set coupled [run_bench outputs_coupled outputs known_switched_irinc.spice {{vdd 0 irinc} {vdd 0 irinc supply_coupling=0.2}}]
+check "twice the coupling at 1 GHz" {[near [figure $coupled supply_to_output_1g_db] [supply_gain_db 1e9 0.2] 0.05]}
+check "twice the coupling at 1 MHz" {[near [figure $coupled supply_to_output_1m_db] [supply_gain_db 1e6 0.2] 0.05]}
+
 finish
