@@ -420,4 +420,71 @@ stack 4 6 $x_sk $y_line_sk
 lassign [at csk1 C1] xc yc
 wire metal6 1.64 $x_sk $y_line_sk $xc $y_line_sk
 
+# Power-down switches left of the sink pair's bias risers, above M_SK. MOFFR
+# sits under the RFIN strip beside the left replica finger, so that its drain
+# climbs straight into TopMetal1 with no wire of its own.
+set x_inverter 14
+set y_inverter_n 22.0
+small_mos minvn sg13_lv_nmos $x_inverter $y_inverter_n 0.3
+small_mos minvp sg13_lv_pmos $x_inverter [expr {$y_inverter_n + 2.95}] 0.6
+small_mos moffg sg13_lv_nmos 20.765 22.0 2
+small_mos moffr sg13_lv_nmos 1.665 15.3 0.5
+
+# tie the rings to M_SK's, MOFFR's across to its left side
+lassign [at msk box] x_sink y1 x2 y_sink_top
+lassign [at moffr box] x1 y1 x2 y2
+rect metal1 [expr {$x2 - 0.08}] 16.6 [expr {$x_sink + 0.08}] 17.0
+foreach {name y_ring} [list minvn $y_sink_top moffg $y_sink_top] {
+    lassign [at $name gate_bottom] x
+    lassign [at $name box] b1 c1 b2 c2
+    rect metal1 [expr {$x + 0.37}] [expr {$y_ring - 0.08}] [expr {$x + 0.63}] [expr {$c1 + 0.08}]
+}
+
+# tie the inverter's PMOS ring to the mirror's VDD line on Metal4
+lassign [at minvp box] b1 c1 b2 c2
+set x [expr {$x_inverter + 0.5}]
+rect metal1 [expr {$x - 0.13}] [expr {$c2 - 0.05}] [expr {$x + 0.13}] [expr {$y_vdd_line + 0.2}]
+stack 1 4 $x $y_vdd_line
+lassign [at mu1 box] x1 y1 x2 y2
+set x_mu1 [expr {($x1 + $x2) / 2.0}]
+wire metal4 0.4 $x $y_vdd_line $x_mu1 $y_vdd_line
+via via3 $x_mu1 $y_vdd_line
+
+# join the inverter's gates and drains
+lassign [gate_via minvn top] x y_low
+lassign [gate_via minvp bottom] x y_high
+wire metal2 0.2 $x $y_low $x $y_high
+lassign [at minvn drain] x_enb y_low
+lassign [at minvp drain] x_enb y_high
+
+# en from the left edge into the PMOS's top gate pad
+set y_en 28.6
+lassign [gate_via minvp top] x y
+wire metal2 0.2 $x $y $x $y_en
+via via2 $x $y_en
+rect metal3 0 [expr {$y_en - 0.2}] $x [expr {$y_en + 0.2}]
+pin en metal3 0.3 $y_en
+
+# enb on Metal3 below the inverter, to MOFFR's top gate and MOFFG's bottom gate
+set y_enb 21.2
+lassign [at moffr gate_top] x_r y_r
+wire metal3 0.2 $x_enb $y_low $x_enb $y_high
+wire metal3 0.2 $x_enb $y_enb $x_enb $y_low
+lassign [at moffg gate_bottom] x_g y_g
+wire metal3 0.4 $x_r $y_enb $x_g $y_enb
+wire metal3 0.2 $x_r $y_enb $x_r 17.6
+via via2 $x_r 17.6
+gate_via moffr top
+wire metal2 0.2 $x_r $y_r $x_r 17.6
+gate_via moffg bottom
+wire metal2 0.2 $x_g $y_g $x_g $y_enb
+via via2 $x_g $y_enb
+
+# MOFFR's drain straight up into the RFIN strip, MOFFG's onto the vbcg line
+lassign [at moffr drain] x y
+stack 4 6 $x $y
+lassign [at moffg drain] x y
+wire metal4 0.4 $x $y $x $y_line_cg
+wire metal4 0.4 $x $y_line_cg $x_gate_r $y_line_cg
+
 select top cell

@@ -609,7 +609,7 @@ stack 2 4 [expr {$x1 - 0.8}] $yg
 drop [expr {$x1 - 0.8}] $yg $c0_y(vbpcs)
 lassign [at ms1 G] x yg
 stack 1 4 $x $yg
-drop $x $yg $c0_y(vss)
+set ms1_gate [list $x $yg]
 
 # row 1: loop pair, sources down to C0, drains up into row 2
 foreach name {dn1 mn2a mn2b mn1 mn2c mn2d dn2 mvc ms2 ms3 rvc1 rvc2 rvc3 rvc4 rloop} {
@@ -777,3 +777,81 @@ wire metal6 1.64 $x $c1_y(vcas) $xc $c1_y(vcas)
 # vbpcs out on C1
 wire metal3 0.4 0 $c1_y(vbpcs) 1 $c1_y(vbpcs)
 pin vbpcs metal3 0.3 $c1_y(vbpcs)
+
+# Power-down switches. The NMOS sit right of the start-up devices between C0
+# and C1, the inverter's PMOS and MOFFL above MS1 in the PMOS row's N-well.
+# en and enb run on Metal3 between C0 and row 1, en from the left edge.
+set y_en 18.05
+set y_enb 18.9
+set line_width($y_en) 0.4
+set line_width($y_enb) 0.4
+set y_switch 19.6
+set y_pswitch 8.1
+foreach {name w x} {moffn 1 83 moffc 2 86 moffs 0.5 92 moffi 2 95 minvn 0.3 108} {
+    small_mos $name sg13_lv_nmos $x $y_switch $w
+}
+foreach {name w x} {minvp 0.6 114 moffl 2 126} {
+    small_mos $name sg13_lv_pmos $x $y_pswitch $w
+}
+
+# tie the NMOS rings down to vss on C0 and the PMOS rings to the VDD rail
+foreach name {moffn moffc moffs moffi minvn} {
+    lassign [at $name box] x1 y1 x2 y2
+    set x [expr {$x1 + 0.765 + 0.5}]
+    rect metal1 [expr {$x - 0.13}] [expr {$c0_y(vss) - 0.2}] [expr {$x + 0.13}] [expr {$y1 + 0.05}]
+    stack 1 3 $x $c0_y(vss)
+}
+# The PMOS rings climb to Metal4 just under their boxes, because a Metal1 spur
+# would cross MS1's gate strip.
+foreach name {minvp moffl} {
+    lassign [at $name box] x1 y1 x2 y2
+    set x [expr {$x1 + 0.765 + 0.5}]
+    set y [expr {$y1 - 0.4}]
+    rect metal1 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y1 + 0.05}]
+    stack 1 4 $x $y
+    wire metal4 0.4 $x $y $x 2
+}
+
+# run the en and enb lines
+rect metal3 0 [expr {$y_en - 0.2}] 127.2 [expr {$y_en + 0.2}]
+pin en metal3 0.3 $y_en
+wire metal3 0.4 [lindex [at moffn gate_bottom] 0] $y_enb [lindex $ms1_gate 0] $y_enb
+
+# drop the switch drains onto their lines, MOFFI's up to the idac channel
+foreach {name net} {moffn vgn moffc vcas moffs st} {
+    lassign [at $name drain] x y
+    drop $x $y $c0_y($net)
+}
+lassign [at moffi drain] x y
+wire metal4 0.4 $x $y $x $idac_y
+lassign [at moffl drain] x y
+drop $x $y $c0_y(vbpcs)
+
+# gates of the NMOS switches down to enb, the inverter's down to en
+foreach name {moffn moffc moffs moffi} {
+    lassign [gate_via $name bottom] x y
+    wire metal2 0.2 $x $y $x $y_enb
+    via via2 $x $y_enb
+}
+lassign [gate_via minvn bottom] x y
+wire metal2 0.2 $x $y $x $y_en
+via via2 $x $y_en
+
+# PMOS gates out to the right on Metal2, then up to en. MOFFL takes its
+# bottom pad, because the mirror's gate line runs over its top one.
+foreach {name side} {minvp top moffl bottom} {
+    lassign [gate_via $name $side] x y
+    set x_out [expr {$x + 1.0}]
+    wire metal2 0.2 $x $y $x_out $y
+    via via2 $x_out $y
+    via via3 $x_out $y
+    drop $x_out $y $y_en
+}
+
+# inverter drains and the MS1 gate onto enb
+foreach name {minvn minvp} {
+    lassign [at $name drain] x y
+    drop $x $y $y_enb
+}
+lassign $ms1_gate x y
+drop $x $y $y_enb

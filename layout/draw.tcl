@@ -169,3 +169,52 @@ proc head_vias {name end to} {
     }
     rect metal$to [expr {$x - 1.9}] [expr {$y - 0.2}] [expr {$x + 1.9}] [expr {$y + 0.2}]
 }
+
+# One-finger MOS at l = 0.13 with single vias, gate column at x and box bottom
+# at y. The source is tied to the device's own ring, so the ring must reach
+# the source's supply. The drain rises to a Metal4 pad at port_at(NAME,drain),
+# and the gate pads are widened for Via1 at port_at(NAME,gate_top) and
+# port_at(NAME,gate_bottom). The Metal1 and Metal2 offsets are those of the
+# trim DAC's inverters, which clear the narrow source and drain.
+proc small_mos {name type x y w} {
+    set options {}
+    if {$type eq "sg13_lv_nmos"} {
+        set options {gate_to_polycont 0.32}
+    }
+    device $name $type [expr {$x - 0.765}] $y \
+        w $w l 0.13 nf 1 guard 1 viasrc 0 viadrn 0 viagate 0 {*}$options
+    set yd [lindex $::port_at($name,D) 1]
+    set offset [expr {[lindex $::port_at($name,G) 1] - $yd}]
+    if {$type eq "sg13_lv_nmos"} {
+        set offset [expr {$offset - 0.025}]
+    }
+
+    # tie the source to the ring
+    rect metal1 [expr {$x + 0.125}] [expr {$yd - 0.08}] [expr {$x + 0.76}] [expr {$yd + 0.08}]
+
+    # widen both gate pads
+    foreach side {top bottom} sign {1 -1} {
+        set yg [expr {$yd + $sign * $offset}]
+        rect metal1 [expr {$x - 0.22}] [expr {$yg - 0.105}] [expr {$x + 0.22}] [expr {$yg + 0.105}]
+        set ::port_at($name,gate_$side) [list $x $yg]
+    }
+
+    # take the drain up to Metal4
+    set xd [expr {$x - 0.255}]
+    if {$type eq "sg13_lv_nmos"} {
+        rect metal1 [expr {$x - 0.5}] [expr {$yd - 0.155}] [expr {$x - 0.125}] [expr {$yd + 0.155}]
+    }
+    via via1 $xd $yd 0
+    rect metal2 [expr {$x - 0.85}] [expr {$yd - 0.1}] [expr {$x - 0.11}] [expr {$yd + 0.1}]
+    via via2 $xd $yd 0
+    via via3 $xd $yd
+    set ::port_at($name,drain) [list $xd $yd]
+}
+
+# Via1 and a Metal2 pad on a widened gate pad of small_mos
+proc gate_via {name side} {
+    lassign $::port_at($name,gate_$side) x y
+    via via1 $x $y 0
+    rect metal2 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+    return [list $x $y]
+}

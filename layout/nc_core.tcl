@@ -176,6 +176,21 @@ lassign [at cg vbp] x y
 wire metal4 0.6 -8 $y [expr {$x + 0.3}] $y
 pin vbp metal4 -7.8 $y
 
+# en from its pin above the trim inputs up the left edge on Metal4, into both
+# stages on Metal3
+set x_en -7.5
+set y_en 4.5
+wire metal3 0.4 -8 $y_en $x_en $y_en
+via via3 $x_en $y_en
+pin en metal3 -7.8 $y_en
+set y_top_en [lindex [at cg en] 1]
+wire metal4 0.4 $x_en $y_en $x_en $y_top_en
+foreach stage {cs cg} {
+    lassign [at $stage en] x y
+    via via3 $x_en $y
+    wire metal3 0.4 $x_en $y $x $y
+}
+
 # label the core's bias nets on their Metal4 risers, without making them ports, so that
 # the benches' node sets reach them in every extraction
 foreach {net x y} [list vbpcs -3 $y_cs_vbpcs idac -5 $y_cs_idac] {
