@@ -39,6 +39,47 @@ and C_OUT (an NMOS gate capacitor) sits beside them. C_P, the loop mirror, the l
 the start-up devices fill the bottom of the cell. The nets vbpcs and idac are labelled on
 their Metal4 risers at the left edge, so that the benches' node sets reach them.
 
+Power-down switches
+-------------------
+
+Each stage has its own minimum inverter for enb and its own switches, all drawn as one-finger
+devices with single vias by ``small_mos`` in ``layout/draw.tcl``. Every switch's source is tied
+to its own guard ring, and the ring is tied to the supply that the switch pulls to.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Node
+     - Placed
+   * - CG inverter, MOFFG
+     - enb, vbcg
+     - above M_SK, left of its bias risers, with MOFFG's drain on the vbcg line (Metal4)
+   * - MOFFR
+     - RFIN
+     - under the RFIN TopMetal1 strip beside M_CG's left replica finger, drain stacked straight
+       up into the strip
+   * - CS inverter NMOS, MOFFN, MOFFC, MOFFS, MOFFI
+     - enb, vgn, vcas, st, idac
+     - right of the start-up devices between the C0 and C1 channels, with the drains dropped to
+       their C0 lines (MOFFI's rises on Metal4 to the idac channel under the C_C array)
+   * - CS inverter PMOS, MOFFL
+     - enb, vbpcs
+     - above MS1 in the PMOS row's N-well, rings to the VDD rail on Metal4
+   * - MS1 (start-up pull-up)
+     - gate on enb
+     - unchanged, its gate strip now rises to enb
+
+The ``en`` pin sits on Metal3 at the left edge just above the trim inputs. From there en rises
+on Metal4 at x = -7.5 um, left of the idac and vbpcs risers, and enters each stage on Metal3.
+In the CS cell en and enb run on Metal3 between the C0 channel and row 1. In the CG cell en
+enters above the inverter and enb runs below it to MOFFG and MOFFR. Because en is a static
+level, the route has no shield. It couples 3.7 fF onto idac and 0.26 fF onto RFIN.
+
+Note that a Metal1 spur must not cross MS1, because its gate contact is a Metal1 strip along
+the whole 20 um gate. Also note that the mirror's gate line in the PMOS row runs on Metal2
+over the top gate pad of MOFFL, so MOFFL takes its gate from the bottom pad.
+
 Solving the resistor network of the RC extraction with a unit current gives 0.52 ohm from the
 RFIN pin to M_CG's sources, 3.3 ohm from M_CG's drains to R_L, 1.7 ohm from the OUTP pin to
 R_L (0.62% of R_L), 0.82 ohm from the OUTN pin to the R_L/3 units (0.89% of R_L/3), 1.1 ohm
@@ -68,7 +109,8 @@ Matching
 Capacitance on RFIN
 -------------------
 
-The capacitance-only extraction gives 117 fF of wiring on RFIN, 150 fF on the CS gate, 83 fF
+The capacitance-only extraction gives 118 fF of wiring on RFIN (117 fF before the
+power-down switches were drawn), 150 fF on the CS gate, 83 fF
 on OUTP and 166 fF on OUTN, and 38 fF between RFIN and OUTP. No metal runs under the C_C array.
 
 Metal widths
