@@ -339,7 +339,9 @@ set status [catch {
         [list $nf_max "maximum [format %g $nf_max] dB"]
     band_plot s11 s11 "Input reflection S11" "S11 (dB)" \
         [list $s11_max "maximum [format %g $s11_max] dB"]
-    band_plot phase_error phase_error "Balun phase error magnitude" "Phase error (degrees)" {} \
+    # The 3 degree budget is the core's own row on its RC extraction.
+    band_plot phase_error phase_error "Balun phase error magnitude" "Phase error (degrees)" \
+        [list 3 "budget 3 degrees"] \
         "set yrange \[0:*\]\nset offsets 0, 0, graph 0.05, 0\n"
 
     # Draw imbalance against trim code
@@ -389,7 +391,7 @@ set status [catch {
         append text "$row\n"
     }
     write_file [file join $scratch detector_transfer.dat] $text
-    set script [preamble detector_transfer "Detector rise against input peak amplitude, tt" \
+    set script [preamble detector_transfer "Detector rise against input peak amplitude, tt, detector block as schematic" \
         "Input peak amplitude (mV)" "Detector rise (mV)"]
     append script "set xrange \[0:[format %.4g [expr {1.1*$largest}]]\]\nset yrange \[0:*\]\nset offsets 0, 0, graph 0.05, 0\nset samples 200\n"
     set curves {}
