@@ -31,7 +31,7 @@ XMETERS detp detn detr detector_meters
 .control
 * tester's waits
 let code_wait = 1e-6
-let fall_wait = 50e-9
+let fall_wait = 100e-9
 
 save detp detn detr
 tran 25p 2.35u 0 25p
@@ -74,7 +74,9 @@ if abs(reading[0] - settled) < 0.05
   quit
 end
 let code_settling_ns = (last_out - 0.1e-6)*1e9
-let at_wait = reading[99]
+let wait_index = floor(code_wait/10e-9 + 0.5) - 1
+set wait_index = "$&wait_index"
+let at_wait = reading[$wait_index]
 let read_error = at_wait - settled
 echo "code 0 to 15: settled imbalance $&settled dB, read at the tester's wait $&at_wait dB"
 echo "code_read_error_db = $&read_error"
@@ -96,5 +98,13 @@ let away_r = abs(v(detr) - base_r) gt 0.01*(rise_r_on - base_r)
 let away = after*((away_p + away_n + away_r) gt 0)
 let fall_ns = (vecmax(away*time) - 2.1e-6)*1e9
 echo "tone_fall_settling_ns = $&fall_ns"
+
+* residual that the tester's baseline read sees, 10 ns average after its wait
+let read_window = (time ge 2.1e-6 + fall_wait) * (time lt 2.11e-6 + fall_wait)
+let residual_p = abs(mean(v(detp)*read_window)/mean(read_window) - base_p)/(rise_p_on - base_p)
+let residual_n = abs(mean(v(detn)*read_window)/mean(read_window) - base_n)/(rise_n_on - base_n)
+let residual_r = abs(mean(v(detr)*read_window)/mean(read_window) - base_r)/(rise_r_on - base_r)
+let fall_residual_pct = 100*max(max(residual_p, residual_n), residual_r)
+echo "fall_residual_pct = $&fall_residual_pct"
 .endc
 .end

@@ -580,3 +580,19 @@ The 20 um switch and the headers were kept. The rest is the CS device and its ca
 would need a gate below VSS or a series switch in the loads, which costs gain and the balance
 of the loads that the RC repairs set. The figure at the four corners is at most 0.12 uA, and
 the crossing stays listed in signoff/pending with its figure.
+
+Detectors' fall after the test tone
+-----------------------------------
+
+The settling bench stops the tone after a code step and times the detectors' return to their
+baselines. On the schematic at ss_cold every detector stayed more than 1% of its rise from
+its baseline until 66 ns after the tone stopped, against the 50 ns that the tester waited
+before its final baseline read (45 ns at tt). The bulk
+of the fall is over within 30 ns. The rest is a tail common to the three detectors, about
+1% of a rise, with a time constant near 45 ns: the shared gate bias vbias sits on 2.4 pF
+behind 1/gm of the replica followers plus the 16 kohm level shift, about 17 kohm, and the
+tones' charge through the three gate resistors moves it by about 0.1 mV. The tail is common
+to the three detectors, so it hardly moves the ratios that the trim search reads, but it is
+read directly by the final baseline check. The tester now waits 100 ns after the tone stops,
+where the residual at ss_cold is 0.55% of a rise, and the row tone_fall_settling holds that
+wait.

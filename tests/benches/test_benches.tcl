@@ -329,6 +329,11 @@ set settle [run_bench settling settling known_switched_irinc.spice]
 check "code step settling of a 100 ns code" {[near [figure $settle code_step_settling_ns] $expected_code 15]}
 check "read at the tester's wait settled" {[near [figure $settle code_read_error_db] 0 0.002]}
 check "tone fall of a 5 ns detector" {[near [figure $settle tone_fall_settling_ns] $expected_fall 3]}
+check "nothing left at the tester's baseline read" {[near [figure $settle fall_residual_pct] 0 0.05]}
+set slow_fall [run_bench settling_slow_fall settling known_switched_irinc.spice {{vdd 0 irinc} {vdd 0 irinc det_tau=30n}}]
+set expected_residual [expr {100*3.0*(exp(-100/30.0) - exp(-110/30.0))}]
+check "tone fall of a 30 ns detector" {[near [figure $slow_fall tone_fall_settling_ns] [expr {30*log(100)}] 5]}
+check "residual of a 30 ns detector at the tester's read" {[near [figure $slow_fall fall_residual_pct] $expected_residual 0.15]}
 set slow_code [run_bench settling_slow settling known_switched_irinc.spice {{vdd 0 irinc} {vdd 0 irinc code_tau=200n}}]
 set expected_error [expr {10*log10((1 + 0.05*(15*(1 - exp(-995.0/200)) - 8))/1.35)}]
 check "code step settling of a 200 ns code" {[near [figure $slow_code code_step_settling_ns] [expr {2*$expected_code}] 25]}
