@@ -12,9 +12,9 @@ BTEMP tcorner 0 V=temper
 RSRC drive 0 50
 XBOARD drive rfin rf_board
 
-* test mode, 0 dBm available at 1 GHz into TESTIN until 2.1 us
+* test mode, 0 dBm available at 1 GHz into TESTIN until 1.6 us
 VTEST_EN test_en 0 {vdd}
-BTONE tone 0 V=(time < 2.1u) ? 0.632*sin(2*pi*1e9*time) : 0
+BTONE tone 0 V=(time < 1.6u) ? 0.632*sin(2*pi*1e9*time) : 0
 RTEST tone testin 50
 
 * trim pins step from code 0 to code 15 at 0.1 us, 1 ns edges
@@ -34,18 +34,18 @@ let code_wait = 1e-6
 let fall_wait = 100e-9
 
 save detp detn detr
-tran 25p 2.35u 0 25p
+tran 25p 1.85u 0 25p
 linearize detp detn detr
 
 * baselines at code 15 once the tone has fallen
-meas tran base_p avg v(detp) from=2.3u to=2.35u
-meas tran base_n avg v(detn) from=2.3u to=2.35u
-meas tran base_r avg v(detr) from=2.3u to=2.35u
+meas tran base_p avg v(detp) from=1.8u to=1.85u
+meas tran base_n avg v(detn) from=1.8u to=1.85u
+meas tran base_r avg v(detr) from=1.8u to=1.85u
 
 * imbalance as the tester reads it, 10 ns averages from the code step to the tone's fall
-let windows = 199
-let reading = vector(199)
-let reading_end = vector(199)
+let windows = 149
+let reading = vector(149)
+let reading_end = vector(149)
 let k = 0
 while k < windows
   let start = 0.1e-6 + k*10e-9
@@ -59,7 +59,7 @@ while k < windows
 end
 
 * code step: the last read more than 0.05 dB from the settled one
-let settled = reading[198]
+let settled = reading[148]
 let last_out = 0.1e-6
 let k = 0
 while k < windows
@@ -83,24 +83,24 @@ echo "code_read_error_db = $&read_error"
 echo "code_step_settling_ns = $&code_settling_ns"
 
 * tone's fall: the last time any detector is more than 1% of its rise from its baseline
-meas tran rise_p_on avg v(detp) from=2.09u to=2.1u
-meas tran rise_n_on avg v(detn) from=2.09u to=2.1u
-meas tran rise_r_on avg v(detr) from=2.09u to=2.1u
+meas tran rise_p_on avg v(detp) from=1.59u to=1.6u
+meas tran rise_n_on avg v(detn) from=1.59u to=1.6u
+meas tran rise_r_on avg v(detr) from=1.59u to=1.6u
 let smallest_rise = min(min(rise_p_on - base_p, rise_n_on - base_n), rise_r_on - base_r)
 if smallest_rise < 1e-3
   echo "error: a detector rose by less than 1 mV with the tone on"
   quit
 end
-let after = time ge 2.1e-6
+let after = time ge 1.6e-6
 let away_p = abs(v(detp) - base_p) gt 0.01*(rise_p_on - base_p)
 let away_n = abs(v(detn) - base_n) gt 0.01*(rise_n_on - base_n)
 let away_r = abs(v(detr) - base_r) gt 0.01*(rise_r_on - base_r)
 let away = after*((away_p + away_n + away_r) gt 0)
-let fall_ns = (vecmax(away*time) - 2.1e-6)*1e9
+let fall_ns = (vecmax(away*time) - 1.6e-6)*1e9
 echo "tone_fall_settling_ns = $&fall_ns"
 
 * residual that the tester's baseline read sees, 10 ns average after its wait
-let read_window = (time ge 2.1e-6 + fall_wait) * (time lt 2.11e-6 + fall_wait)
+let read_window = (time ge 1.6e-6 + fall_wait) * (time lt 1.61e-6 + fall_wait)
 let residual_p = abs(mean(v(detp)*read_window)/mean(read_window) - base_p)/(rise_p_on - base_p)
 let residual_n = abs(mean(v(detn)*read_window)/mean(read_window) - base_n)/(rise_n_on - base_n)
 let residual_r = abs(mean(v(detr)*read_window)/mean(read_window) - base_r)/(rise_r_on - base_r)

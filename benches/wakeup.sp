@@ -47,7 +47,7 @@ echo "settled_gain_db = $&ac_gain"
 * start from the settled off state, then EN rises
 alter ven dc = 0
 save outp outn rfin
-tran 25p 3.2u 0 25p
+tran 25p 2.4u 0 25p
 linearize outp outn rfin
 
 * gain from the pin in 20 ns windows, the tone's I and Q over whole periods
@@ -58,9 +58,9 @@ let output = v(outp) - v(outn)
 let input = v(rfin)
 let phase_cos = cos(omega*time)
 let phase_sin = sin(omega*time)
-let windows = 150
-let window_gain = vector(150)
-let window_end = vector(150)
+let windows = 110
+let window_gain = vector(110)
+let window_end = vector(110)
 let k = 0
 while k < windows
   let start = 0.2e-6 + k*20e-9
@@ -80,8 +80,8 @@ end
 let gain_0u5 = window_gain[24]
 let gain_1u = window_gain[49]
 let gain_2u = window_gain[99]
-let gain_end = window_gain[149]
-echo "gain after 0.5, 1, 2 and 3 us: $&gain_0u5, $&gain_1u, $&gain_2u, $&gain_end dB"
+let gain_end = window_gain[109]
+echo "gain after 0.5, 1, 2 and 2.2 us: $&gain_0u5, $&gain_1u, $&gain_2u, $&gain_end dB"
 
 * refuse a run whose last window has not reached the settled gain
 let end_error = gain_end - $settled_gain

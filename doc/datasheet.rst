@@ -12,6 +12,8 @@ on-chip test attenuator and three matched envelope detectors.
 
 The macro contains no logic. It has no OpenROAD flow, no Icarus reset test and no logic fault,
 and its trim pins are static levels that the tester or the receiver's control register holds.
+EN powers the macro down between bursts: with EN low every current is off and the trim code
+stays on its pins, and after EN rises the gain is back within 2 us.
 
 Ports
 -----
@@ -26,7 +28,9 @@ OUTP, OUTN         output     Balanced output to the passive mixer. OUTP (CG sid
 TESTIN             input      Test tone from the tester's 50 ohm port. Leave it terminated in
                               50 ohm in normal mode.
 TEST_EN            input      High in test mode: the injection switch is closed and the
-                              detectors are biased. Static CMOS level.
+                              detectors are biased. Static CMOS level. EN low overrides it.
+EN                 input      High for normal operation, low to power the macro down. Static
+                              CMOS level.
 TRIM3..TRIM0       input      CS current trim, static CMOS levels. The DAC gives 24 + code
                               units. Code 8 is the tester's start.
 DETP, DETN, DETR   output     Detector DC outputs for OUTP, OUTN and the test-tone tap, valid
@@ -48,7 +52,49 @@ Load                         Each output drives the gates of a passive mixer's s
 Test port                    50 ohm into TESTIN, 0 dBm available at 1 GHz in test mode
 Detector meters              1 Mohm or more on DETP, DETN and DETR
 Trim                         Held static. A code change needs 1 us to settle.
+EN                           Static CMOS level. Hold the supply steady for 2 us after EN
+                             rises before you rely on the gain.
 ===========================  ===============================================================
+
+Power-down
+----------
+
+EN low turns off both constant-gm loops, the CG and CS stages, the trim DAC, the test switch
+and the detectors. Each gate of a loop is pulled to the rail that holds it off, so EN rising
+starts both loops from the state that a supply ramp leaves and each start-up circuit fires as
+on a ramp. The trim pins stay in control of the DAC's steering switches, so the code that the
+tester chose is in place when EN rises. TEST_EN, TRIM and a tone at TESTIN have no effect while
+EN is low.
+
+=====================  ======================================================================
+Node with EN low       Level
+=====================  ======================================================================
+OUTP, OUTN             VDD, through the loads
+RFIN                   Near 0 V, held through a 0.5 Mohm switch, so the board's coupling
+                       capacitor discharges with a time constant of about 0.5 ms per nF
+DETP, DETN, DETR       0 V, clamped
+EN, TEST_EN, TRIM      High impedance CMOS gates
+=====================  ======================================================================
+
+With EN low the input presents the pad, the CG and sink devices' junctions and C_C with the
+CS gate, so S11 is close to 0 dB (results below). A second LNA that shares the antenna sees
+this as a small capacitive load.
+
+Integration
+-----------
+
+Irinc is a hard macro without pads. The figures assume that the chip places the RFIN pad and
+its ESD protection within 200 fF of total capacitance to VSS, AC-couples RFIN on the board,
+and drives TESTIN from its own pad through the tester's 50 ohm. OUTP and OUTN drive the mixer
+switches on the same chip and must not leave it. EN, TEST_EN and TRIM3..TRIM0 reach only gates
+inside the macro, so they need the chip's ESD protection when they come from pads, and driving
+gates on long chip wires needs antenna diodes, which the macro does not yet contain. Decouple
+VDD to VSS at the macro, because the bias loops take their reference from VDD.
+
+Only the noise-cancelling core (the CG and CS stages, their loads and the trim DAC, with the
+power-down switches) is drawn, extracted and checked in DRC and LVS. The bias cell, the test
+attenuator and the detectors are schematics with estimated wire loads, and the macro has no
+assembled layout, pins or LEF abstract yet (see Open items).
 
 Results
 -------
@@ -132,7 +178,7 @@ Set-up
 - Connect a 50 ohm signal source to TESTIN, set to 1 GHz and 0 dBm available (0.632 V peak
   open-circuit), with its output switchable on and off.
 - Connect DC voltmeters of 1 Mohm or more to DETP, DETN and DETR.
-- Drive TEST_EN high and the trim pins to code 8.
+- Drive EN and TEST_EN high and the trim pins to code 8.
 
 R_INJ puts about -30 dBm onto RFIN (10.6 mV peak), well below compression, which gives about
 38 mV peak at each output and 52 mV at the tap for the reference detector (model bench at tt
@@ -156,7 +202,7 @@ Steps
 4. At the chosen code, reject the part if the residual imbalance exceeds 0.4 dB, or if the
    code is 15 with OUTP still larger, or 0 with OUTN still larger (the balance lies beyond the
    range).
-5. Estimate the gain (below), turn the tone off, wait 50 ns for the detectors to fall and read
+5. Estimate the gain (below), turn the tone off, wait 100 ns for the detectors to fall and read
    the baselines again at the chosen code. Reject the part if any baseline has moved by more
    than 10% of its typical rise.
 
@@ -246,3 +292,16 @@ Verilator-built model with a reader that drives the harness ``model/harness.sv``
 ngspice. Its cases (``tests/cases/model_trim_cases.tcl``) cover imbalance of both signs at code
 8, balance beyond either end of the range, a dead detector, no tone and baseline drift, and
 check each chosen code against the model's own code of least imbalance.
+
+Open items
+----------
+
+The items below are open in ``signoff/pending``, which every CI run prints, or not yet built.
+
+- S11 aim. The specification's -8 dB is met at every corner, but the project's aim of -9 dB,
+  which keeps margin for pad and package spread, is missed at ss_hot (see Results).
+- Off current at the hot fast crossing. The 1 uA limit is met at every corner, but not at
+  ff, 85 C and 1.32 V, where leakage is highest (see Results).
+- Bias cell, test attenuator and detectors drawn, and the macro assembled with its pins,
+  antenna diodes on the gate-only inputs and a LEF abstract. Until then every macro figure
+  comes from the core's extraction with these blocks as schematics.

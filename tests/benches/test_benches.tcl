@@ -313,8 +313,8 @@ puts "expected wake-up time: $expected_wake us"
 set wake [run_bench wakeup wakeup known_switched_irinc.spice]
 check "wake-up time of a 0.3 us return" {[near [figure $wake wake_time_us] $expected_wake 0.03]}
 check "settled gain 16.90 dB from the pin" {[near [figure $wake settled_gain_db] 16.902 0.02]}
-set slower [run_bench wakeup_slow wakeup known_switched_irinc.spice {{vdd 0 irinc} {vdd 0 irinc wake=0.6u}}]
-check "wake-up time of a 0.6 us return" {[near [figure $slower wake_time_us] [expr {2*$expected_wake}] 0.04]}
+set slower [run_bench wakeup_slow wakeup known_switched_irinc.spice {{vdd 0 irinc} {vdd 0 irinc wake=0.45u}}]
+check "wake-up time of a 0.45 us return" {[near [figure $slower wake_time_us] [expr {1.5*$expected_wake}] 0.04]}
 set unsettled [run_bench wakeup_unsettled wakeup known_switched_irinc.spice {{vdd 0 irinc} {vdd 0 irinc wake=3u}}]
 check "a return slower than the run gives no wake-up time" {[figure $unsettled wake_time_us] eq "missing"}
 set never_off [run_bench wakeup_never_off wakeup known_switched_irinc.spice {{vdd 0 irinc} {vdd 0 irinc wake=1p}}]
