@@ -42,9 +42,11 @@ their Metal4 risers at the left edge, so that the benches' node sets reach them.
 Power-down switches
 -------------------
 
-Each stage has its own minimum inverter for enb and its own switches, all drawn as one-finger
-devices with single vias by ``small_mos`` in ``layout/draw.tcl``. Every switch's source is tied
-to its own guard ring, and the ring is tied to the supply that the switch pulls to.
+Each stage has its own minimum inverter for enb and its own switches, drawn as one-finger
+devices with single vias by ``small_mos`` in ``layout/draw.tcl``. The exception is MOFFR, the weak
+hold on RFIN (0.15 um by 20 um), which is placed directly from the kit's generator and turned
+upright with ``turn_left``. Every switch's source is tied to its own guard ring, and the ring is
+tied to the supply that the switch pulls to.
 
 .. list-table::
    :header-rows: 1
@@ -57,8 +59,9 @@ to its own guard ring, and the ring is tied to the supply that the switch pulls 
      - above M_SK, left of its bias risers, with MOFFG's drain on the vbcg line (Metal4)
    * - MOFFR
      - RFIN
-     - under the RFIN TopMetal1 strip beside M_CG's left replica finger, drain stacked straight
-       up into the strip
+     - upright between the cell's left edge and M_SK, above M_CG's left replica finger, with the
+       drain at the bottom under the RFIN TopMetal1 strip and stacked straight up into it on
+       single vias. enb enters the right gate row at the enb line.
    * - CS inverter NMOS, MOFFN, MOFFC, MOFFS, MOFFI
      - enb, vgn, vcas, st, idac
      - right of the start-up devices between the C0 and C1 channels, with the drains dropped to
@@ -71,10 +74,10 @@ to its own guard ring, and the ring is tied to the supply that the switch pulls 
      - unchanged, its gate strip now rises to enb
 
 The ``en`` pin sits on Metal3 at the left edge just above the trim inputs. From there en rises
-on Metal4 at x = -7.5 um, left of the idac and vbpcs risers, and enters each stage on Metal3.
+on Metal4 at x = -8 um, 2 um left of the idac riser, and enters each stage on Metal3.
 In the CS cell en and enb run on Metal3 between the C0 channel and row 1. In the CG cell en
 enters above the inverter and enb runs below it to MOFFG and MOFFR. Because en is a static
-level, the route has no shield. It couples 3.7 fF onto idac and 0.26 fF onto RFIN.
+level, the route has no shield. It couples 2.8 fF onto idac and 0.26 fF onto RFIN.
 
 Note that a Metal1 spur must not cross MS1, because its gate contact is a Metal1 strip along
 the whole 20 um gate. Also note that the mirror's gate line in the PMOS row runs on Metal2
@@ -110,7 +113,8 @@ Capacitance on RFIN
 -------------------
 
 The capacitance-only extraction gives 118 fF of wiring on RFIN (117 fF before the
-power-down switches were drawn), 150 fF on the CS gate, 83 fF
+power-down switches were drawn, unchanged within 0.2 fF when MOFFR became the long hold),
+150 fF on the CS gate, 83 fF
 on OUTP and 166 fF on OUTN, and 38 fF between RFIN and OUTP. No metal runs under the C_C array.
 
 Metal widths

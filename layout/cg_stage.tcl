@@ -420,15 +420,23 @@ stack 4 6 $x_sk $y_line_sk
 lassign [at csk1 C1] xc yc
 wire metal6 1.64 $x_sk $y_line_sk $xc $y_line_sk
 
-# Power-down switches left of the sink pair's bias risers, above M_SK. MOFFR
-# sits under the RFIN strip beside the left replica finger, so that its drain
-# climbs straight into TopMetal1 with no wire of its own.
+# Power-down switches left of the sink pair's bias risers, above M_SK
 set x_inverter 14
 set y_inverter_n 22.0
 small_mos minvn sg13_lv_nmos $x_inverter $y_inverter_n 0.3
 small_mos minvp sg13_lv_pmos $x_inverter [expr {$y_inverter_n + 2.95}] 0.6
 small_mos moffg sg13_lv_nmos 20.765 22.0 2
-small_mos moffr sg13_lv_nmos 1.665 15.3 0.5
+
+# Stand MOFFR upright in the free column left of M_SK, drain at the bottom under
+# the RFIN strip, so that only the drain and its via stack touch RFIN. Its gate
+# runs 20 um up the column on the two gate rows, left and right of the channel.
+device moffr sg13_lv_nmos 0.4 15.3 w 0.15 l 20 nf 1 guard 1 viasrc 0 viadrn 0 viagate 0 gate_to_polycont 0.32
+turn_left moffr
+lassign [at moffr D] x_hold y_hold
+
+# tie MOFFR's source to the top of its ring
+lassign [at moffr S] x y
+rect metal1 [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.52}]
 
 # tie the rings to M_SK's, MOFFR's across to its left side
 lassign [at msk box] x_sink y1 x2 y_sink_top
@@ -465,24 +473,29 @@ via via2 $x $y_en
 rect metal3 0 [expr {$y_en - 0.2}] $x [expr {$y_en + 0.2}]
 pin en metal3 0.3 $y_en
 
-# enb on Metal3 below the inverter, to MOFFR's top gate and MOFFG's bottom gate
+# enb on Metal3 below the inverter, to MOFFR's right gate row and MOFFG's bottom gate
 set y_enb 21.2
-lassign [at moffr gate_top] x_r y_r
+# The turned G port is MOFFR's left gate row, and the right row is 0.79 um across
+# from it, nearer the enb line.
+set x_r [expr {[lindex [at moffr G] 0] + 0.79}]
 wire metal3 0.2 $x_enb $y_low $x_enb $y_high
 wire metal3 0.2 $x_enb $y_enb $x_enb $y_low
 lassign [at moffg gate_bottom] x_g y_g
 wire metal3 0.4 $x_r $y_enb $x_g $y_enb
-wire metal3 0.2 $x_r $y_enb $x_r 17.6
-via via2 $x_r 17.6
-gate_via moffr top
-wire metal2 0.2 $x_r $y_r $x_r 17.6
+rect metal1 [expr {$x_r - 0.105}] [expr {$y_enb - 0.22}] [expr {$x_r + 0.105}] [expr {$y_enb + 0.22}]
+via via1 $x_r $y_enb 0
+via via2 $x_r $y_enb
 gate_via moffg bottom
 wire metal2 0.2 $x_g $y_g $x_g $y_enb
 via via2 $x_g $y_enb
 
-# MOFFR's drain straight up into the RFIN strip, MOFFG's onto the vbcg line
-lassign [at moffr drain] x y
-stack 4 6 $x $y
+# MOFFR's drain straight up into the RFIN strip on single vias, MOFFG's onto the vbcg line
+rect metal1 [expr {$x_hold - 0.13}] [expr {$y_hold - 0.2}] [expr {$x_hold + 0.13}] [expr {$y_hold + 0.2}]
+via via1 $x_hold $y_hold 0
+rect metal2 [expr {$x_hold - 0.1}] [expr {$y_hold - 0.37}] [expr {$x_hold + 0.1}] [expr {$y_hold + 0.37}]
+via via2 $x_hold $y_hold 0
+via via3 $x_hold $y_hold
+stack 4 6 $x_hold $y_hold
 lassign [at moffg drain] x y
 wire metal4 0.4 $x $y $x $y_line_cg
 wire metal4 0.4 $x $y_line_cg $x_gate_r $y_line_cg

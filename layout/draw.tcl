@@ -24,6 +24,27 @@ proc device {name type x y args} {
     return $port_at($name,box)
 }
 
+# Turn a placed device a quarter turn anticlockwise, keeping the lower left of
+# its fixed box where it was, and turn its recorded ports with it
+proc turn_left {name} {
+    global port_at
+    lassign $port_at($name,box) x1 y1 x2 y2
+    select cell $name
+    lassign [box values] b1 c1 b2 c2
+    clockwise 270
+
+    # Magic keeps the lower left of the bounds, which include the labels, so
+    # move the turned fixed box back onto x1 y1
+    move to [expr {$x1 - ($c2 - $y2)}] [expr {$y1 - ($x1 - $b1)}]
+    foreach key [array names port_at $name,*] {
+        if {[llength $port_at($key)] != 2} continue
+        lassign $port_at($key) x y
+        set port_at($key) [list [expr {$x1 + $y2 - $y}] [expr {$y1 - $x1 + $x}]]
+    }
+    set port_at($name,box) [list $x1 $y1 [expr {$x1 + $y2 - $y1}] [expr {$y1 + $x2 - $x1}]]
+    return $port_at($name,box)
+}
+
 # place a drawn block with its bounding box's lower left at x y
 proc block {name cell x y} {
     global port_at

@@ -177,10 +177,11 @@ wire metal4 0.6 -8 $y [expr {$x + 0.3}] $y
 pin vbp metal4 -7.8 $y
 
 # en from its pin above the trim inputs up the left edge on Metal4, into both
-# stages on Metal3
-set x_en -7.5
+# stages on Metal3. The riser keeps to the core's left edge, 2 um from the idac
+# riser, to hold its coupling onto idac down.
+set x_en -8
 set y_en 4.5
-wire metal3 0.4 -8 $y_en $x_en $y_en
+wire metal3 0.4 -8 $y_en -7.5 $y_en
 via via3 $x_en $y_en
 pin en metal3 -7.8 $y_en
 set y_top_en [lindex [at cg en] 1]
