@@ -10,9 +10,10 @@ VDD vdd 0 {vdd}
 VEN en_drive 0 dc {vdd} pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 REN en_drive en 1k
 
-* antenna source, 50 ohm, and the pin current
+* antenna source, 50 ohm, with a 0 dBm tone from 8 to 8.2 us while off
 VSRC src 0 dc 0 ac 1
-RSRC src drive 50
+BANTENNA tone_src src V=(time > 8u && time < 8.2u) ? 0.632*sin(2*pi*1e9*time) : 0
+RSRC tone_src drive 50
 XBOARD drive pad rf_board
 VPIN pad rfin 0
 
@@ -47,13 +48,22 @@ echo "test_power_mw = $&test_power_mw"
 tran 1n 4m 0 0.2u
 meas tran settle_current avg i(vdd) from=5u to=6u
 meas tran tone_current avg i(vdd) from=7.05u to=7.2u
-meas tran early_current avg i(vdd) from=0.9m to=1m
+meas tran antenna_current avg i(vdd) from=8.05u to=8.2u
+meas tran early_current avg i(vdd) from=2.9m to=3m
 meas tran late_current avg i(vdd) from=3.9m to=4m
 let off_current_ua = -late_current*1e6
 let off_before_code_ua = -settle_current*1e6
 let off_tone_ua = -tone_current*1e6
 let off_early_ua = -early_current*1e6
-echo "off current 5 to 6 us $&off_before_code_ua uA, 7.05 to 7.2 us with the test tone $&off_tone_ua uA, 0.9 to 1 ms $&off_early_ua uA"
+let off_antenna_ua = -antenna_current*1e6
+echo "off current 5 to 6 us $&off_before_code_ua uA, 7.05 to 7.2 us with the test tone $&off_tone_ua uA, 2.9 to 3 ms $&off_early_ua uA"
+echo "off_antenna_0dbm_ua = $&off_antenna_ua"
+
+* refuse an off current that is still moving over the last millisecond
+if abs(off_early_ua - off_current_ua) > 0.05*off_current_ua
+  echo "error: the off current moved from $&off_early_ua to $&off_current_ua uA over the last ms, so it has not settled"
+  quit
+end
 echo "off_current_ua = $&off_current_ua"
 
 * pin levels in the off state

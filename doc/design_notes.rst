@@ -523,37 +523,49 @@ low every current source is off, every gate of a loop is pulled to the rail that
 and the trim code stays on its pins, so the part wakes with the code that the tester chose.
 Each block buffers EN with its own minimum inverter, so only EN crosses between blocks.
 
-The switches, all minimum-length devices of 0.5 to 2 um that are off in normal operation:
+The switches, all off in normal operation and all of minimum length and 0.5 to 2 um wide except the RFIN hold:
 
 - Bias cell: PMOS pull-ups on vpc and vbp (the PMOS mirror and every unit copied from vbp,
   which are the CG replica feed and the detectors' units), NMOS pull-downs on vgn, vcas and
   the start-up node st. The start-up pull-up MS1 takes its gate from the inverted EN instead
   of VSS, so it draws nothing when off.
-- CG stage: NMOS pull-downs on vbcg (the M_CG gate, and through R_SKF the sink gate) and on
-  RFIN, whose drain is the smallest that the kit draws because it loads the input.
+- CG stage: an NMOS pull-down on vbcg (the M_CG gate, and through R_SKF the sink gate) and a
+  weak hold on RFIN, a 0.15 um by 20 um NMOS of about 0.5 Mohm whose narrow drain adds
+  almost nothing to the input.
 - CS stage: a PMOS pull-up on vbpcs (the loop mirror, every DAC unit and the cascode feed),
   NMOS pull-downs on the loop's vgn, on vcas, on idac (and through R_G on the M_CS gate) and
   on st, and the loop's MS1 gated like the bias cell's.
 - Test attenuator: a NAND of TEST_EN and EN drives the injection switch and the detectors'
   enable, so EN low overrides TEST_EN and no test tone reaches RFIN.
 
-In the off state RFIN sits at 0 V, OUTP and OUTN at VDD through their loads, and the
+In the off state RFIN sits near 0 V, OUTP and OUTN at VDD through their loads, and the
 detector outputs at 0 V through their clamps. The only nodes without a switch are the inner
 nodes of stacks whose devices are all off (the CS drains under the cascodes, the loops'
-cascode sources, the DAC's steering nodes and the detectors' follower sources). They carry no
-signal and rest where the leakage of the two sides balances. The leakage is set by the wide
-devices with the full supply across them, of which M_CG (300 um at 0.2 um, VDD on its drain
-through R_L and 0 V on its source) is the largest. A single device of its size leaks about
-0.05 uA at tt and 0.1 uA at ss_hot, but 2.9 uA at ff, 85 C and 1.32 V. Holding RFIN at 0 V
-rather than letting it float costs that leakage, but keeps the antenna node defined and lets
-the CG stage pull RFIN up to its 0.3 V quickly on wake-up, where a node left near VDD would
-have to be pulled down by the 1 mA sink through the board's coupling capacitor.
+cascode sources, the DAC's steering nodes and the detectors' follower sources and supplies).
+They carry no signal and rest where the leakage of the two sides balances, within about 50 mV
+of VSS at tt. The leakage is set by the wide devices with the full supply across them, of
+which M_CG (300 um at 0.2 um, VDD on its drain through R_L) is the largest. With RFIN held
+hard at 0 V it leaked 2.6 uA of a 3.7 uA total at ff, 85 C and 1.32 V. The 0.5 Mohm hold lets
+its own leakage lift RFIN by tens of mV, so that its gate-source voltage goes negative and the
+total falls to about 1.2 uA there (see the note on the hot fast crossing below). RFIN then
+settles from its 0.3 V operating level through the board's coupling capacitor with a time
+constant of about 0.5 ms per nF, so the off bench reads the current 4 ms after EN falls.
+
+A large signal at the antenna while the macro is off swings RFIN below VSS on its negative
+peaks, where M_CG (gate at 0 V) and, through the CS device's drain-gate capacitance, the CS
+cascode conduct from the loads. At 0 dBm and 1 GHz this draws about 50 uA from VDD at tt and
+lets a tone of tens of mV reach the outputs. Nothing is left in a wrong state, and the wake-up
+after such a signal is as fast as after a quiet off period. A header switch in the loads
+would remove it, but costs gain and the balance of the loads, so the current is reported
+instead.
 
 EN rising releases the switches in the state that a supply ramp leaves: both loops' PMOS gates
 at VDD, their NMOS gates at 0 V, and st free to rise through MS1. Each start-up then fires as
-on a ramp. The wake-up time is set by the loops' start (tens of ns), by the CG gate's 11 pF
-charged from the 50 uA replica (about 0.2 us) and by the M_CS gate settling through R_G into
-C_C (0.1 us time constant, from 0 V to about 0.5 V).
+on a ramp. The CS loop's start-up pulls vbpcs down before the cascode gate has risen, so the
+DAC overdrives idac (about 1.07 V at ss_cold) and the CS stage draws about twice its settled
+current for a few hundred ns. The gain first overshoots its settled value by up to 2.6 dB
+(at tt) and then settles as the M_CS gate relaxes through R_G into C_C and RFIN rises to its
+operating level, within 0.5 dB after 0.6 to 1.0 us over the corners (wake-up bench).
 
 Off current at the hot fast crossing
 ------------------------------------

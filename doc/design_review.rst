@@ -337,3 +337,54 @@ a new user on a fresh clone.
      - low
      - Table labelled with its view; the README explains signoff's wording.
      - README, building and testing.
+
+Review of the power-down mode
+-----------------------------
+
+The plan of the power-down mode (doc/design_notes.rst, power-down mode) was reviewed with the
+specification and the architecture by a reviewer who had no part in it. The reviewer worked
+each case on the schematic of the first cut (RFIN held hard at 0 V) in plain ngspice decks:
+EN toggled in test mode, EN rising before, during and after a 100 us supply ramp, EN low with
+the test tone or a 0 and +5 dBm antenna tone, leakage at the hot corners, and EN edges of
+1 ns, 1 us and 10 us, glitches of 10 ns and re-enables after 100 ns and 1 us at the slow and
+fast corners. Both loops started in every case, nothing stuck, EN overrode TEST_EN, and no
+path from EN reached the trim. The cases that failed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A 0 dBm antenna tone with EN low swung RFIN below VSS, turned M_CG and the CS cascode on
+       over the negative peaks and drew 97.5 uA from VDD at tt (206 uA at +5 dBm), with a
+       25 mV tone at the outputs.
+     - medium
+     - Not removed, because a header switch in the loads costs gain and the loads' balance.
+       The weak RFIN hold halves it (49 uA at tt on the extracted core). The current is
+       reported and the datasheet states it.
+     - off bench, reported row off_antenna_current.
+   * - P2
+     - The off current read a few us after EN fell was up to 2.7 times low, because RFIN was
+       still falling through its hold from the board's 1 nF.
+     - low
+     - The off bench reads 3.9 to 4 ms after EN falls and refuses a reading that moved by more
+       than 5% over the last millisecond.
+     - off_current row; bench test of the off bench.
+   * - P3
+     - The plan put the leakage at ff, 85 C and 1.32 V at 2.9 uA for M_CG alone, where the
+       total was 3.7 uA (detector followers 0.44 uA, CS stack 0.25 uA and gate leakage).
+     - low
+     - Plan corrected; the weak RFIN hold and the detectors' follower headers took the total
+       to about 1.2 uA. The crossing stays in signoff/pending.
+     - ``make off-leakage``, printed by every CI run.
+   * - P4
+     - The plan's wake-up of about 0.2 us was wrong: the CS loop's start-up overdrives idac,
+       the CS stage draws twice its current and the gain needs about 1 us to settle.
+     - low
+     - Plan corrected with the mechanism; the 2 us limit holds with margin.
+     - wakeup row at every corner.

@@ -300,6 +300,7 @@ check "OUTP at the supply when off" {[near [figure $off outp_off_v] 1.2 0.001]}
 check "OUTN at the supply when off" {[near [figure $off outn_off_v] 1.2 0.001]}
 check "detectors at 0 V when off" {[near [figure $off detector_off_max_mv] 0 0.01]}
 check "no test tone at RFIN when off" {[near [figure $off rfin_test_tone_mv] 0 0.01]}
+check "an antenna tone draws nothing more when off" {[near [figure $off off_antenna_0dbm_ua] 0.4 0.01]}
 check "S11 of the bare pad when off near 0 dB" {[near [figure $off s11_off_max_db] 0 0.05]}
 set leaky [run_bench off_leaky off known_switched_irinc.spice {{vdd 0 irinc} {vdd 0 irinc leak=0.6meg}}]
 check "off current 2 uA" {[near [figure $leaky off_current_ua] 2.0 0.01]}

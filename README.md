@@ -20,6 +20,7 @@ OpenROAD flow, no Icarus reset test and no logic fault. doc/datasheet.rst is its
                         ▲ idac (replica)               │ vbpcs
  TRIM[3:0] ──[trim_dac: 24 + code units]◄──────────────┘
  [bias: global constant-gm cell with start-up] ──► VBP (CG stage, detectors)
+ EN ──► every block (power-down switches; EN low overrides TEST_EN)
 ```
 
 ## Results
@@ -152,7 +153,8 @@ detectors as schematic), so it fails detector_settling.
 | RFIN | input | Antenna input, 50 ohm. It sits at 0.3 to 0.4 V DC, so the board must AC-couple it. |
 | OUTP, OUTN | output | Balanced output to the passive mixer. OUTP (CG side) is in phase with RFIN. |
 | TESTIN | input | Test tone from the tester's 50 ohm port. |
-| TEST_EN | input | High in test mode: injection switch closed, detectors biased. Static CMOS level. |
+| TEST_EN | input | High in test mode: injection switch closed, detectors biased. Static CMOS level. EN low overrides it. |
+| EN | input | High for normal operation, low to power the macro down with the trim code held. Static CMOS level. |
 | TRIM3..TRIM0 | input | CS current trim, static CMOS levels, 24 + code DAC units. The tester starts at code 8, and the typical extracted core balances near code 6. |
 | DETP, DETN, DETR | output | Detector DC outputs (OUTP, OUTN and the test-tone tap), valid in test mode. |
 | VDD, VSS | supply | 1.08 to 1.32 V. |
