@@ -1,5 +1,66 @@
 // Command harness around the Irinc model
 
+// Reading of harness commands
+package irinc_text;
+    timeunit 1ps;
+    timeprecision 1ps;
+
+    // split a line into words, dropping a # comment
+    function automatic void split_words(input string line, output string words [$]);
+        string word;
+        byte character;
+        words = {};
+        word = "";
+        for (int i = 0; i < line.len(); i++) begin
+            character = line[i];
+            if (character == "#") break;
+            if (character == " " || character == "\t" || character == "\n" || character == "\r") begin
+                if (word.len() > 0) words.push_back(word);
+                word = "";
+            end else begin
+                word = {word, string'(character)};
+            end
+        end
+        if (word.len() > 0) words.push_back(word);
+    endfunction
+
+    // a whole word as a number, or ok = 0: sign, digits with one point, then an exponent
+    function automatic real to_number(input string word, output bit ok);
+        real value;
+        int position;
+        int digits;
+        value = 0.0;
+        position = 0;
+        digits = 0;
+        if (position < word.len() && word[position] inside {"+", "-"}) position++;
+        while (position < word.len() && word[position] inside {["0":"9"]}) begin
+            position++;
+            digits++;
+        end
+        if (position < word.len() && word[position] == ".") begin
+            position++;
+            while (position < word.len() && word[position] inside {["0":"9"]}) begin
+                position++;
+                digits++;
+            end
+        end
+        ok = (digits > 0);
+        if (ok && position < word.len() && word[position] inside {"e", "E"}) begin
+            position++;
+            if (position < word.len() && word[position] inside {"+", "-"}) position++;
+            digits = 0;
+            while (position < word.len() && word[position] inside {["0":"9"]}) begin
+                position++;
+                digits++;
+            end
+            ok = (digits > 0);
+        end
+        if (position != word.len()) ok = 1'b0;
+        if (ok) ok = ($sscanf(word, "%f", value) == 1);
+        return value;
+    endfunction
+endpackage
+
 module irinc_harness;
     timeunit 1ps;
     timeprecision 1ps;
@@ -9,16 +70,17 @@ module irinc_harness;
     localparam int STDIN = 32'h8000_0000;
     localparam int STDOUT = 32'h8000_0001;
 
-    real rfin, testin;
-    logic test_en;
+    real rfin, testin, vdd;
+    logic test_en, en;
     logic [3:0] trim;
     real outp, outn, detp, detn, detr;
 
     real rf_amplitude, rf_hz, test_amplitude, test_hz;
 
     irinc #(.STEP_PS(STEP_PS)) dut (
-        .RFIN(rfin), .TESTIN(testin), .TEST_EN(test_en), .TRIM(trim),
-        .OUTP(outp), .OUTN(outn), .DETP(detp), .DETN(detn), .DETR(detr)
+        .RFIN(rfin), .OUTP(outp), .OUTN(outn), .TESTIN(testin), .TEST_EN(test_en), .EN(en),
+        .TRIM3(trim[3]), .TRIM2(trim[2]), .TRIM1(trim[1]), .TRIM0(trim[0]),
+        .DETP(detp), .DETN(detn), .DETR(detr), .VDD(vdd), .VSS(0.0)
     );
 
     // tone generators, half a step off the model's samples
@@ -100,6 +162,8 @@ module irinc_harness;
         string words [$];
         trim = 4'd8;
         test_en = 1'b0;
+        en = 1'b1;
+        vdd = dut.SUPPLY;
         rf_amplitude = 0.0;
         rf_hz = 1.0e9;
         test_amplitude = 0.0;
@@ -130,6 +194,14 @@ module irinc_harness;
                 "test_en": begin
                     if (count != 2) $fatal(1, "harness: bad command: %s", line);
                     test_en = (first != 0.0);
+                end
+                "en": begin
+                    if (count != 2) $fatal(1, "harness: bad command: %s", line);
+                    en = (first != 0.0);
+                end
+                "vdd": begin
+                    if (count != 2 || first < 0) $fatal(1, "harness: bad command: %s", line);
+                    vdd = first;
                 end
                 "noise": begin
                     if (count != 2) $fatal(1, "harness: bad command: %s", line);

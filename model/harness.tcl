@@ -5,14 +5,20 @@ namespace eval harness {
     variable fields {outp_i outp_q outn_i outn_q outp_dc outn_dc detp detn detr}
 }
 
-# Build the harness with Verilator into a folder and return the program
+# Build the harness on a parameter file with Verilator into a folder and return the program
 # Verilator compiles with its own flags, which hold no -march.
-proc harness::build {folder} {
+proc harness::build {folder parameters} {
     variable model_dir
+    if {![file exists $parameters]} {
+        error "model parameter file $parameters is missing"
+    }
+    set parameters [file normalize $parameters]
     file mkdir $folder
     set program [file join [file normalize $folder] irinc_harness]
-    puts "model: building the harness with Verilator in $folder"
+    file delete -force $program
+    puts "model: building the harness on [file tail $parameters] with Verilator in $folder"
     if {[catch {exec verilator --binary --timing -j 1 -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+            -Wno-UNUSEDPARAM -I[file dirname $parameters] +define+IRINC_PARAMETERS="[file tail $parameters]" \
             --Mdir [file join $folder obj_dir] --top-module irinc_harness -o $program \
             [file join $model_dir irinc.sv] [file join $model_dir harness.sv] \
             > [file join $folder verilator.log] 2>@1} message]} {
@@ -24,12 +30,12 @@ proc harness::build {folder} {
     return $program
 }
 
-# Start the model on a parameter file
-proc harness::start {program parameters seed} {
-    if {![file exists $parameters]} {
-        error "model parameter file $parameters is missing"
+# Start the model with a noise seed
+proc harness::start {program seed args} {
+    if {![file executable $program]} {
+        error "model program $program is missing"
     }
-    set channel [open [list | $program +irinc_parameters=$parameters +irinc_seed=$seed 2>@1] r+]
+    set channel [open [list | $program +irinc_seed=$seed {*}$args 2>@1] r+]
     fconfigure $channel -buffering line
     return $channel
 }

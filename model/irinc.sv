@@ -1,214 +1,72 @@
 // Irinc balun LNA, timed real-number model
 
-// reading of the parameter file and of harness commands
-package irinc_text;
-    timeunit 1ps;
-    timeprecision 1ps;
-
-    // split a line into words, dropping a # comment
-    function automatic void split_words(input string line, output string words [$]);
-        string word;
-        byte character;
-        words = {};
-        word = "";
-        for (int i = 0; i < line.len(); i++) begin
-            character = line[i];
-            if (character == "#") break;
-            if (character == " " || character == "\t" || character == "\n" || character == "\r") begin
-                if (word.len() > 0) words.push_back(word);
-                word = "";
-            end else begin
-                word = {word, string'(character)};
-            end
-        end
-        if (word.len() > 0) words.push_back(word);
-    endfunction
-
-    // a whole word as a number, or ok = 0: sign, digits with one point, then an exponent
-    function automatic real to_number(input string word, output bit ok);
-        real value;
-        int position;
-        int digits;
-        value = 0.0;
-        position = 0;
-        digits = 0;
-        if (position < word.len() && word[position] inside {"+", "-"}) position++;
-        while (position < word.len() && word[position] inside {["0":"9"]}) begin
-            position++;
-            digits++;
-        end
-        if (position < word.len() && word[position] == ".") begin
-            position++;
-            while (position < word.len() && word[position] inside {["0":"9"]}) begin
-                position++;
-                digits++;
-            end
-        end
-        ok = (digits > 0);
-        if (ok && position < word.len() && word[position] inside {"e", "E"}) begin
-            position++;
-            if (position < word.len() && word[position] inside {"+", "-"}) position++;
-            digits = 0;
-            while (position < word.len() && word[position] inside {["0":"9"]}) begin
-                position++;
-                digits++;
-            end
-            ok = (digits > 0);
-        end
-        if (position != word.len()) ok = 1'b0;
-        if (ok) ok = ($sscanf(word, "%f", value) == 1);
-        return value;
-    endfunction
-endpackage
+// Corner parameters, taken at elaboration
+// The file is found on the include path (model/parameters), and a chip simulation selects
+// another corner with +define+IRINC_PARAMETERS=\"irinc_ss_hot.svh\".
+`ifndef IRINC_PARAMETERS
+`define IRINC_PARAMETERS "irinc_tt.svh"
+`endif
 
 module irinc #(
-    parameter string PARAMETERS = "irinc.params",
     parameter int STEP_PS = 20,
     parameter int SEED = 1
 ) (
-    input  real        RFIN,
-    input  real        TESTIN,
-    input  logic       TEST_EN,
-    input  logic [3:0] TRIM,
-    output real        OUTP,
-    output real        OUTN,
-    output real        DETP,
-    output real        DETN,
-    output real        DETR
+    input  real  RFIN,
+    output real  OUTP,
+    output real  OUTN,
+    input  real  TESTIN,
+    input  logic TEST_EN,
+    input  logic EN,
+    input  logic TRIM3,
+    input  logic TRIM2,
+    input  logic TRIM1,
+    input  logic TRIM0,
+    output real  DETP,
+    output real  DETN,
+    output real  DETR,
+    input  real  VDD,
+    input  real  VSS
 );
     timeunit 1ps;
     timeprecision 1ps;
 
+`include `IRINC_PARAMETERS
+
     localparam real PI = 3.14159265358979;
+
     // paths are exact in gain and phase at this frequency
     localparam real MATCHED_HZ = 1.0e9;
 
+    // Below this supply the model is off, as with EN low, because the macro's loops cannot
+    // start under about 0.9 V.
+    localparam real SUPPLY_MIN = 0.9;
+
+    // The gain comes back as 1 - exp(-t / WAKE_TAU) after EN rises, so it is within 0.5 dB
+    // of its settled value exactly at WAKE_TIME, as measured on the transistors.
+    localparam real WAKE_TAU = WAKE_TIME / 2.883521;
+
     real dt;
 
-    // CG path, OUTP in phase with RFIN
-    real cg_gain, cg_pole_hz, cg_vsat, outp_dc;
-
-    // CS path against code, OUTN inverted
+    // CS path against code, copied from the parameter file
     real cs_gain [16];
     real cs_pole_hz [16];
     real cs_vsat [16];
     real outn_dc [16];
-    real gate_tau;
 
-    // noise, test injection and detectors
-    real pin_noise;
-    real inject_gain, tap_gain;
     real det_base [3];
     real det_slope [3];
-    real det_tau;
-    real det_drift;
 
-    // noise can be switched off for gain runs (harness only)
+    // noise can be switched off for gain runs (harness and testbenches only)
     bit noise_enable = 1'b1;
 
-    // parameter file: "name value" or "name code value" lines, # comments
-    function automatic void load_parameters(input string path);
-        int handle;
-        int line_number;
-        int index;
-        string line;
-        string name;
-        real first;
-        real second;
-        bit ok_first, ok_second;
-        string words [$];
-        bit cs_gain_seen [16];
-        bit cs_pole_seen [16];
-        bit outn_dc_seen [16];
-        bit cs_vsat_seen [16];
-        string required [$];
-        bit seen [string];
-        int previous;
-
-        handle = $fopen(path, "r");
-        if (handle == 0) $fatal(1, "irinc model: cannot open parameter file %s", path);
-        line_number = 0;
-        while (!$feof(handle)) begin
-            line = "";
-            if ($fgets(line, handle) == 0) break;
-            line_number++;
-            irinc_text::split_words(line, words);
-            if (words.size() == 0) continue;
-            name = words[0];
-            first = 0.0;
-            ok_first = 1'b0;
-            if (words.size() > 1) first = irinc_text::to_number(words[1], ok_first);
-            second = 0.0;
-            ok_second = 1'b0;
-            if (words.size() > 2) second = irinc_text::to_number(words[2], ok_second);
-            if (words.size() == 3 && ok_first && ok_second) begin
-                index = int'(first);
-                if (real'(index) != first || index < 0 || index > 15)
-                    $fatal(1, "irinc model: %s line %0d: code %s out of 0..15", path, line_number, words[1]);
-                case (name)
-                    "cs_gain":    begin cs_gain[index] = second;    cs_gain_seen[index] = 1; end
-                    "cs_pole_hz": begin cs_pole_hz[index] = second; cs_pole_seen[index] = 1; end
-                    "cs_vsat":    begin cs_vsat[index] = second;    cs_vsat_seen[index] = 1; end
-                    "outn_dc":    begin outn_dc[index] = second;    outn_dc_seen[index] = 1; end
-                    default: $fatal(1, "irinc model: %s line %0d: unknown table %s", path, line_number, name);
-                endcase
-            end else if (words.size() == 2 && ok_first) begin
-                case (name)
-                    "cg_gain":     cg_gain = first;
-                    "cg_pole_hz":  cg_pole_hz = first;
-                    "cg_vsat":     cg_vsat = first;
-                    "outp_dc":     outp_dc = first;
-                    "gate_tau":    gate_tau = first;
-                    "pin_noise":   pin_noise = first;
-                    "inject_gain": inject_gain = first;
-                    "tap_gain":    tap_gain = first;
-                    "det_base_p":  det_base[0] = first;
-                    "det_base_n":  det_base[1] = first;
-                    "det_base_r":  det_base[2] = first;
-                    "det_slope_p": det_slope[0] = first;
-                    "det_slope_n": det_slope[1] = first;
-                    "det_slope_r": det_slope[2] = first;
-                    "det_tau":     det_tau = first;
-                    "det_drift":   det_drift = first;
-                    // read by the benches only
-                    "testin_ratio", "pin_over_source": ;
-                    default: $fatal(1, "irinc model: %s line %0d: unknown parameter %s", path, line_number, name);
-                endcase
-                seen[name] = 1;
-            end else begin
-                $fatal(1, "irinc model: %s line %0d cannot be read: %s", path, line_number, line);
-            end
-        end
-        $fclose(handle);
-
-        // check that nothing is missing
-        required = '{"cg_gain", "cg_pole_hz", "cg_vsat", "outp_dc", "gate_tau", "pin_noise",
-                     "inject_gain", "tap_gain", "det_base_p", "det_base_n", "det_base_r",
-                     "det_slope_p", "det_slope_n", "det_slope_r", "det_tau", "det_drift"};
-        foreach (required[i])
-            if (!seen.exists(required[i])) $fatal(1, "irinc model: %s has no %s", path, required[i]);
-        for (int code = 0; code < 16; code++)
-            if (!cs_gain_seen[code] || !cs_pole_seen[code] || !outn_dc_seen[code])
-                $fatal(1, "irinc model: %s lacks the CS path at code %0d", path, code);
-        if (!cs_vsat_seen[0] || !cs_vsat_seen[15])
-            $fatal(1, "irinc model: %s needs cs_vsat at codes 0 and 15", path);
-        if (cg_pole_hz <= 0 || cg_vsat <= 0 || gate_tau <= 0 || det_tau <= 0 || pin_noise < 0)
-            $fatal(1, "irinc model: %s has a pole, limit, time constant or noise figure out of range", path);
-
-        // compression is characterised at a few codes and taken as linear between them
-        previous = 0;
-        for (int code = 1; code < 16; code++) begin
-            if (cs_vsat_seen[code]) begin
-                for (int between = previous + 1; between < code; between++)
-                    cs_vsat[between] = cs_vsat[previous]
-                        + (cs_vsat[code] - cs_vsat[previous]) * (between - previous) / (code - previous);
-                previous = code;
-            end
-        end
-        for (int code = 0; code < 16; code++)
-            if (cs_pole_hz[code] <= 0 || cs_vsat[code] <= 0)
-                $fatal(1, "irinc model: %s has a CS pole or limit out of range at code %0d", path, code);
-    endfunction
+    // control state, held while a pin is X or Z
+    int trim_code = 8;
+    bit enabled = 1'b0;
+    bit test_mode = 1'b0;
+    bit trim_unknown = 1'b0;
+    bit en_unknown = 1'b0;
+    bit test_en_unknown = 1'b0;
+    int control_errors = 0;
 
     // seeded Gaussian source (xorshift32 and Box-Muller)
     int unsigned random_state;
@@ -236,95 +94,196 @@ module irinc #(
         return (omega * (input_now + input_last) - (omega - warp) * output_last) / (warp + omega);
     endfunction
 
+    function automatic bit not_a_number(input real value);
+        return value != value;
+    endfunction
+
     // state
     real cs_gain_now, cs_pole_now, cs_vsat_now, outn_dc_now;
     real gate_step, detector_step;
     real noise_sigma;
     real cg_in_last, cs_in_last, cg_out, cs_out;
-    real enabled_at;
-    bit started = 1'b0;
+    real detector [3];
+    real wake;
+    realtime woke_at, test_started_at;
+    bit on = 1'b0;
+    bit test_on = 1'b0;
 
+    // Check the parameters and copy the tables
     initial begin
-        string path;
         int seed;
+        if (IRINC_FORMAT != 2)
+            $fatal(1, "irinc model: %s has format %0d, the model reads format 2", `IRINC_PARAMETERS, IRINC_FORMAT);
+        cs_gain = '{CS_GAIN_00, CS_GAIN_01, CS_GAIN_02, CS_GAIN_03, CS_GAIN_04, CS_GAIN_05, CS_GAIN_06, CS_GAIN_07,
+                    CS_GAIN_08, CS_GAIN_09, CS_GAIN_10, CS_GAIN_11, CS_GAIN_12, CS_GAIN_13, CS_GAIN_14, CS_GAIN_15};
+        cs_pole_hz = '{CS_POLE_HZ_00, CS_POLE_HZ_01, CS_POLE_HZ_02, CS_POLE_HZ_03, CS_POLE_HZ_04, CS_POLE_HZ_05,
+                       CS_POLE_HZ_06, CS_POLE_HZ_07, CS_POLE_HZ_08, CS_POLE_HZ_09, CS_POLE_HZ_10, CS_POLE_HZ_11,
+                       CS_POLE_HZ_12, CS_POLE_HZ_13, CS_POLE_HZ_14, CS_POLE_HZ_15};
+        cs_vsat = '{CS_VSAT_00, CS_VSAT_01, CS_VSAT_02, CS_VSAT_03, CS_VSAT_04, CS_VSAT_05, CS_VSAT_06, CS_VSAT_07,
+                    CS_VSAT_08, CS_VSAT_09, CS_VSAT_10, CS_VSAT_11, CS_VSAT_12, CS_VSAT_13, CS_VSAT_14, CS_VSAT_15};
+        outn_dc = '{OUTN_DC_00, OUTN_DC_01, OUTN_DC_02, OUTN_DC_03, OUTN_DC_04, OUTN_DC_05, OUTN_DC_06, OUTN_DC_07,
+                    OUTN_DC_08, OUTN_DC_09, OUTN_DC_10, OUTN_DC_11, OUTN_DC_12, OUTN_DC_13, OUTN_DC_14, OUTN_DC_15};
+        det_base = '{DET_BASE_P, DET_BASE_N, DET_BASE_R};
+        det_slope = '{DET_SLOPE_P, DET_SLOPE_N, DET_SLOPE_R};
+
+        if (CG_GAIN <= 0 || CG_POLE_HZ <= 0 || CG_VSAT <= 0 || GATE_TAU <= 0 || DET_TAU <= 0
+                || PIN_NOISE < 0 || WAKE_TIME <= 0 || SUPPLY <= SUPPLY_MIN)
+            $fatal(1, "irinc model: %s has a gain, pole, limit, time or supply out of range", `IRINC_PARAMETERS);
+        for (int code = 0; code < 16; code++)
+            if (cs_gain[code] <= 0 || cs_pole_hz[code] <= 0 || cs_vsat[code] <= 0)
+                $fatal(1, "irinc model: %s has a CS gain, pole or limit out of range at code %0d",
+                       `IRINC_PARAMETERS, code);
+
         dt = STEP_PS * 1.0e-12;
         warp = 2.0 * PI * MATCHED_HZ / $tan(PI * MATCHED_HZ * dt);
-        path = PARAMETERS;
-        void'($value$plusargs("irinc_parameters=%s", path));
         seed = SEED;
         void'($value$plusargs("irinc_seed=%d", seed));
         random_state = (seed == 0) ? 32'd1 : seed;
-        load_parameters(path);
 
         // input-referred noise density at the pin, white to half the sample rate
-        noise_sigma = $sqrt(pin_noise / (2.0 * dt));
+        noise_sigma = $sqrt(PIN_NOISE / (2.0 * dt));
 
         // the CS gate settles through R_G into C_C and the gate
-        gate_step = 1.0 - $exp(-dt / gate_tau);
-        detector_step = 1.0 - $exp(-dt / det_tau);
+        gate_step = 1.0 - $exp(-dt / GATE_TAU);
+        detector_step = 1.0 - $exp(-dt / DET_TAU);
 
-        cg_in_last = 0.0;
-        cs_in_last = 0.0;
-        cg_out = 0.0;
-        cs_out = 0.0;
-        enabled_at = 0.0;
-        OUTP = outp_dc;
-        OUTN = outn_dc[8];
+        cs_gain_now = cs_gain[8];
+        cs_pole_now = cs_pole_hz[8];
+        cs_vsat_now = cs_vsat[8];
+        outn_dc_now = outn_dc[8];
+        reset_signal();
+        woke_at = 0;
+        test_started_at = 0;
+        OUTP = 0.0;
+        OUTN = 0.0;
         DETP = 0.0;
         DETN = 0.0;
         DETR = 0.0;
+        $display("irinc model: parameters of corner %s from %s", CORNER, `IRINC_PARAMETERS);
 
         forever begin
             #(STEP_PS);
+            read_controls();
             step();
         end
     end
 
-    always @(posedge TEST_EN) enabled_at <= $realtime * 1.0e-12;
+    task automatic reset_signal();
+        cg_in_last = 0.0;
+        cs_in_last = 0.0;
+        cg_out = 0.0;
+        cs_out = 0.0;
+        detector = '{0.0, 0.0, 0.0};
+        wake = 0.0;
+    endtask
 
-    task automatic step();
-        real pin, tap, cg_in, cs_in, drift;
-        real detector_input [3];
-        real target [3];
-
-        // start settled at the code that the pins give at the first sample
-        if (!started) begin
-            cs_gain_now = cs_gain[TRIM];
-            cs_pole_now = cs_pole_hz[TRIM];
-            cs_vsat_now = cs_vsat[TRIM];
-            outn_dc_now = outn_dc[TRIM];
-            started = 1'b1;
+    // Take the control pins, holding the last valid state through an X or Z
+    task automatic read_controls();
+        logic [3:0] trim;
+        trim = {TRIM3, TRIM2, TRIM1, TRIM0};
+        if ($isunknown(trim)) begin
+            if (!trim_unknown) begin
+                $error("irinc model: TRIM3..TRIM0 = %b at %0t ps, code %0d held", trim, $time, trim_code);
+                control_errors++;
+            end
+            trim_unknown = 1'b1;
+        end else begin
+            trim_code = int'(trim);
+            trim_unknown = 1'b0;
         end
 
+        if ($isunknown(EN)) begin
+            if (!en_unknown) begin
+                $error("irinc model: EN = %b at %0t ps, EN %b held", EN, $time, enabled);
+                control_errors++;
+            end
+            en_unknown = 1'b1;
+        end else begin
+            enabled = EN;
+            en_unknown = 1'b0;
+        end
+
+        if ($isunknown(TEST_EN)) begin
+            if (!test_en_unknown) begin
+                $error("irinc model: TEST_EN = %b at %0t ps, TEST_EN %b held", TEST_EN, $time, test_mode);
+                control_errors++;
+            end
+            test_en_unknown = 1'b1;
+        end else begin
+            test_mode = TEST_EN;
+            test_en_unknown = 1'b0;
+        end
+    endtask
+
+    task automatic step();
+        real pin, tap, cg_in, cs_in, drift, drop_p, drop_n;
+        real detector_input [3];
+        real target [3];
+        bit powered, was_on, was_test_on;
+
+        // EN low or no supply turns every current off
+        powered = (VDD - VSS) >= SUPPLY_MIN;
+        was_on = on;
+        on = powered && enabled;
+        was_test_on = test_on;
+        test_on = on && test_mode;
+        if (!on) begin
+            reset_signal();
+            OUTP = VDD;
+            OUTN = VDD;
+            DETP = VSS;
+            DETN = VSS;
+            DETR = VSS;
+            return;
+        end
+        if (!was_on) woke_at = $realtime;
+        if (test_on && !was_test_on) test_started_at = $realtime;
+        wake = 1.0 - $exp(-($realtime - woke_at) * 1.0e-12 / WAKE_TAU);
+
         // CS gain follows the code as its gate settles
-        cs_gain_now += gate_step * (cs_gain[TRIM] - cs_gain_now);
-        cs_pole_now += gate_step * (cs_pole_hz[TRIM] - cs_pole_now);
-        cs_vsat_now += gate_step * (cs_vsat[TRIM] - cs_vsat_now);
-        outn_dc_now += gate_step * (outn_dc[TRIM] - outn_dc_now);
+        cs_gain_now += gate_step * (cs_gain[trim_code] - cs_gain_now);
+        cs_pole_now += gate_step * (cs_pole_hz[trim_code] - cs_pole_now);
+        cs_vsat_now += gate_step * (cs_vsat[trim_code] - cs_vsat_now);
+        outn_dc_now += gate_step * (outn_dc[trim_code] - outn_dc_now);
 
         // pin voltage with the test tone injected and the input-referred noise
-        pin = RFIN;
-        if (TEST_EN) pin += inject_gain * TESTIN;
+        pin = RFIN - VSS;
+        if (test_on) pin += INJECT_GAIN * (TESTIN - VSS);
         if (noise_enable) pin += noise_sigma * gaussian();
-        tap = tap_gain * TESTIN;
+        tap = test_on ? TAP_GAIN * (TESTIN - VSS) : 0.0;
 
         // each path compresses as a tanh limit, then rolls off with one pole
-        cg_in = cg_vsat * $tanh(cg_gain * pin / cg_vsat);
+        cg_in = CG_VSAT * $tanh(CG_GAIN * pin / CG_VSAT);
         cs_in = -cs_vsat_now * $tanh(cs_gain_now * pin / cs_vsat_now);
-        cg_out = one_pole(cg_pole_hz, cg_in, cg_in_last, cg_out);
+        cg_out = one_pole(CG_POLE_HZ, cg_in, cg_in_last, cg_out);
         cs_out = one_pole(cs_pole_now, cs_in, cs_in_last, cs_out);
         cg_in_last = cg_in;
         cs_in_last = cs_in;
-        OUTP = outp_dc + cg_out;
-        OUTN = outn_dc_now + cs_out;
 
         // square-law detectors, one pole each: rise = slope * peak^2, and the mean of 2 v^2 is peak^2
-        detector_input = '{cg_out, cs_out, tap};
-        drift = det_drift * ($realtime * 1.0e-12 - enabled_at);
-        for (int i = 0; i < 3; i++)
-            target[i] = TEST_EN ? det_base[i] + drift + det_slope[i] * 2.0 * detector_input[i] ** 2 : 0.0;
-        DETP += detector_step * (target[0] - DETP);
-        DETN += detector_step * (target[1] - DETN);
-        DETR += detector_step * (target[2] - DETR);
+        detector_input = '{wake * cg_out, wake * cs_out, tap};
+        drift = DET_DRIFT * ($realtime - test_started_at) * 1.0e-12;
+        for (int i = 0; i < 3; i++) begin
+            target[i] = test_on ? wake * det_base[i] + drift + det_slope[i] * 2.0 * detector_input[i] ** 2 : 0.0;
+            detector[i] += detector_step * (target[i] - detector[i]);
+        end
+
+        // never let a NaN into the state
+        if (not_a_number(cg_out) || not_a_number(cs_out) || not_a_number(cs_gain_now)
+                || not_a_number(detector[0]) || not_a_number(detector[1]) || not_a_number(detector[2])) begin
+            $error("irinc model: state is not a number at %0t ps, signal state cleared", $time);
+            control_errors++;
+            reset_signal();
+            wake = 1.0;
+        end
+
+        // outputs hang from VDD through their loads
+        drop_p = SUPPLY - OUTP_DC;
+        drop_n = SUPPLY - outn_dc_now;
+        OUTP = VDD - wake * (drop_p - cg_out);
+        OUTN = VDD - wake * (drop_n - cs_out);
+        DETP = VSS + detector[0];
+        DETN = VSS + detector[1];
+        DETR = VSS + detector[2];
     endtask
 endmodule

@@ -56,10 +56,10 @@ set handle [open $program w]
 puts $handle "#!/usr/bin/env tclsh
 # Stand-in for the model harness
 
-regexp {^\\+irinc_parameters=(.*)\$} \[lindex \$argv 0\] -> parameters
-set handle \[open \$parameters\]
-set mode \[string trim \[read \$handle\]\]
-close \$handle
+set mode good
+foreach argument \$argv {
+    regexp {^\\+mode=(.*)\$} \$argument -> mode
+}
 fconfigure stdout -buffering line
 while {\[gets stdin line\] >= 0} {
     set verb \[lindex \$line 0\]
@@ -84,36 +84,28 @@ while {\[gets stdin line\] >= 0} {
 close $handle
 file attributes $program -permissions 0755
 
-proc parameters {mode} {
-    global work
-    set path [file join $work $mode.params]
-    set handle [open $path w]
-    puts $handle $mode
-    close $handle
-    return $path
-}
-
-set channel [harness::start $program [parameters good] 1]
+set channel [harness::start $program 1 +mode=good]
 check "a command without a measurement returns nothing" {[harness::command $channel "wait 10"] eq ""}
 set measured [harness::command $channel "measure 20 1e9"]
 check "a measurement returns its nine fields" {[dict size $measured] == 9 && [near [dict get $measured detp] 0.41 0.0]}
 check "a second command after a measurement" {[harness::command $channel "trim 8"] eq ""}
 check "a clean stop" {[catch {harness::stop $channel}] == 0}
 
-set channel [harness::start $program [parameters dies] 1]
+set channel [harness::start $program 1 +mode=dies]
 set status [catch {harness::command $channel "wait 10"} message]
 puts "stopped model: $message"
 check "a model that stops raises" {$status == 1 && [string match "*model stopped during 'wait 10'*" $message]}
 check "the model's own message is passed on" {[string match "*has no gate_tau*" $message]}
 
-set channel [harness::start $program [parameters garbled] 1]
+set channel [harness::start $program 1 +mode=garbled]
 check "a nan measurement raises" {[fails {harness::command $channel "measure 20 1e9"} "*detn that is not a number*"]}
 catch {close $channel}
 
-set channel [harness::start $program [parameters bad_exit] 1]
+set channel [harness::start $program 1 +mode=bad_exit]
 harness::command $channel "wait 10"
 check "a bad exit raises at the stop" {[fails {harness::stop $channel} "*ended badly*"]}
 
-check "a missing parameter file raises" {[fails {harness::start $program [file join $work absent.params] 1} "*is missing*"]}
+check "a missing program raises" {[fails {harness::start [file join $work absent] 1} "*is missing*"]}
+check "a build on a missing parameter file raises" {[fails {harness::build [file join $work build] [file join $work absent.svh]} "*is missing*"]}
 
 finish

@@ -3,6 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root model fit.tcl]
 source [file join $root model harness.tcl]
+source [file join $root model parameters.tcl]
 
 source [file join $root tests check.tcl]
 
@@ -12,14 +13,6 @@ proc db {ratio} {
 
 set work [file join $root build model-tests]
 set started [clock milliseconds]
-
-# build the harness
-if {[catch {harness::build $work} program]} {
-    puts "model: $program"
-    check "the harness builds" {0}
-    finish
-}
-puts "model: harness built in [expr {([clock milliseconds] - $started)/1000.0}] s"
 
 # round-number parameters, with cs_vsat at code 4 interpolated to 1.0 V between codes 0 and 8
 set scalars [dict create cg_gain 4.0 cg_pole_hz 2e9 cg_vsat 1.0 outp_dc 0.9 \
@@ -38,32 +31,40 @@ proc outn_dc {code} {
     return [expr {0.9 - 0.01*$code}]
 }
 
-# write the parameter file in the order of the recorded one
-proc round_parameters {} {
-    global root scalars cs_vsat_table
-    set handle [open [file join $root tests cases model_tt.params]]
-    set recorded [read $handle]
-    close $handle
-    set text "# Irinc model parameters in round numbers\n"
-    foreach line [split [string trim $recorded] \n] {
-        set words [regexp -inline -all {\S+} $line]
-        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "#"} {
-            continue
-        }
-        lassign $words name first
-        if {[llength $words] == 2} {
-            append text "$name [dict get $scalars $name]\n"
-        } elseif {$name eq "cs_vsat"} {
-            append text "$name $first [dict get $cs_vsat_table $first]\n"
-        } else {
-            append text "$name $first [$name $first]\n"
-        }
+# round-number parameters as the model bench writes them
+proc round_values {} {
+    global scalars cs_vsat_table
+    set values [dict create SUPPLY 1.2 WAKE_TIME 0.2e-6]
+    dict for {name value} $scalars {
+        dict set values [string toupper $name] $value
     }
-    return $text
+    for {set code 0} {$code < 16} {incr code} {
+        dict set values [format CS_GAIN_%02d $code] [cs_gain $code]
+        dict set values [format CS_POLE_HZ_%02d $code] [cs_pole_hz $code]
+        dict set values [format OUTN_DC_%02d $code] [outn_dc $code]
+        foreach {low high} {0 8 8 15} {
+            if {$code >= $low && $code <= $high} {
+                set vsat_low [dict get $cs_vsat_table $low]
+                set vsat_high [dict get $cs_vsat_table $high]
+                set vsat [expr {$vsat_low + ($vsat_high - $vsat_low)*($code - $low)/double($high - $low)}]
+            }
+        }
+        dict set values [format CS_VSAT_%02d $code] $vsat
+    }
+    return $values
 }
 
-set good_text [round_parameters]
-set parameters [write_case $work round.params $good_text]
+set parameters [file join $work round irinc_round.svh]
+file mkdir [file join $work round]
+parameters::write $parameters {"Irinc model parameters in round numbers"} round [round_values]
+
+# build the harness on them
+if {[catch {harness::build [file join $work round] $parameters} program]} {
+    puts "model: $program"
+    check "the harness builds" {0}
+    finish
+}
+puts "model: harness built in [expr {([clock milliseconds] - $started)/1000.0}] s"
 
 # small-signal paths at 1 GHz
 set tone_hz 1e9
@@ -81,7 +82,7 @@ proc cs_path {code} {
 }
 
 set seed 3
-set channel [harness::start $program $parameters $seed]
+set channel [harness::start $program $seed]
 proc run {line} {
     global channel
     return [harness::command $channel $line]
@@ -168,9 +169,15 @@ foreach {from to} {0 15 15 0} {
 
 # The lock-in removes a mean but not a slope, so the moving OUTN level would leak into
 # the gain. The gain is timed with the same level at every code.
-regsub -all -line {^outn_dc (\d+) .*$} $good_text {outn_dc \1 0.8} flat_text
+set flat_values [round_values]
+for {set code 0} {$code < 16} {incr code} {
+    dict set flat_values [format OUTN_DC_%02d $code] 0.8
+}
+set flat_parameters [file join $work flat irinc_flat.svh]
+file mkdir [file join $work flat]
+parameters::write $flat_parameters {"Round numbers with one OUTN level"} round $flat_values
 set main_channel $channel
-set channel [harness::start $program [write_case $work flat_level.params $flat_text] $seed]
+set channel [harness::start [harness::build [file join $work flat] $flat_parameters] $seed]
 run "noise 0"
 run "rf 0.001 $tone_hz"
 foreach {from to} {0 15 15 0} {
@@ -270,8 +277,20 @@ foreach {output gain vsat} [list outp [dict get $scalars cg_gain] [dict get $sca
 
 check "the model stops cleanly" {[catch {harness::stop $channel}] == 0}
 
-# parameter files that the model must refuse
-puts "case: parameter files with faults"
+# parameter files read back, and those that the reader must refuse
+puts "case: parameter files read back"
+set read_back [parameters::read $parameters]
+check "the round file reads back as corner round" {[dict get $read_back corner] eq "round"}
+check "CS_GAIN_07 reads back as 3.7" {[near [dict get $read_back values CS_GAIN_07] 3.7 1e-12]}
+check "CS_POLE_HZ_15 above 2^31 reads back" {[near [dict get $read_back values CS_POLE_HZ_15] 2.25e9 1.0]}
+check "every real is written with an exponent" {![regexp -line {^localparam real \w+ = -?\d+;$} [read [open $parameters]]]}
+proc fails {script pattern} {
+    set status [catch {uplevel 1 $script} message]
+    expr {$status == 1 && [string match $pattern $message]}
+}
+set handle [open $parameters]
+set good_text [read $handle]
+close $handle
 proc replace_line {text pattern replacement} {
     set lines {}
     foreach line [split $text \n] {
@@ -285,38 +304,27 @@ proc replace_line {text pattern replacement} {
     }
     return [join $lines \n]
 }
-set status [catch {exec $program +irinc_parameters=$parameters +irinc_seed=1 < /dev/null 2>@1} output]
-check "the round-number file loads" {$status == 0}
+check "a missing file fails" {[fails {parameters::read [file join $work absent.svh]} "*is missing*"]}
 foreach {name text pattern} [list \
-    no_gate_tau [replace_line $good_text "gate_tau *" ""] "*has no gate_tau*" \
-    no_cs_pole_7 [replace_line $good_text "cs_pole_hz 7 *" ""] "*lacks the CS path at code 7*" \
-    unknown_name "${good_text}cg_gian 4.0\n" "*unknown parameter cg_gian*" \
-    unknown_table "${good_text}cg_gain 3 4.0\n" "*unknown table cg_gain*" \
-    letter_in_number [replace_line $good_text "cg_gain *" "cg_gain 4.0x"] "*cannot be read*" \
-    nan_number [replace_line $good_text "cg_gain *" "cg_gain nan"] "*cannot be read*" \
-    code_16 "${good_text}cs_gain 16 3.0\n" "*code 16 out of 0..15*" \
-    code_half "${good_text}cs_gain 2.5 3.0\n" "*code 2.5 out of 0..15*" \
-    zero_pole [replace_line $good_text "cg_pole_hz *" "cg_pole_hz 0"] "*out of range*" \
+    no_gate_tau [replace_line $good_text "localparam real GATE_TAU *" ""] "*has no GATE_TAU*" \
+    letter_in_number [replace_line $good_text "localparam real CG_GAIN *" "localparam real CG_GAIN = 4.0x;"] "*cannot be read*" \
+    nan_number [replace_line $good_text "localparam real CG_GAIN *" "localparam real CG_GAIN = nan;"] "*cannot be read*" \
+    twice "${good_text}localparam real CG_GAIN = 4.0;\n" "*CG_GAIN appears twice*" \
+    old_format [replace_line $good_text "localparam int IRINC_FORMAT *" "localparam int IRINC_FORMAT = 1;"] "*format*" \
+    no_corner [replace_line $good_text "localparam CORNER *" ""] "*names no corner*" \
 ] {
-    set path [write_case $work $name.params $text]
-    set channel [harness::start $program $path 1]
-    set status [catch {harness::command $channel "wait 1"} message]
-    catch {close $channel}
-    check "$name stops the model" {$status == 1}
-    set status [catch {exec $program +irinc_parameters=$path +irinc_seed=1 < /dev/null 2>@1} output]
-    check "$name is named by the model" {$status == 1 && [string match $pattern $output]}
+    set path [write_case $work $name.svh $text]
+    check "$name fails to read" {[fails {parameters::read $path} $pattern]}
 }
-
-# a number with two points is garbled too
-set path [write_case $work two_points.params [replace_line $good_text "cg_gain *" "cg_gain 4.0.1"]]
-set channel [harness::start $program $path 1]
-set status [catch {harness::command $channel "wait 1"} message]
-if {$status == 0} {
-    catch {harness::stop $channel}
-} else {
-    catch {close $channel}
-}
-check "two_points stops the model" {$status == 1}
+set values [round_values]
+dict unset values GATE_TAU
+check "writing without GATE_TAU fails" {[fails {parameters::write [file join $work none.svh] {} round $values} "*lack GATE_TAU*"]}
+set values [round_values]
+dict set values CG_GIAN 4.0
+check "writing an unknown name fails" {[fails {parameters::write [file join $work none.svh] {} round $values} "*CG_GIAN is not one*"]}
+set values [round_values]
+dict set values CG_GAIN nan
+check "writing a NaN fails" {[fails {parameters::write [file join $work none.svh] {} round $values} "*not a number*"]}
 
 puts "model: [expr {([clock milliseconds] - $started)/1000.0}] s with the build"
 finish
