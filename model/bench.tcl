@@ -5,6 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts ngspice.tcl]
 source [file join $root model fit.tcl]
 source [file join $root model harness.tcl]
+source [file join $root model parameters.tcl]
 namespace import ngspice::environment
 
 set work [environment SIGNOFF_DIR]
@@ -12,6 +13,7 @@ set header [environment SIGNOFF_HEADER]
 set netlist [environment SIGNOFF_NETLIST]
 set corner [environment SIGNOFF_CORNER]
 set corner_vdd [environment SIGNOFF_VDD]
+set corner_temp [environment SIGNOFF_TEMP]
 set pdk_root [environment PDK_ROOT]
 cd $work
 ngspice::write_spiceinit $pdk_root
@@ -19,6 +21,7 @@ ngspice::write_spiceinit $pdk_root
 set tone_hz 1e9
 set codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 set compared_codes {0 8 15}
+set band_hz {0.2e9 1e9 1.5e9}
 set compression_codes {0 8 15}
 
 # Lines that set the trim sources to a code
@@ -308,9 +311,103 @@ wrdata detectors.dat v(detp) v(detn) v(detr)
     return $result
 }
 
+# Differential amplitude of a 1 GHz tone in windows of a few periods, each window fitted
+# with a level, a slope and the tone so that the moving output levels leak nothing
+proc window_amplitudes {times values hz window} {
+    set result {}
+    set start [lindex $times 0]
+    set count [llength $times]
+    set index 0
+    while {$index < $count} {
+        set stop [expr {$start + $window}]
+        set rows {}
+        while {$index < $count && [lindex $times $index] < $stop} {
+            lappend rows [list [lindex $times $index] [lindex $values $index]]
+            incr index
+        }
+        if {[llength $rows] >= 8 && [lindex $rows end 0] > $start + 0.9*$window} {
+            lappend result [list $stop [fit::tone_amplitude $rows $hz $start]]
+        }
+        set start $stop
+    }
+    return $result
+}
+
+# Core and bias with EN stepping high under a steady supply and a small tone at the pin;
+# the wake-up time is when the differential amplitude last leaves 0.5 dB of its settled value
+proc characterise_wake {} {
+    global tone_hz
+    set circuit [core_circuit]
+    set circuit [string map [list "EEN en 0 vdd 0 1" "VEN en 0 pwl(0 0 100n 0 100.1n {vdd})" \
+        "VSRC src 0 dc 0 ac 1 sin(0 0 1e9)" "VSRC src 0 dc 0 sin(0 2m 1e9)"] $circuit]
+    # Start from the off state that EN low holds, not from the running nodesets.
+    regsub -all -line {^\.nodeset .*$} $circuit "" circuit
+    set body "Irinc wake-up after EN rises\n$circuit\n.control\ntran 50p 2.6u 0 50p\n"
+    append body "linearize v(outp) v(outn)\nlet differential = v(outp) - v(outn)\n"
+    append body "wrdata wake.dat differential\n.endc\n.end\n"
+    puts "model: wake-up after EN rises"
+    ngspice::run wake $body
+    lassign [fit::read_columns wake.dat 1] times columns
+    set amplitudes [window_amplitudes $times [lindex $columns 0] $tone_hz 4e-9]
+    set handle [open wake_amplitude.dat w]
+    foreach point $amplitudes {
+        puts $handle [join $point " "]
+    }
+    close $handle
+    return [fit::wake_time $amplitudes 100.1e-9 2.3e-6 0.5]
+}
+
+# Detector readings of the whole macro in test mode at code 8, tone off and on, read as the
+# tester reads them (a 10 ns mean after 50 ns of tone)
+proc macro_test_rises {} {
+    global header netlist root
+    set body "Irinc detector rises in test mode
+.include $header
+.include $netlist
+.include [file join $root benches fixtures.spice]
+.include [file join $root cells irinc.spice]
+.include [file join $root benches operating_point.spice]
+VDD vdd 0 {vdd}
+EEN en 0 vdd 0 1
+ETEST_EN test_en 0 vdd 0 1
+RSOURCE drive 0 50
+XBOARD drive rfin rf_board
+VTONE tone 0 dc 0 sin(0 0 1e9)
+RTONE tone testin 50
+[trim_sources]
+XDUT rfin outp outn testin test_en en trim3 trim2 trim1 trim0 detp detn detr vdd 0 irinc
+XLOADP outp 0 mixer_load
+XLOADN outn 0 mixer_load
+XMETERS detp detn detr detector_meters
+.control
+[trim_lines 8]op
+let base_p = v(detp)
+let base_n = v(detn)
+let base_r = v(detr)
+echo \"baseline detp \$&base_p detn \$&base_n detr \$&base_r\"
+alter @vtone\[sin\] = \[ 0 0.632 1e9 \]
+tran 20p 60n 0 20p
+meas tran level_p avg v(detp) from=50n to=60n
+meas tran level_n avg v(detn) from=50n to=60n
+meas tran level_r avg v(detr) from=50n to=60n
+echo \"reading detp \$&level_p detn \$&level_n detr \$&level_r\"
+.endc
+.end
+"
+    puts "model: whole macro in test mode at code 8"
+    set log [ngspice::run macro_test $body]
+    set baseline [lindex [fit::records $log baseline {detp detn detr}] 0]
+    set reading [lindex [fit::records $log reading {detp detn detr}] 0]
+    set rises [dict create]
+    foreach name {detp detn detr} {
+        dict set rises $name [expr {[dict get $reading $name] - [dict get $baseline $name]}]
+    }
+    return $rises
+}
+
 # Differential gain of the whole macro from the pin at the compared codes
 proc macro_gains {} {
-    global header netlist root tone_hz compared_codes
+    global header netlist root tone_hz codes
     set body "Irinc macro gain over the band
 .include $header
 .include $netlist
@@ -331,7 +428,7 @@ XLOADN outn 0 mixer_load
 XMETERS detp detn detr detector_meters
 .control
 "
-    foreach code $compared_codes {
+    foreach code $codes {
         append body [trim_lines $code]
         append body "ac lin 27 0.2e9 1.5e9\n"
         append body "let gain = db(mag(v(outp) - v(outn))/mag(v(rfin)))\n"
@@ -341,7 +438,7 @@ XMETERS detp detn detr detector_meters
         append body " gain_0g2_db \$&gain_low gain_1g5_db \$&gain_high\"\n"
     }
     append body ".endc\n.end\n"
-    puts "model: whole macro at codes $compared_codes"
+    puts "model: whole macro at every code"
     return [fit::records [ngspice::run macro $body] macro {code gain_db imbalance_db gain_0g2_db gain_1g5_db}]
 }
 
@@ -378,6 +475,7 @@ set balance_code [lindex $codes [fit::least_index $block_imbalances]]
 
 set noise [characterise_noise $balance_code]
 set gate_tau [characterise_settling]
+set wake_time [characterise_wake]
 
 # compression: each path's gain from the source between a small and a large tone
 # The pin swings more at the large tone as the CG's gm rises, so the ratio is taken from the
@@ -461,47 +559,71 @@ foreach code $compression_codes {
 set cg_limit [expr {[::tcl::mathop::+ {*}$cg_limits]/[llength $cg_limits]}]
 
 # Parameter file
-set handle [open irinc.params w]
-puts $handle "# Irinc model parameters at $corner"
-puts $handle "# Generated by model/bench.tcl from block simulations through signoff (make model-parameters copies the tt file); do not edit."
-puts $handle "cg_gain [dict get $cg_fit gain]"
-puts $handle "cg_pole_hz [dict get $cg_fit pole_hz]"
-puts $handle "cg_vsat $cg_limit"
-puts $handle "outp_dc [dict get $code8 outp_dc]"
+# The limits are characterised at a few codes and taken as linear between them.
+set vsat_table [dict create]
+foreach {code limit} $cs_limits {
+    dict set vsat_table $code $limit
+}
+set values [dict create SUPPLY $corner_vdd CG_GAIN [dict get $cg_fit gain] CG_POLE_HZ [dict get $cg_fit pole_hz] \
+    CG_VSAT $cg_limit OUTP_DC [dict get $code8 outp_dc] GATE_TAU $gate_tau \
+    PIN_NOISE [dict get $noise pin_density] PIN_OVER_SOURCE [dict get $noise pin_over_source] \
+    INJECT_GAIN [dict get $attenuator inject] TAP_GAIN [dict get $attenuator tap] \
+    TESTIN_RATIO [dict get $attenuator testin] DET_DRIFT 0 WAKE_TIME $wake_time]
 foreach record $paths fit $cs_fits {
     set code [expr {int([dict get $record code])}]
-    puts $handle "cs_gain $code [dict get $fit gain]"
-    puts $handle "cs_pole_hz $code [dict get $fit pole_hz]"
-    puts $handle "outn_dc $code [dict get $record outn_dc]"
-}
-foreach {code limit} $cs_limits {
-    puts $handle "cs_vsat $code $limit"
-}
-puts $handle "gate_tau $gate_tau"
-puts $handle "pin_noise [dict get $noise pin_density]"
-puts $handle "pin_over_source [dict get $noise pin_over_source]"
-puts $handle "inject_gain [dict get $attenuator inject]"
-puts $handle "tap_gain [dict get $attenuator tap]"
-puts $handle "testin_ratio [dict get $attenuator testin]"
-foreach name {p n r} {
-    puts $handle "det_base_$name [dict get $detectors $name base]"
-    puts $handle "det_slope_$name [dict get $detectors $name slope]"
+    dict set values [format CS_GAIN_%02d $code] [dict get $fit gain]
+    dict set values [format CS_POLE_HZ_%02d $code] [dict get $fit pole_hz]
+    dict set values [format OUTN_DC_%02d $code] [dict get $record outn_dc]
+    set below [lindex [lsort -integer [lmap known [dict keys $vsat_table] {expr {$known <= $code ? $known : [continue]}}]] end]
+    set above [lindex [lsort -integer [lmap known [dict keys $vsat_table] {expr {$known >= $code ? $known : [continue]}}]] 0]
+    if {$below eq "" || $above eq ""} {
+        error "no compression limit on both sides of code $code"
+    }
+    set limit [dict get $vsat_table $below]
+    if {$above != $below} {
+        set limit [expr {$limit + ([dict get $vsat_table $above] - $limit)*($code - $below)/double($above - $below)}]
+    }
+    dict set values [format CS_VSAT_%02d $code] $limit
 }
 set taus {}
 foreach name {p n r} {
+    dict set values DET_BASE_[string toupper $name] [dict get $detectors $name base]
+    dict set values DET_SLOPE_[string toupper $name] [dict get $detectors $name slope]
     lappend taus [dict get $detectors $name tau]
 }
-puts $handle "det_tau [expr {[::tcl::mathop::+ {*}$taus]/3.0}]"
-puts $handle "det_drift 0"
+dict set values DET_TAU [expr {[::tcl::mathop::+ {*}$taus]/3.0}]
+
+# name the run and the view in the file's first lines
+if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+    set commit "outside git"
+} elseif {![catch {exec git -C $root status --porcelain --untracked-files=no} changes] && $changes ne ""} {
+    append commit " with local changes"
+}
+set handle [open $netlist]
+set netlist_text [read $handle]
 close $handle
+if {[regexp -nocase -line {^\s*\.subckt\s+cg_stage\s} $netlist_text]} {
+    set view "core (nc_core) as schematic"
+} else {
+    set view "core (nc_core) extracted from its layout"
+}
+append view ", bias, test_atten and detectors as schematics"
+set parameter_file [file normalize irinc_$corner.svh]
+parameters::write $parameter_file [list \
+    "Irinc model parameters at $corner ($corner_vdd V, $corner_temp C)" \
+    "Generated by model/bench.tcl, the model bench of signoff/irinc.toml; make model-parameters regenerates it. Do not edit." \
+    "Run: model bench at corner $corner, commit $commit" \
+    "View: $view"] $corner $values
+puts "model: wrote $parameter_file ($view)"
 
 # Model runs
-set program [harness::build model_build]
-set channel [harness::start $program [file normalize irinc.params] 1]
+set program [harness::build model_build $parameter_file]
+set channel [harness::start $program 1]
 
-# differential gain and imbalance at every code, small tone, noise off
+# wake the model, then differential gain and imbalance at every code, small tone, noise off
 set amplitude 1e-3
 harness::command $channel "noise 0"
+harness::command $channel "wait [expr {int(ceil(10*$wake_time*1e9))}]"
 harness::command $channel "rf $amplitude $tone_hz"
 set model_gain [dict create]
 set model_imbalance [dict create]
@@ -519,17 +641,36 @@ foreach code $codes {
 }
 set model_balance [lindex $codes [fit::least_index [dict values $model_imbalance]]]
 
-# band edges at code 8, where the one-pole paths are no longer exact
-harness::command $channel "trim 8"
-harness::command $channel "wait 1000"
-set model_edges {}
-foreach hz {0.2e9 1.5e9} {
-    harness::command $channel "rf $amplitude $hz"
-    harness::command $channel "wait 20"
-    set measured [harness::command $channel "measure 50 $hz"]
-    lappend model_edges [expr {20*log10([fit::magnitude [fit::difference [harness::phasor $measured outp] \
-        [harness::phasor $measured outn]]]/$amplitude)}]
+# gain over the band at the compared codes
+set model_band [dict create]
+foreach code $compared_codes {
+    harness::command $channel "trim $code"
+    harness::command $channel "wait 1000"
+    foreach hz $band_hz {
+        harness::command $channel "rf $amplitude $hz"
+        harness::command $channel "wait 20"
+        set measured [harness::command $channel "measure 50 $hz"]
+        dict set model_band $code $hz [expr {20*log10([fit::magnitude [fit::difference \
+            [harness::phasor $measured outp] [harness::phasor $measured outn]]]/$amplitude)}]
+    }
 }
+
+# detector rises at code 8 in test mode, read as the tester reads them
+harness::command $channel "rf 0 $tone_hz"
+harness::command $channel "trim 8"
+harness::command $channel "test_en 1"
+harness::command $channel "test 0 $tone_hz"
+harness::command $channel "wait 1000"
+set baseline [harness::command $channel "measure 10 $tone_hz"]
+harness::command $channel "test [expr {0.632*[dict get $attenuator testin]}] $tone_hz"
+harness::command $channel "wait 50"
+set reading [harness::command $channel "measure 10 $tone_hz"]
+set model_rises [dict create]
+foreach name {detp detn detr} {
+    dict set model_rises $name [expr {[dict get $reading $name] - [dict get $baseline $name]}]
+}
+harness::command $channel "test 0 $tone_hz"
+harness::command $channel "test_en 0"
 
 # noise at the balance code from lock-in windows of the output noise
 harness::command $channel "trim $model_balance"
@@ -567,10 +708,20 @@ if {$model_p1db eq ""} {
 
 # Transistor comparison
 set macro [macro_gains]
+set transistor_imbalance {}
+foreach record $macro {
+    lappend transistor_imbalance [dict get $record imbalance_db]
+}
+set transistor_balance [fit::least_index $transistor_imbalance]
 set model_compared {}
 set transistor_compared {}
+set model_band_compared {}
+set transistor_band_compared {}
 foreach record $macro {
     set code [expr {int([dict get $record code])}]
+    if {$code ni $compared_codes} {
+        continue
+    }
     set error [expr {[dict get $model_gain $code] - [dict get $record gain_db]}]
     puts [format "model: code %2d model %.3f dB, transistors %.3f dB, error %+.3f dB" \
         $code [dict get $model_gain $code] [dict get $record gain_db] $error]
@@ -578,20 +729,40 @@ foreach record $macro {
     puts [format "gain_code%02d_db = %.4f" $code [dict get $model_gain $code]]
     lappend model_compared [dict get $model_gain $code]
     lappend transistor_compared [dict get $record gain_db]
-}
-set worst [fit::worst_difference $model_compared $transistor_compared]
-foreach record $macro {
-    if {[dict get $record code] == 8} {
-        set transistor_edges [list [dict get $record gain_0g2_db] [dict get $record gain_1g5_db]]
+    foreach hz $band_hz key {gain_0g2_db gain_db gain_1g5_db} {
+        set model_value [dict get $model_band $code $hz]
+        set transistor_value [dict get $record $key]
+        puts [format "model: code %2d at %.1f GHz, model %.3f dB, transistors %.3f dB, error %+.3f dB" \
+            $code [expr {$hz/1e9}] $model_value $transistor_value [expr {$model_value - $transistor_value}]]
+        lappend model_band_compared $model_value
+        lappend transistor_band_compared $transistor_value
     }
 }
-puts [format "model: code 8 at 0.2 and 1.5 GHz, model %.3f and %.3f dB, transistors %.3f and %.3f dB" \
-    {*}$model_edges {*}$transistor_edges]
+set worst [fit::worst_difference $model_compared $transistor_compared]
+puts "model: imbalance of the transistors against code (dB) [join [lmap value $transistor_imbalance {format %+.3f $value}]]"
+puts "model: balance at code $model_balance in the model, code $transistor_balance on the transistors"
+
+set transistor_rises [macro_test_rises]
+set rise_errors {}
+foreach name {detp detn detr} {
+    set transistor_rise [dict get $transistor_rises $name]
+    if {$transistor_rise <= 0} {
+        error "the transistors' $name did not rise in test mode ($transistor_rise V)"
+    }
+    set rise_error [expr {100.0*([dict get $model_rises $name]/$transistor_rise - 1.0)}]
+    puts [format "model: %s rise at code 8, model %.4f mV, transistors %.4f mV, error %+.2f%%" $name \
+        [expr {1e3*[dict get $model_rises $name]}] [expr {1e3*$transistor_rise}] $rise_error]
+    lappend rise_errors $rise_error
+}
 
 # Figures
 puts [format "gain_error_db = %.4f" $worst]
-puts [format "band_edge_error_db = %.4f" [fit::worst_difference $model_edges $transistor_edges]]
+puts [format "gain_error_band_db = %.4f" [fit::worst_difference $model_band_compared $transistor_band_compared]]
 puts [format "balance_code = %d" $model_balance]
+puts [format "transistor_balance_code = %d" $transistor_balance]
+puts [format "balance_code_error = %d" [expr {abs($model_balance - $transistor_balance)}]]
+puts [format "detector_rise_error_pct = %.3f" [fit::worst_difference $rise_errors {0 0 0}]]
+puts [format "wake_time_us = %.4f" [expr {$wake_time*1e6}]]
 puts [format "imbalance_code08_db = %.4f" [expr {abs([dict get $model_imbalance 8])}]]
 puts [format "nf_1g_db = %.4f" $model_nf]
 puts [format "ip1db_dbm = %.4f" $model_p1db]

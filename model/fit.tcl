@@ -282,3 +282,99 @@ proc fit::compression_point {levels gains} {
     }
     return ""
 }
+
+# Amplitude of a tone in {t v} rows, fitted with a level and a slope
+proc fit::tone_amplitude {rows hz start} {
+    variable pi
+    if {[llength $rows] < 5} {
+        error "a tone fit needs five or more samples, got [llength $rows]"
+    }
+    set size 4
+    set normal [lrepeat $size [lrepeat [expr {$size + 1}] 0.0]]
+    foreach row $rows {
+        lassign $row t v
+        set v [number $v "a waveform sample"]
+        set x [expr {$t - $start}]
+        set basis [list 1.0 $x [expr {cos(2*$pi*$hz*$t)}] [expr {sin(2*$pi*$hz*$t)}]]
+        for {set i 0} {$i < $size} {incr i} {
+            for {set j 0} {$j < $size} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $basis $i]*[lindex $basis $j]}]
+            }
+            lset normal $i $size [expr {[lindex $normal $i $size] + [lindex $basis $i]*$v}]
+        }
+    }
+    # solve by elimination with partial pivoting
+    for {set k 0} {$k < $size} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            if {abs([lindex $normal $i $k]) > abs([lindex $normal $pivot $k])} {
+                set pivot $i
+            }
+        }
+        if {[lindex $normal $pivot $k] == 0.0} {
+            error "the samples cannot resolve a tone at $hz Hz"
+        }
+        set swap [lindex $normal $k]
+        lset normal $k [lindex $normal $pivot]
+        lset normal $pivot $swap
+        for {set i 0} {$i < $size} {incr i} {
+            if {$i == $k} {
+                continue
+            }
+            set factor [expr {[lindex $normal $i $k]/[lindex $normal $k $k]}]
+            for {set j $k} {$j <= $size} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] - $factor*[lindex $normal $k $j]}]
+            }
+        }
+    }
+    set cosine [expr {[lindex $normal 2 $size]/[lindex $normal 2 2]}]
+    set sine [expr {[lindex $normal 3 $size]/[lindex $normal 3 3]}]
+    return [expr {hypot($cosine, $sine)}]
+}
+
+# Time after an edge by which windowed amplitudes {end amplitude} stay within a band in dB of
+# their mean from settled_from on. The amplitude must have been outside the band after the edge,
+# and must hold within a fifth of the band from settled_from on.
+proc fit::wake_time {amplitudes edge settled_from band_db} {
+    set sum 0.0
+    set count 0
+    foreach point $amplitudes {
+        lassign $point t amplitude
+        number $amplitude "a window amplitude"
+        if {$t > $settled_from} {
+            set sum [expr {$sum + $amplitude}]
+            incr count
+        }
+    }
+    if {$count < 2} {
+        error "no settled windows after [expr {$settled_from*1e6}] us"
+    }
+    set settled [expr {$sum/$count}]
+    if {$settled <= 0} {
+        error "the settled amplitude is zero"
+    }
+    # the settled windows themselves must hold within a fifth of the band
+    foreach point $amplitudes {
+        lassign $point t amplitude
+        if {$t > $settled_from && abs(20*log10(max($amplitude, 1e-30)/$settled)) > $band_db/5.0} {
+            error [format "the amplitude is still moving at %.3f us, after the settled window began" [expr {$t*1e6}]]
+        }
+    }
+    set low [expr {$settled*10**(-$band_db/20.0)}]
+    set high [expr {$settled*10**($band_db/20.0)}]
+    set last_out ""
+    foreach point $amplitudes {
+        lassign $point t amplitude
+        if {$t > $edge && ($amplitude < $low || $amplitude > $high)} {
+            set last_out $t
+        }
+    }
+    if {$last_out eq ""} {
+        error "the amplitude was within $band_db dB of its settled value from the edge on"
+    }
+    if {$last_out >= $settled_from} {
+        error [format "the amplitude left %.2f dB of its settled value at %.3f us, after the settled window began" \
+            $band_db [expr {$last_out*1e6}]]
+    }
+    return [expr {$last_out - $edge}]
+}

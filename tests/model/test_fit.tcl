@@ -229,4 +229,41 @@ check "lists of two lengths fail" {[fails {fit::worst_difference {1 2} {1}} "*sa
 check "empty lists fail" {[fails {fit::worst_difference {} {}} "*same length*"]}
 check "a garbled value fails" {[fails {fit::worst_difference {1 x} {1 2}} "*not a number*"]}
 
+# tone amplitude over a level and a slope, and the wake-up time
+puts "case: tone amplitude and wake time"
+proc tone_rows {amplitude slope} {
+    set rows {}
+    for {set k 0} {$k < 80} {incr k} {
+        set t [expr {1e-6 + $k*50e-12}]
+        lappend rows [list $t [expr {0.5 + $slope*($t - 1e-6) + $amplitude*sin(2*3.14159265358979*1e9*$t + 0.7)}]]
+    }
+    return $rows
+}
+check "a 0.3 V tone on a ramp reads 0.3 V" {[near [fit::tone_amplitude [tone_rows 0.3 1e6] 1e9 1e-6] 0.3 1e-6]}
+check "a 0.6 V tone reads 0.6 V" {[near [fit::tone_amplitude [tone_rows 0.6 0.0] 1e9 1e-6] 0.6 1e-6]}
+check "a NaN sample fails" {[fails {fit::tone_amplitude [lreplace [tone_rows 0.3 0] 3 3 {1e-6 nan}] 1e9 1e-6} "*not a number*"]}
+check "too few samples fail" {[fails {fit::tone_amplitude [lrange [tone_rows 0.3 0] 0 3] 1e9 1e-6} "*five or more*"]}
+# amplitude 1 - exp(-t/tau) from an edge at 0.1 us, tau 0.1 us: within 0.5 dB from 0.2884 us after the edge
+proc wake_points {tau} {
+    set points {}
+    for {set k 1} {$k <= 300} {incr k} {
+        set t [expr {$k*10e-9}]
+        set amplitude [expr {$t < 0.1e-6 ? 1e-4 : 1.0 - exp(-($t - 0.1e-6)/$tau)}]
+        lappend points [list $t $amplitude]
+    }
+    return $points
+}
+set wake [fit::wake_time [wake_points 0.1e-6] 0.1e-6 2.5e-6 0.5]
+puts "fit: wake time [expr {$wake*1e6}] us"
+check "wake time 0.288 us within one window" {[near $wake 0.2884e-6 10e-9]}
+check "a time constant twice as long doubles it" {[near [fit::wake_time [wake_points 0.2e-6] 0.1e-6 2.5e-6 0.5] 0.5768e-6 10e-9]}
+check "an amplitude still moving in the settled window fails" {[fails {fit::wake_time [wake_points 1.5e-6] 0.1e-6 2.5e-6 0.5} "*after the settled window*"]}
+set flat {}
+for {set k 1} {$k <= 300} {incr k} {
+    lappend flat [list [expr {$k*10e-9}] 1.0]
+}
+check "no step at the edge fails" {[fails {fit::wake_time $flat 0.1e-6 2.5e-6 0.5} "*within 0.5 dB*from the edge on*"]}
+check "no settled windows fail" {[fails {fit::wake_time [wake_points 0.1e-6] 0.1e-6 5e-6 0.5} "*no settled windows*"]}
+check "a garbled amplitude fails" {[fails {fit::wake_time [lreplace [wake_points 0.1e-6] 5 5 {60e-9 x}] 0.1e-6 2.5e-6 0.5} "*not a number*"]}
+
 finish
