@@ -100,10 +100,28 @@ core-currents:
 macro-rc:
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt -D core_extraction= -D core_parasitics=rc --out $(BUILD)/macro-rc
 
-# Model parameters at typical for the trim-search bench; rewrites tests/cases/model_tt.params
+# Model parameters at every corner from the model bench; rewrites model/parameters/irinc_*.svh
+# Two corners run at a time. The core runs as its schematic until its layout has the EN pin.
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+MODEL_VIEW ?= --schematic
 model-parameters:
-	$(SIGNOFF) sim $(CONFIG) model --corner tt
-	cp $(BUILD)/signoff/irinc.sim.model/spec/model/tt/irinc.params tests/cases/model_tt.params
+	@rm -rf $(BUILD)/model-parameters
+	@mkdir -p $(BUILD)/model-parameters
+	@status=0; for pair in "tt ss_hot" "ss_cold ff_cold"; do \
+		pids=""; \
+		for corner in $$pair; do \
+			echo "model-parameters: model bench at $$corner"; \
+			$(SIGNOFF) sim $(CONFIG) model --corner $$corner $(MODEL_VIEW) --out $(BUILD)/model-parameters/$$corner \
+				> $(BUILD)/model-parameters/$$corner.txt 2>&1 & pids="$$pids $$!"; \
+		done; \
+		for pid in $$pids; do wait $$pid || status=1; done; \
+	done; \
+	for corner in $(MODEL_CORNERS); do \
+		file=$(BUILD)/model-parameters/$$corner/spec/model/$$corner/irinc_$$corner.svh; \
+		tail -n 4 $(BUILD)/model-parameters/$$corner.txt; \
+		if [ ! -s $$file ]; then echo "model-parameters: no parameter file at $$corner" >&2; status=1; continue; fi; \
+		cp $$file model/parameters/irinc_$$corner.svh; \
+	done; exit $$status
 
 # Tester constants at typical; rewrites tester/typical.tcl
 tester-constants:

@@ -2,6 +2,7 @@
 # Datasheet curves from a sign-off run
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root model parameters.tcl]
 set corners {tt ss_hot ss_cold ff_cold}
 set band_points 27
 set band_start_hz 0.2e9
@@ -174,21 +175,10 @@ proc read_model_log {path} {
 
 proc read_slopes {path} {
     progress "reading $path"
+    set values [dict get [parameters::read $path] values]
     set slopes [dict create]
-    set number 0
-    foreach line [read_lines $path] {
-        incr number
-        if {[regexp {^\s*det_slope_(\S+)\s+(\S+)\s*$} $line -> name value]} {
-            if {[dict exists $slopes $name]} {
-                error "$path line $number: det_slope_$name appears twice"
-            }
-            dict set slopes $name [number $value "$path line $number"]
-        }
-    }
     foreach name {p n r} {
-        if {![dict exists $slopes $name]} {
-            error "$path has no det_slope_$name line"
-        }
+        dict set slopes $name [dict get $values DET_SLOPE_[string toupper $name]]
     }
     return $slopes
 }
@@ -323,7 +313,7 @@ set status [catch {
         set trims($corner) [read_trim [file join $run_folder ac $corner run.log]]
     }
     set model [read_model_log [file join $run_folder model tt command.log]]
-    set slopes [read_slopes [file join $run_folder model tt irinc.params]]
+    set slopes [read_slopes [file join $run_folder model tt irinc_tt.svh]]
     set gain_min [limit gain min]
     set nf_max [limit nf max]
     set s11_max [limit s11 max]
