@@ -7,6 +7,11 @@ namespace eval procedure {
     variable residual_limit_db 0.4
     # a baseline may move this share of its typical rise between start and end
     variable baseline_tolerance 0.1
+    # waits of the tester: after a code change (the CS gate settles through R_G and C_C),
+    # after the tone starts (the detectors settle), then the length of a reading
+    variable code_wait_ns 1000
+    variable tone_wait_ns 50
+    variable read_ns 10
 }
 
 # Parse the readings that a deck printed as "reading NAME = VALUE"

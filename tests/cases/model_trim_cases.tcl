@@ -1,11 +1,13 @@
 # Trim-search cases on the model
 
-# A case is a dict with a name, its overrides of tests/cases/model_tt.params and what it expects.
-# An override gives a parameter a value, or "factor F" scales every entry of the parameter.
-# The expectation is "least" (the tester picks the model's code of least imbalance) or
-# "reject STEP". The optional keys are window 1 (the rises at code 8 must pass the tester's
-# window), balance above|below (the model's own balance lies beyond code 15 or below code 0)
-# and miss (the reason of a listed miss).
+# A case is a dict with a name, its overrides of model/parameters/irinc_tt.svh and what it expects.
+# An override gives a parameter a value, or "factor F" scales it; a table name (cs_gain) covers
+# every code. The expectation is "least" (the tester picks the model's settled code of least
+# imbalance), "reject STEP REASON" (REASON a glob of the tester's reason after "step N: "), or
+# "unsettled" (the bench must see reads taken before the CS gate settled, or a wrong code).
+# The optional keys are window 1 (the rises at code 8 must pass the tester's window), balance
+# above|below (the model's own balance lies beyond code 15 or below code 0) and miss (the
+# reason of a listed miss, which is printed and does not fail the run).
 set model_trim_cases {
     {
         name tt
@@ -25,30 +27,35 @@ set model_trim_cases {
     {
         name balance_beyond_15
         overrides {cs_gain {factor 0.85}}
-        expect {reject 4}
+        expect {reject 4 {balance lies beyond code 15}}
         window 1
         balance above
     }
     {
         name balance_below_0
         overrides {cs_gain {factor 1.2}}
-        expect {reject 4}
+        expect {reject 4 {balance lies below code 0}}
         window 1
         balance below
     }
     {
         name dead_detector
         overrides {det_slope_n 0}
-        expect {reject 2}
+        expect {reject 2 {detn did not rise*}}
     }
     {
         name no_tone
         overrides {inject_gain 0 tap_gain 0}
-        expect {reject 2}
+        expect {reject 2 {detp *}}
     }
     {
         name baseline_drift
         overrides {det_drift 500}
-        expect {reject 5}
+        expect {reject 5 {det? baseline moved *}}
+    }
+    {
+        name slow_gate
+        overrides {gate_tau {factor 10}}
+        expect unsettled
     }
 }
