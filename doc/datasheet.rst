@@ -190,25 +190,36 @@ more shows at least the specification's 11 dB at 1 GHz.
 Using the model in a chip simulation
 ------------------------------------
 
-``model/irinc.sv`` is a timed real-number SystemVerilog model of the macro with its ports.
-It holds a package ``irinc_text`` that reads its parameter file and the module ``irinc``.
-RFIN, TESTIN, OUTP, OUTN and the detector outputs are ``real`` voltages, and TEST_EN and TRIM
-are logic. The model samples its inputs every ``STEP_PS`` (20 ps) from its own timer, so it
-needs no clock, and drive RFIN and TESTIN from processes at least that fine.
+``model/irinc.sv`` is a timed real-number SystemVerilog model of the macro, module ``irinc``,
+with the macro's ports in the macro's order: RFIN, OUTP, OUTN, TESTIN, TEST_EN, EN, TRIM3,
+TRIM2, TRIM1, TRIM0, DETP, DETN, DETR, VDD and VSS. The analog ports and the supplies are
+``real`` voltages, and TEST_EN, EN and the trim pins are logic. The model samples its inputs
+every ``STEP_PS`` (20 ps) from its own timer, so it needs no clock, and you should drive RFIN
+and TESTIN from processes at least that fine. It compiles in Icarus Verilog 13 (``-g2012``) and
+in Verilator 5 (``--binary --timing``).
+
+Each corner's parameters are a SystemVerilog include of ``localparam`` values in
+``model/parameters/irinc_CORNER.svh`` (tt, ss_hot, ss_cold and ff_cold), which the model takes
+at elaboration. Put ``model/parameters`` on the include path and select the corner with a
+define, for example ``iverilog -g2012 -I model/parameters -DIRINC_PARAMETERS='"irinc_ss_hot.svh"'``
+or ``verilator -I model/parameters +define+IRINC_PARAMETERS='"irinc_ss_hot.svh"'``. Without
+the define the model takes the tt file, and it prints the corner that it runs at time 0. A
+missing file, a missing value or a garbled line stops the compile, and a gain, pole, limit or
+time out of range stops the run at time 0.
 
 =====================  ======================================================================
 Parameter              Meaning
 =====================  ======================================================================
-PARAMETERS             Parameter file; the plusarg ``+irinc_parameters=FILE`` overrides it
 STEP_PS                Sample step in ps, 20 by default
 SEED                   Seed of the noise generator; ``+irinc_seed=N`` overrides it
 =====================  ======================================================================
 
-The model bench (``model/bench.tcl``, run by ``signoff run`` at every corner) writes a
-parameter file for each corner into ``build/signoff/irinc/spec/model/CORNER/irinc.params``.
-Its values come from block simulations at that corner (the core with its bias and loads, the
-detectors alone, the attenuator alone), never from the whole-macro runs that it is compared
-with. ``tests/cases/model_tt.params`` is the tt file (``make model-parameters``).
+The model bench (``model/bench.tcl``, run by ``signoff run`` at every corner) writes the file
+of its corner. Its values come from block simulations at that corner (the core with its bias
+and loads, the detectors alone, the attenuator alone, and the bias and core for the wake-up),
+never from the whole-macro runs that it is compared with. ``make model-parameters`` runs the
+bench at the four corners and copies the files into ``model/parameters``. The first lines of
+each file name the run and the view (schematic or extracted core) that made it.
 
 The model carries:
 
@@ -218,31 +229,49 @@ The model carries:
 - compression as a tanh limit in each path, fitted at the level where the differential gain
   compresses nearest 1 dB, and interpolated in code between codes 0, 8 and 15;
 - the noise figure as an input-referred noise voltage at the pin, from a seeded generator;
-- the test injection and the tap ratio, active when TEST_EN is high;
-- the three detectors' baselines, square-law slopes and a first-order time constant.
+- the test injection and the tap ratio, active when TEST_EN and EN are high;
+- the three detectors' baselines, square-law slopes and a first-order time constant;
+- the power-down state and the wake-up after EN rises.
+
+With EN low, or with VDD less VSS under 0.9 V, the model is off: OUTP and OUTN sit at VDD,
+the detector outputs at VSS, and TESTIN reaches nothing. After EN rises (or the supply comes
+back) the gain returns as 1 - exp(-t/tau), with tau set so that the differential gain is within
+0.5 dB of its settled value exactly at ``WAKE_TIME``, the wake-up time that the model bench
+measures on the bias and core at the corner. The model cannot drive RFIN, so the 0 V that the
+macro holds on RFIN while off is not modelled.
+
+The trim code is taken from TRIM3..TRIM0 whether EN is high or low, as the macro holds it on
+its pins. An X or Z on a trim pin, EN or TEST_EN raises ``$error`` with the time and the model
+keeps the last valid value of that input (code 8, EN low and TEST_EN low before any), so its
+state never becomes NaN. Verilator holds two states only, so there an unknown level arrives as
+0 or 1 and raises nothing.
 
 Drive RFIN with the voltage that your source gives at the pin in small signal, the source's
-open-circuit voltage times ``pin_over_source`` in the parameter file (0.522 at tt in the CI
-run above, core extracted). The model
+open-circuit voltage times ``PIN_OVER_SOURCE`` in the parameter file (about 0.52). The model
 does not model the input impedance, so it neither loads your source nor shows S11, and the
 rise of the pin's swing in compression is folded into its tanh limits. The noise is white and
-flat over the band at its 1 GHz value. The one-pole paths are exact only at 1 GHz, and at code
-8 the model's gain lies within 0.21 dB of the transistors' at 0.2 and 1.5 GHz (results above). The tanh
-limit is softer than the transistors, so the model's P1dB differs from the transistors' by up
-to about 1 dB (results above). The detectors are fitted at the tester's level, and at twice
-that amplitude the transistors rise 10 to 16% below the model's square law (detector block at
-tt in the CI run above, schematic). The model draws no
-mismatch, has one parameter file for each corner and nothing between them, and carries no
-even-order distortion, supply dependence or start-up. To switch its noise off, set
-``noise_enable`` in the instance to 0. Drive TEST_EN and TRIM to 0 or 1, because the model
-does not resolve unknown levels.
+flat over the band at its 1 GHz value. The one-pole paths are exact only at 1 GHz, and the
+model's gain lies within 0.2 dB of the transistors' at 0.2, 1 and 1.5 GHz at codes 0, 8 and 15
+(model_gain_band row). The tanh limit is softer than the transistors, so the model's P1dB
+differs from the transistors' by up to about 1 dB. The detectors are fitted at the tester's
+level, and at twice that amplitude the transistors rise 10 to 16% below the model's square
+law. The model draws no mismatch, has one parameter file for each corner and nothing between
+them, and carries no even-order distortion or supply dependence beyond the off threshold. To
+switch its noise off, set ``noise_enable`` in the instance to 0.
 
-The model has been run in Verilator 5.046 (``--binary --timing``) only. Icarus Verilog 13 does
-not compile it, because it lacks the ``inside`` operator, the associative array and the output
-arguments of functions that the parameter reader uses.
+``tests/model/test_simulators.tcl`` (part of ``make unit``) runs the testbench
+``tests/model/irinc_tb.sv`` in both simulators on the tt file: the gain at codes 0, 8 and 15
+against the file, X and Z on every control pin (Icarus only), EN low, a missing supply and the
+wake-up, and it checks that a missing or garbled parameter file stops the compile in both.
 
-``make model-trim`` runs the tester's procedure (``tester/procedure.tcl``, unchanged) on the
+``make model-trim`` runs the tester's procedure (``tester/procedure.tcl``) on the
 Verilator-built model with a reader that drives the harness ``model/harness.sv`` in place of
-ngspice. Its cases (``tests/cases/model_trim_cases.tcl``) cover imbalance of both signs at code
-8, balance beyond either end of the range, a dead detector, no tone and baseline drift, and
-check each chosen code against the model's own code of least imbalance.
+ngspice, with the tester's own waits from ``tester/procedure.tcl``. Each case builds the model
+on the tt parameters with its overrides. Its cases (``tests/cases/model_trim_cases.tcl``) cover
+imbalance of both signs at code 8, balance beyond either end of the range, a dead detector, no
+tone, baseline drift and a CS gate ten times slower than at tt. Each chosen code is checked
+against the model's own code of least imbalance, swept with the gate settled for 20 time
+constants at every code, each rejection against its step and its reason, and every read
+against the CS gate's state at that moment: a read taken while the CS gain is more than
+0.02 dB from its settled value is flagged. The slow-gate case passes only when the bench flags
+it.

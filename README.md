@@ -111,30 +111,42 @@ below code 8 were about 0.4 dB; doc/design_notes.rst has the cause.
 ## Real-number model
 
 model/irinc.sv is a timed real-number SystemVerilog model of the macro for chip simulations,
-with the macro's ports (RFIN, TESTIN and the outputs as real voltages, TEST_EN and TRIM as
-logic). It carries each path's gain against trim code as one pole exact at 1 GHz, the CS gate's
-settling after a code change, a tanh compression in each path, the noise figure as
-input-referred noise from a seeded generator, the test injection and tap ratios, and the
-detectors' baselines, square-law slopes and time constant. doc/datasheet.rst says how to use
-it and what it leaves out.
+with the macro's ports (RFIN, TESTIN, the outputs and the supplies as real voltages, TEST_EN,
+EN and TRIM3..TRIM0 as logic). It carries each path's gain against trim code as one pole exact
+at 1 GHz, the CS gate's settling after a code change, a tanh compression in each path, the
+noise figure as input-referred noise from a seeded generator, the test injection and tap
+ratios, the detectors' baselines, square-law slopes and time constant, and the power-down
+state with the wake-up after EN rises. It runs in Icarus Verilog 13 and in Verilator 5.
+doc/datasheet.rst says how to use it and what it leaves out.
+
+Each corner's parameters are a SystemVerilog include of localparam values,
+model/parameters/irinc_CORNER.svh, which the model takes at elaboration (`+define+IRINC_PARAMETERS`
+selects the corner). `make model-parameters` regenerates the four files from the model bench.
+The files in the repository were made with the core as its schematic, because the core's layout
+has no EN pin yet, and their first lines say so.
 
 The model bench (model/bench.tcl, a command bench of signoff/irinc.toml) takes its parameters
 from block simulations at each corner: the core with its bias and its real loads for the path
 gains, DC levels, noise and compression at every code, a code step for the gate's settling,
-the detectors alone for their transfer and the attenuator alone for its ratios. It writes the
-parameter file, builds the model with Verilator, runs it, and compares the model's
-differential gain at 1 GHz at codes 0, 8 and 15 with a whole-macro run on the transistors (the
-extracted core), printing the worst magnitude as model.gain_error_db. It also prints the
-model's main parameters, its NF and P1dB, and the detectors' settling time, on which the
-project's own row detector_settling holds the 50 ns that the tester waits.
+EN stepping high under a small 1 GHz tone for the wake-up time, the detectors alone for their
+transfer and the attenuator alone for its ratios. It writes the parameter file, builds the
+model with Verilator, runs it, and compares it with whole-macro runs on the transistors: the
+differential gain at 0.2, 1 and 1.5 GHz at codes 0, 8 and 15, the code of least imbalance at
+1 GHz over all 16 codes, and the three detector rises at code 8 in test mode read as the tester
+reads them. It also prints the model's main parameters, its NF and P1dB, the wake-up time and
+the detectors' settling time, on which the project's own row detector_settling holds the 50 ns
+that the tester waits.
 
 model/trim_search.tcl (`make model-trim`, before sign-off in `make test`) runs the tester's
-procedure, tester/procedure.tcl unchanged, on the Verilator-built model through the harness
-model/harness.sv, with one model process per case so that the model's time runs through the
-whole test. Its cases (tests/cases/model_trim_cases.tcl) are the tt part, imbalance of both
-signs at code 8, balance beyond code 15 and below code 0, a dead detector, no tone and baseline
-drift. Each states the code or rejection that it expects, and the bench checks each chosen code
-against the model's own code of least imbalance, swept in normal mode.
+procedure, tester/procedure.tcl with its own waits, on the Verilator-built model through the
+harness model/harness.sv, with one model build and process per case so that the model's time
+runs through the whole test. Its cases (tests/cases/model_trim_cases.tcl) are the tt part,
+imbalance of both signs at code 8, balance beyond code 15 and below code 0, a dead detector, no
+tone, baseline drift and a CS gate ten times slower than at tt. Each states the code, or the
+rejection step and reason, that it expects. The bench checks each chosen code against the
+model's own code of least imbalance, swept with the gate settled for 20 time constants, and
+flags every read taken while the CS gain is more than 0.02 dB from its settled value, which the
+slow-gate case must show.
 
 Three faults are planted, each a patch that signoff applies to a copy of the project. In
 tests/cases/fault_bias_diode_doubled.patch the bias cell's unit diode is drawn at twice the
@@ -249,7 +261,7 @@ signed off; SIGNOFF OPEN means that everything that fails is on the pending list
 | `make core-currents` | Branch currents of the core's schematic at ff, 85 C, 1.32 V and code 15, for the metal widths in doc/layout.rst |
 | `make tester-constants` | Regenerates tester/typical.tcl |
 | `make model-trim` | Tester's trim search on the Verilator-built model, self-checking |
-| `make model-parameters` | Regenerates tests/cases/model_tt.params from the model bench at tt |
+| `make model-parameters` | Regenerates model/parameters/irinc_*.svh from the model bench at the four corners, two at a time (core as schematic until its layout has EN) |
 | `make datasheet-plots` | Redraws doc/plots/*.png from the last `signoff run` (needs gnuplot, with `LABEL="..."` naming the run) |
 
 To run one bench at one corner while designing, use `signoff sim signoff/irinc.toml BENCH
@@ -275,7 +287,7 @@ extraction with resistance and capacitance, and the core_gain row.
 | detector | tester/trim.tcl detector | gain_error_db of the detector estimate |
 | detector_match | benches/detector_match.sp | mismatch_pct of the three detectors |
 | core | benches/core.sp, in signoff/nc_core.toml | gain_db of the drawn core alone at code 8, between the bias cell and the mixer load |
-| model | model/bench.tcl | gain_error_db of the model against the macro at 1 GHz, band_edge_error_db at 0.2 and 1.5 GHz, the model's parameters, NF and P1dB, detector_settling_ns |
+| model | model/bench.tcl | gain_error_db of the model against the macro at 1 GHz, gain_error_band_db at 0.2, 1 and 1.5 GHz, balance_code_error, detector_rise_error_pct, wake_time_us, the model's parameters, NF and P1dB, detector_settling_ns |
 
 The benches of the whole macro (ac, noise, p1db, power, iip3 and whole) share the trim search
 in benches/trim_search.ctl and the check of the stage currents in benches/stage_currents.ctl,
