@@ -8,6 +8,8 @@
 # The optional keys are window 1 (the rises at code 8 must pass the tester's window), balance
 # above|below (the model's own balance lies beyond code 15 or below code 0) and miss (the
 # reason of a listed miss, which is printed and does not fail the run).
+# The tt file balances at code 10 (-0.66 dB at code 15, +1.77 dB at code 0), so the factors
+# 0.906 and 1.254 leave 0.2 dB of imbalance outward at the end codes, inside the tester's 0.4 dB.
 set model_trim_cases {
     {
         name tt
@@ -25,15 +27,22 @@ set model_trim_cases {
         expect least
     }
     {
-        name balance_beyond_15
+        name residual_beyond_15
         overrides {cs_gain {factor 0.85}}
+        expect {reject 4 {residual * exceeds 0.40 dB}}
+        window 1
+        balance above
+    }
+    {
+        name balance_beyond_15
+        overrides {cs_gain {factor 0.906}}
         expect {reject 4 {balance lies beyond code 15}}
         window 1
         balance above
     }
     {
         name balance_below_0
-        overrides {cs_gain {factor 1.2}}
+        overrides {cs_gain {factor 1.254}}
         expect {reject 4 {balance lies below code 0}}
         window 1
         balance below
