@@ -54,7 +54,10 @@ that code at the corner's temperature and supply.
 | Detector settling to 1% after the tone starts (project row) | at most 50 ns | 22 | 28 | 30 | 19 |
 | Model noise figure at 1 GHz, beside the transistors' | reported | 2.75 (2.80) | 3.18 (3.21) | 2.50 (2.51) | 2.42 (2.45) |
 | Model input 1 dB compression, beside the transistors' | reported | -6.41 (-7.13) | -9.33 (-8.70) | -8.23 (-8.39) | -7.32 (-6.35) |
-| Model gain less transistors' gain at 0.2 and 1.5 GHz, code 8 | reported | 0.16 | 0.21 | 0.21 | 0.12 |
+| Model gain less transistors' gain at 0.2, 1 and 1.5 GHz, codes 0, 8, 15 (core as schematic, project row) | at most 0.5 dB | 0.15 | 0.18 | 0.19 | 0.13 |
+| Model's code of least imbalance less the transistors' (core as schematic, project row) | at most 1 code | 1 (10, 9) | 0 (9, 9) | 0 (9, 9) | 0 (10, 10) |
+| Model's detector rises at code 8 in test mode less the transistors' (core as schematic, project row) | at most 10% | 3.2 | 3.3 | 4.4 | 3.2 |
+| Wake-up after EN rises, gain within 0.5 dB (bias and core as schematic) | reported | 0.70 us | 0.90 us | 0.94 us | 0.54 us |
 
 The figures come from `make signoff` in the working tree after the core's wiring repairs
 (commit b6dda5a, whose vbpcs and idac labels sat on Metal3 and were moved to Metal4 in 075907c, which changes
@@ -62,7 +65,9 @@ no figure), which ran `signoff run` on the macro and on the core (`signoff/nc_co
 also passed DRC, LVS and its planted layout fault) in 17 min on 8 cores. Both ended SIGNOFF
 PASS, the macro with its two planted circuit faults caught. No clean-clone CI run of this
 state has been recorded yet. The model bench's reported NF and P1dB beside the transistors'
-and the model's band-edge error are from the run on 54ae148 and were not refreshed. The
+are from the run on 54ae148 and were not refreshed. The last four rows come from
+`make model-parameters` on 8245482 and 2e59ad9 with the core as its schematic, because the
+core's layout has no EN pin yet. The
 imbalance after trim is judged with the code that the tester chose at 27 C and 1.2 V held at
 the corner. The macro's extracted core is Magic's extraction with the fingers of each device
 merged (see Layout of the core).
