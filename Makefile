@@ -110,9 +110,9 @@ macro-rc:
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt -D core_extraction= -D core_parasitics=rc --out $(BUILD)/macro-rc
 
 # Model parameters at every corner from the model bench; rewrites model/parameters/irinc_*.svh
-# Two corners run at a time. The core runs as its schematic until its layout has the EN pin.
+# Two corners run at a time, with the core extracted from its layout (capacitance only).
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold
-MODEL_VIEW ?= --schematic
+MODEL_VIEW ?=
 model-parameters:
 	@rm -rf $(BUILD)/model-parameters
 	@mkdir -p $(BUILD)/model-parameters
