@@ -388,3 +388,71 @@ path from EN reached the trim. The cases that failed:
      - low
      - Plan corrected with the mechanism; the 2 us limit holds with margin.
      - wakeup row at every corner.
+
+Review of the model and the datasheet
+-------------------------------------
+
+The model and the datasheet were reviewed as a chip team would use them, in a copy of the
+project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model could not go into a chip simulation. Icarus 13 rejected it, a trim pin at X
+       or Z gave a NaN that stayed after a valid code arrived (Verilator read code 0
+       silently), it had no supplies and a TRIM bus against the macro's TRIM3..TRIM0, and only
+       a tt parameter file shipped, without its source run. Half of the model was a parser.
+     - high
+     - The model bench writes each corner's parameters as a SystemVerilog include that the
+       model takes at elaboration, and the four files are committed with their generator, run
+       and view (``make model-parameters``). The parser is gone. The ports carry the macro's
+       names with EN, VDD and VSS. An X or Z on a control pin raises an error and holds the
+       last valid state.
+     - ``tests/model/test_simulators.tcl`` runs one testbench in Icarus and in Verilator
+       (gain at codes 0, 8 and 15, X and Z in Icarus, EN, a missing supply, wake-up, missing
+       and garbled files).
+   * - M2
+     - The model_gain row passed nearly by construction at 1 GHz, and the model's balance code
+       was held by nothing.
+     - medium
+     - Project rows on the model bench: the gain error at 0.2, 1 and 1.5 GHz at codes 0, 8
+       and 15 (at most 0.5 dB), the balance code within one of the transistors', and the
+       detector rises at code 8 within 10% of the transistors'.
+     - rows model_gain_band, model_balance and model_detector_rise at every corner.
+   * - M3
+     - The trim-search bench took its reference with the tester's own 1 us wait, so a CS gate
+       ten times slower passed, and a rejection case accepted any reason of the right step.
+       No transistor run simulated a code change or the tone's fall.
+     - medium
+     - The reference comes from the model settled for 20 gate time constants, reads taken
+       before the gate settles are flagged, a slow-gate case is caught, and rejections match
+       on step and reason. The tester's waits live in ``tester/procedure.tcl``. The settling
+       bench times a code step from 0 to 15 and the tone's fall on the transistors. It showed
+       the detectors' shared bias holding them 1% off their baselines for up to 73 ns after
+       the tone stops, so the tester now waits 100 ns there instead of 50 ns.
+     - ``make model-trim`` (slow_gate case); rows code_step_settling and
+       tone_fall_settling at every corner.
+   * - M4
+     - The datasheet gave no output DC levels, output impedances, input admittance, supply
+       rejection, test-mode power, pad and ESD assumptions or drawn blocks. The phase plot had
+       no budget line, and the detector plot was labelled as the extracted core although it
+       is the schematic detector block.
+     - medium
+     - An electrical characteristics table from the outputs, ac, off and wake-up benches of a
+       named sign-off run, an integration section, the phase budget line and the detector
+       plot's view in its title.
+     - reported rows output_offset, output_impedance_p and _n, supply_rejection, test_power,
+       off_s11 and off_antenna_current at every corner.
+   * - M5
+     - The open items were missing from the datasheet, and its test times were put down to
+       the CI run although they came from the stale tt parameter file.
+     - low
+     - An open-items section, and each figure names its run and view.
+     - the datasheet's sources; ``signoff/pending``.
