@@ -32,6 +32,19 @@ proc write_parameters {path overrides} {
     set typical [parameters::read $typical_parameters]
     set values [dict get $typical values]
     foreach {name override} $overrides {
+        # "outward CODE DB" scales the CS gains so that the model's imbalance at 1 GHz lies
+        # DB beyond the range at the end code CODE, whatever the file's own balance
+        if {$name eq "cs_gain" && [llength $override] == 3 && [lindex $override 0] eq "outward"} {
+            lassign $override word code margin_db
+            set key [format %02d $code]
+            set cg [expr {[dict get $values CG_GAIN]/hypot(1, 1e9/[dict get $values CG_POLE_HZ])}]
+            set cs [expr {[dict get $values CS_GAIN_$key]/hypot(1, 1e9/[dict get $values CS_POLE_HZ_$key])}]
+            set sign [expr {$code == 15 ? 1 : ($code == 0 ? -1 : 0)}]
+            if {$sign == 0} {
+                error "override '$override' of cs_gain names code $code, not an end code"
+            }
+            set override [list factor [expr {$cg/$cs/pow(10, $sign*[fit::number $margin_db "margin of $name"]/20.0)}]]
+        }
         set matched [lsearch -all -inline -regexp [dict keys $values] "^[string toupper $name](_\\d\\d)?\$"]
         if {[llength $matched] == 0} {
             error "override of $name, which [file tail $typical_parameters] does not hold"

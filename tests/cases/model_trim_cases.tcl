@@ -8,8 +8,8 @@
 # The optional keys are window 1 (the rises at code 8 must pass the tester's window), balance
 # above|below (the model's own balance lies beyond code 15 or below code 0) and miss (the
 # reason of a listed miss, which is printed and does not fail the run).
-# The tt file balances at code 10 (-0.66 dB at code 15, +1.77 dB at code 0), so the factors
-# 0.906 and 1.254 leave 0.2 dB of imbalance outward at the end codes, inside the tester's 0.4 dB.
+# "outward CODE DB" on cs_gain scales the CS gains so that the model's imbalance at the end code
+# CODE lies DB outside the range, here 0.2 dB, inside the tester's 0.4 dB, whatever the tt file.
 set model_trim_cases {
     {
         name tt
@@ -35,14 +35,14 @@ set model_trim_cases {
     }
     {
         name balance_beyond_15
-        overrides {cs_gain {factor 0.906}}
+        overrides {cs_gain {outward 15 0.2}}
         expect {reject 4 {balance lies beyond code 15}}
         window 1
         balance above
     }
     {
         name balance_below_0
-        overrides {cs_gain {factor 1.254}}
+        overrides {cs_gain {outward 0 0.2}}
         expect {reject 4 {balance lies below code 0}}
         window 1
         balance below
