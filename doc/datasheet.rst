@@ -99,42 +99,85 @@ assembled layout, pins or LEF abstract yet (see Open items).
 Results
 -------
 
-The figures below come from the CI run on a clean clone of commit 54ae148 (``.ci/run`` with an
-empty HOME and nothing beside the clone, 14 min 36 s on 8 cores), in which ``signoff run``
+The figures below come from ``make signoff`` on commit 36f0199, in which ``signoff run``
 ended SIGNOFF PASS on the macro (``signoff/irinc.toml``) and on the core alone
-(``signoff/nc_core.toml``). The core is extracted from its layout (capacitance
-only, fingers merged) and the bias cell, the test attenuator and the detectors are schematics
-(view "extracted core"), except the core-alone row, which uses the core's extraction with
-resistance and capacitance. Ranges are over 20 fixed-seed mismatch samples. The model rows
-come from the model bench: its NF and P1dB are printed beside the transistors' and gate
-nothing. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold
-(1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with worst-case passives at the slow corners and
-best-case at the fast one. Every bench trims at 27 C and 1.2 V with the corner's process, as
-the tester does, and holds that code at the corner.
+(``signoff/nc_core.toml``). The core is extracted from its layout (capacitance only, fingers
+merged) and the bias cell, the test attenuator and the detectors are schematics, except the
+core-alone rows, which use the core's extraction with resistance and capacitance. Ranges are
+over 20 fixed-seed mismatch samples. The model rows come from the model bench, which compares
+the model with the same macro; its NF and P1dB are printed beside the transistors' and gate
+nothing. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C)
+and ff_cold (1.32 V, -20 C), with worst-case passives at the slow corners and best-case at
+the fast one. Every bench trims at 27 C and 1.2 V with the corner's process, as the tester
+does, and holds that code at the corner.
 
 ==============================================  ==============  ==========  ==========  ==========  ==========
 Figure                                          Limit           tt          ss_hot      ss_cold     ff_cold
 ==============================================  ==============  ==========  ==========  ==========  ==========
-Gain, lowest from 0.2 to 1.5 GHz (dB)           at least 11     16.17       15.62       15.63       16.78
-Noise figure, highest in the band (dB)          at most 3.8     2.98        3.43        2.69        2.60
-S11, highest in the band (dB)                   at most -8      -8.98       -8.25       -8.68       -9.55
-Input 1 dB compression at 1 GHz (dBm)           at least -20    -7.13       -8.70       -8.39       -6.35
-Imbalance after trim, 20 samples (dB)           at most 0.5     0.11-0.33   0.00-0.15   0.04-0.38   0.01-0.09
-Imbalance at code 8, 20 samples (dB)            reported        0.01-0.83
-Detector gain estimate error (dB)               at most 1       0.18        0.28        0.00        0.56
-Power in normal mode (mW)                       at most 18      8.31
-IIP3 at 1 GHz (dBm, stretch)                    at least 0      +6.60
-Whole macro from a supply ramp, gain (dB)       at least 11     17.08       16.63       16.72       17.57
+Gain, lowest from 0.2 to 1.5 GHz (dB)           at least 11     16.09       15.55       15.52       16.54
+Noise figure, highest in the band (dB)          at most 3.8     3.00        3.47        2.72        2.64
+S11, highest in the band (dB)                   at most -8      -8.83       -8.12       -8.54       -9.40
+Input 1 dB compression at 1 GHz (dBm)           at least -20    -7.31       -8.75       -8.58       -6.40
+Imbalance after trim, 20 samples (dB)           at most 0.5     0.09-0.28   0.01-0.23   0.11-0.35   0.01-0.10
+Imbalance at code 8, 20 samples (dB)            reported        0.03-0.87
+Detector gain estimate error (dB)               at most 1       0.17        0.29        0.01        0.55
+Power in normal mode (mW)                       at most 18      8.34
+IIP3 at 1 GHz (dBm, stretch)                    at least 0      +8.66
+Whole macro from a supply ramp, gain (dB)       at least 11     17.05       16.56       16.62       17.41
 Start-up, current over intended                 0.95 to 1.05    1.000       1.000       1.000       1.000
-Detector matching, 20 samples (%)               at most 1       0.03-0.23
-Core alone, gain at code 8 (dB, RC extraction)  at least 11     16.97       16.41       16.60       17.39
-Model gain less transistors' gain (dB)          at most 0.5     0.049       0.052       0.061       0.045
-Detector settling to 1% (ns)                    at most 50      22          28          29          19
-Model noise figure at 1 GHz (dB)                reported        2.75        3.18        2.50        2.42
-Transistors' noise figure at 1 GHz (dB)         reported        2.80        3.21        2.51        2.45
-Model input 1 dB compression (dBm)              reported        -6.41       -9.33       -8.23       -7.32
-Model gain error at 0.2 and 1.5 GHz (dB)        reported        0.16        0.21        0.21        0.12
+Detector matching, 20 samples (%)               at most 1       0.04-0.25
+Off current, EN low (uA)                        at most 1       0.063       0.079       0.002       0.116
+Wake-up after EN rises (us)                     at most 2       0.72        0.92        0.96        0.58
+Read settled after a code step (ns)             at most 1000    490         660         540         390
+Detectors' fall after the tone (ns)             at most 100     50          63          73          35
+Detector settling to 1% (ns)                    at most 50      22          28          30          19
+Core alone, gain at code 8 (dB, RC extraction)  at least 11     16.91       16.44       16.53       17.25
+Core imbalance, code 8 (dB, RC extraction)      at most 0.35    0.01        0.05        0.17        0.06
+Core phase error (deg, RC extraction)           at most 3       1.38        1.72        2.58        2.16
+Model gain error at 1 GHz (dB)                  at most 0.5     0.050       0.054       0.062       0.046
+Model gain error, 0.2 to 1.5 GHz (dB)           at most 0.5     0.19        0.24        0.24        0.16
+Model balance code less transistors'            at most 1       0           0           1           1
+Model detector rises less transistors' (%)      at most 10      3.7         3.9         5.0         3.6
+Model noise figure at 1 GHz (dB)                reported        2.78        3.22        2.52        2.44
+Transistors' noise figure at 1 GHz (dB)         reported        2.81        3.24        2.53        2.48
+Model input 1 dB compression (dBm)              reported        -6.68       -9.06       -8.49       -7.52
 ==============================================  ==============  ==========  ==========  ==========  ==========
+
+At ff, 85 C and 1.32 V, the crossing where leakage is highest, the off current is 1.16 uA
+(``make off-leakage`` on the same commit), above the 1 uA of the corners. It is listed under
+Open items.
+
+Electrical characteristics
+--------------------------
+
+The table gives what an integrator needs beyond the rows above, from the outputs and off
+benches of the same run (macro with the core extracted, capacitance only). The outputs bench
+holds code 8 unless a code is named, and reads the output impedances without the mixer load.
+The input admittance comes from the ac bench of the same run, behind the pad (the pad's
+200 fF is the board's).
+
+==============================================  ==========  ==========  ==========  ==========
+Figure                                          tt          ss_hot      ss_cold     ff_cold
+==============================================  ==========  ==========  ==========  ==========
+OUTP DC level, every code (V)                   0.926       0.772       0.881       1.076
+OUTN DC level, codes 0, 8 and 15 (V)            0.91-0.74   0.80-0.63   0.85-0.71   1.03-0.86
+OUTP less OUTN at codes 0 and 15 (mV)           12 to 184   -23 to 145  34 to 174   44 to 218
+Impedance into OUTP, 0.2 / 1.5 GHz (ohm)        231 / 167   242 / 171   259 / 179   215 / 162
+Impedance into OUTN, 0.2 / 1.5 GHz (ohm)        88 / 74     97 / 80     97 / 80     80 / 69
+Input conductance at 1 GHz (mS)                 17.2        15.2        15.5        19.4
+Input capacitance at 1 GHz (pF)                 1.40        1.45        1.32        1.37
+VDD to differential output, 1 MHz (dB)          -20.2       -17.2       -19.2       -24.2
+VDD to differential output, highest (dB)        -15.0       -14.0       -14.4       -16.1
+Power in test mode (mW)                         8.39        6.95        5.55        10.07
+RFIN with EN low (mV)                           13          24          0.1         7
+S11 with EN low, highest (dB)                   -0.10       -0.09       -0.09       -0.11
+VDD current, EN low, 0 dBm at RFIN (uA)         49          24          40          96
+==============================================  ==========  ==========  ==========  ==========
+
+The output DC offset moves with the trim code because OUTN's load carries the trimmed CS
+current, so couple the mixer's switches so that a DC offset of up to 0.25 V between the
+outputs does no harm. Supply noise reaches the differential output about 14 dB down at
+1 GHz, so decouple VDD at the macro.
 
 Typical curves
 --------------
@@ -181,10 +224,11 @@ Set-up
 - Drive EN and TEST_EN high and the trim pins to code 8.
 
 R_INJ puts about -30 dBm onto RFIN (10.6 mV peak), well below compression, which gives about
-38 mV peak at each output and 52 mV at the tap for the reference detector (model bench at tt
-in the CI run above, from the blocks' gains). Each detector's output settles within 1% in 50 ns
-of a tone step (same run, detector block as schematic transistors, at most 29 ns at every
-corner).
+37 mV peak at each output and 49 mV at the tap for the reference detector (model bench at tt
+of the run above, from the blocks' gains). Each detector's output settles within 1% in 50 ns of a tone step
+(model bench of the run above, detector block as schematic transistors, at most 30 ns at
+every corner), and returns within 1% of its baseline within 100 ns after the tone stops
+(settling bench, at most 73 ns).
 
 Steps
 ~~~~~
@@ -213,9 +257,10 @@ more trial codes, one neighbour not yet read, and the final baselines.
 Test time
 ~~~~~~~~~
 
-The waits that the macro needs add up to 6.4 us for the seven reads of a typical part, and
-4.4 us for a part that needs six (``make model-trim`` in the CI run above, the tt and
-cs_gain_high cases on the model). A part that reads both neighbours needs eight. The time per part on a real tester
+The waits that the macro needs add up to 5.5 us for a part that needs six reads and 6.5 us
+for seven (``make model-trim`` on commit 36f0199, the tt and cs_gain_high cases, less the
+7.1 us of power-up that the bench waits first, with the tt parameter file that the model bench
+made on 39ce9a9 with the core extracted). A part that reads both neighbours needs eight. The time per part on a real tester
 is therefore set by its own source switching and its 18 to 24 DC readings (three for each
 read), not by the macro.
 
@@ -283,8 +328,8 @@ With EN low, or with VDD less VSS under 0.9 V, the model is off: OUTP and OUTN s
 the detector outputs at VSS, and TESTIN reaches nothing. After EN rises (or the supply comes
 back) the gain returns as 1 - exp(-t/tau), with tau set so that the differential gain is within
 0.5 dB of its settled value exactly at ``WAKE_TIME``, the wake-up time that the model bench
-measures on the bias and core at the corner. The model cannot drive RFIN, so the 0 V that the
-macro holds on RFIN while off is not modelled.
+measures on the bias and core at the corner. The model cannot drive RFIN, so the level near 0 V
+that the macro holds on RFIN while off is not modelled.
 
 The trim code is taken from TRIM3..TRIM0 whether EN is high or low, as the macro holds it on
 its pins. An X or Z on a trim pin, EN or TEST_EN raises ``$error`` with the time and the model
@@ -297,7 +342,7 @@ open-circuit voltage times ``PIN_OVER_SOURCE`` in the parameter file (about 0.52
 does not model the input impedance, so it neither loads your source nor shows S11, and the
 rise of the pin's swing in compression is folded into its tanh limits. The noise is white and
 flat over the band at its 1 GHz value. The one-pole paths are exact only at 1 GHz, and the
-model's gain lies within 0.2 dB of the transistors' at 0.2, 1 and 1.5 GHz at codes 0, 8 and 15
+model's gain lies within 0.25 dB of the transistors' at 0.2, 1 and 1.5 GHz at codes 0, 8 and 15
 (model_gain_band row). The tanh limit is softer than the transistors, so the model's P1dB
 differs from the transistors' by up to about 1 dB. The detectors are fitted at the tester's
 level, and at twice that amplitude the transistors rise 10 to 16% below the model's square

@@ -586,12 +586,13 @@ Three changes were tried, each on the schematic at that crossing:
    the off bench's 4 ms transient (RFIN settles through the 0.5 Mohm switch from the board's
    1 nF block with a 0.5 ms time constant, hence the long run).
 
-The 20 um switch and the headers were kept. The rest is the CS device and its cascode
+The 20 um switch and the headers were kept. With the switch drawn, ``make off-leakage`` on
+the extracted core (capacitance only) gives the same 1.16 uA. The rest is the CS device and its cascode
 (0.25 uA as a stack of two off devices), M_CG and the sink as a stack (0.33 uA with RFIN near
 0.07 V) and about 0.2 uA spread over the bias switches and gate leakage. Lowering it further
 would need a gate below VSS or a series switch in the loads, which costs gain and the balance
-of the loads that the RC repairs set. The figure at the four corners is at most 0.12 uA, and
-the crossing stays listed in signoff/pending with its figure.
+of the loads that the RC repairs set. The figure at the four corners is at most 0.12 uA (signoff run with the core extracted),
+and the crossing stays listed in signoff/pending with its figure.
 
 Detectors' fall after the test tone
 -----------------------------------

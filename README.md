@@ -34,52 +34,69 @@ that code at the corner's temperature and supply.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Gain, lowest from 0.2 to 1.5 GHz | at least 11 dB | 16.10 | 15.55 | 15.52 | 16.55 |
-| Noise figure, highest in the band | at most 3.8 dB | 3.00 | 3.47 | 2.72 | 2.63 |
-| S11, highest in the band | at most -8 dB | -8.84 | -8.12 | -8.54 | -9.40 |
+| Gain, lowest from 0.2 to 1.5 GHz | at least 11 dB | 16.09 | 15.55 | 15.52 | 16.54 |
+| Noise figure, highest in the band | at most 3.8 dB | 3.00 | 3.47 | 2.72 | 2.64 |
+| S11, highest in the band | at most -8 dB | -8.83 | -8.12 | -8.54 | -9.40 |
 | Input 1 dB compression at 1 GHz | at least -20 dBm | -7.31 | -8.75 | -8.58 | -6.40 |
-| Imbalance after trim, 20 mismatch samples | at most 0.5 dB | 0.12 to 0.35 | 0.00 to 0.18 | 0.05 to 0.41 | 0.00 to 0.14 |
-| Imbalance at code 8, 20 mismatch samples | reported | 0.00 to 0.89 | | | |
-| Detector gain estimate error | at most 1 dB | 0.16 | 0.30 | 0.00 | 0.55 |
+| Imbalance after trim, 20 mismatch samples | at most 0.5 dB | 0.09 to 0.28 | 0.01 to 0.23 | 0.11 to 0.35 | 0.01 to 0.10 |
+| Imbalance at code 8, 20 mismatch samples | reported | 0.03 to 0.87 | | | |
+| Detector gain estimate error | at most 1 dB | 0.17 | 0.29 | 0.01 | 0.55 |
 | Power in normal mode | at most 18 mW at tt | 8.34 | | | |
 | Noise figure (stretch) | at most 3.0 dB at tt | 3.00 | | | |
 | IIP3 at 1 GHz (stretch) | at least 0 dBm at tt | +8.66 | | | |
-| Whole macro from a supply ramp, gain at 1 GHz | at least 11 dB | 17.05 | 16.57 | 16.62 | 17.41 |
-| Start-up, current after ramps over intended | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
-| Detector matching, 20 mismatch samples | at most 1% | 0.03 to 0.23 | | | |
+| Whole macro from a supply ramp, gain at 1 GHz | at least 11 dB | 17.05 | 16.56 | 16.62 | 17.41 |
+| Start-up, current after supply ramps and EN edges over intended | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
+| Detector matching, 20 mismatch samples | at most 1% | 0.04 to 0.25 | | | |
+| Off current with EN low (project row) | at most 1 uA | 0.063 | 0.079 | 0.002 | 0.116 |
+| Wake-up after EN rises, gain within 0.5 dB (project row) | at most 2 us | 0.72 | 0.92 | 0.96 | 0.58 |
+| Imbalance read settled after a code step 0 to 15 (project row) | at most 1000 ns | 490 | 660 | 540 | 390 |
+| Detectors within 1% of baseline after the tone stops (project row) | at most 100 ns | 50 | 63 | 73 | 35 |
+| Detector settling to 1% after the tone starts (project row) | at most 50 ns | 22 | 28 | 30 | 19 |
+| Model gain less transistors' gain at 1 GHz, codes 0, 8, 15 | at most 0.5 dB | 0.050 | 0.054 | 0.062 | 0.046 |
+| Model gain less transistors' at 0.2, 1 and 1.5 GHz, codes 0, 8, 15 (project row) | at most 0.5 dB | 0.19 | 0.24 | 0.24 | 0.16 |
+| Model's balance code less the transistors' (project row) | at most 1 | 0 (8, 8) | 0 (7, 7) | 1 (7, 6) | 1 (9, 8) |
+| Model's detector rises at code 8 less the transistors' (project row) | at most 10% | 3.7 | 3.9 | 5.0 | 3.6 |
+| Model noise figure at 1 GHz, beside the transistors' | reported | 2.78 (2.81) | 3.22 (3.24) | 2.52 (2.53) | 2.44 (2.48) |
+| Model input 1 dB compression, beside the transistors' | reported | -6.68 (-7.31) | -9.06 (-8.75) | -8.49 (-8.58) | -7.52 (-6.40) |
 | Core gain at 1 GHz, code 8, core alone (RC extraction) | at least 11 dB | 16.91 | 16.44 | 16.53 | 17.25 |
 | Core imbalance at 1 GHz, code 8 (RC extraction, project row) | at most 0.35 dB | 0.01 | 0.05 | 0.17 | 0.06 |
 | Core balun phase error, 0.2 to 1.5 GHz (RC extraction, project row) | at most 3 deg | 1.38 | 1.72 | 2.58 | 2.16 |
-| Core S11 and NF, highest in band (RC extraction) | reported | -9.12, 3.13 | -8.33, 3.61 | -8.72, 2.85 | -9.80, 2.76 |
-| Model gain less transistors' gain at 1 GHz, codes 0, 8, 15 | at most 0.5 dB | 0.050 | 0.053 | 0.062 | 0.046 |
-| Detector settling to 1% after the tone starts (project row) | at most 50 ns | 22 | 28 | 30 | 19 |
-| Model noise figure at 1 GHz, beside the transistors' | reported | 2.75 (2.80) | 3.18 (3.21) | 2.50 (2.51) | 2.42 (2.45) |
-| Model input 1 dB compression, beside the transistors' | reported | -6.41 (-7.13) | -9.33 (-8.70) | -8.23 (-8.39) | -7.32 (-6.35) |
-| Model gain less transistors' gain at 0.2, 1 and 1.5 GHz, codes 0, 8, 15 (core as schematic, project row) | at most 0.5 dB | 0.15 | 0.18 | 0.19 | 0.13 |
-| Model's code of least imbalance less the transistors' (core as schematic, project row) | at most 1 code | 1 (10, 9) | 0 (9, 9) | 0 (9, 9) | 0 (10, 10) |
-| Model's detector rises at code 8 in test mode less the transistors' (core as schematic, project row) | at most 10% | 3.2 | 3.3 | 4.4 | 3.2 |
-| Wake-up after EN rises, gain within 0.5 dB (bias and core as schematic) | reported | 0.70 us | 0.90 us | 0.94 us | 0.54 us |
 
-The figures come from `make signoff` in the working tree after the core's wiring repairs
-(commit b6dda5a, whose vbpcs and idac labels sat on Metal3 and were moved to Metal4 in 075907c, which changes
-no figure), which ran `signoff run` on the macro and on the core (`signoff/nc_core.toml`, which
-also passed DRC, LVS and its planted layout fault) in 17 min on 8 cores. Both ended SIGNOFF
-PASS, the macro with its two planted circuit faults caught. No clean-clone CI run of this
-state has been recorded yet. The model bench's reported NF and P1dB beside the transistors'
-are from the run on 54ae148 and were not refreshed. The last four rows come from
-`make model-parameters` on 8245482 and 2e59ad9 with the core as its schematic, because the
-core's layout has no EN pin yet. The
+The figures come from `make signoff` on commit 36f0199, which ran `signoff run` on the macro
+and on the core (`signoff/nc_core.toml`, which also passed DRC, LVS and its planted layout
+fault). Both ended SIGNOFF PASS, the macro with its two planted circuit faults caught. The
 imbalance after trim is judged with the code that the tester chose at 27 C and 1.2 V held at
-the corner. The macro's extracted core is Magic's extraction with the fingers of each device
-merged (see Layout of the core).
+the corner; the ss_hot, ss_cold and ff_cold samples are one row (imbalance_corners). The
+macro's extracted core is Magic's extraction with the fingers of each device merged (see
+Layout of the core). The model's balance codes are given as (model, transistors).
 
 The macro rows run on the C-only extraction of the core. `make macro-rc` (the ac bench at tt
-on the RC extraction, per finger) chooses code 7 where the C-only run chooses code 8, with
+on the RC extraction, per finger) chose code 7 where the C-only run chooses code 8, with
 0.16 dB at code 8, a lowest gain of 15.63 dB, S11 of -8.99 dB and 2.08 degrees of phase
-error. The core's own rows on its RC extraction hold the code 8 imbalance within 0.35 dB and
-the phase error within 3 degrees at every corner. The -9 dB S11 aim stays open in
-signoff/pending, which CI prints: the wiring repairs moved S11 at ss_hot to -8.12 dB.
-The crossing and mismatch sweeps below ran before the repairs.
+error, before the power-down switches were added. The core's own rows on its RC extraction
+hold the code 8 imbalance within 0.35 dB and the phase error within 3 degrees at every corner.
+The -9 dB S11 aim and the off current at the hot fast crossing stay open in signoff/pending,
+which CI prints. The crossing and mismatch sweeps below ran before the wiring repairs and the
+power-down mode.
+
+## Power-down
+
+EN low turns every current of the macro off, overrides TEST_EN and leaves the trim code on its
+pins; doc/datasheet.rst describes the states and doc/design_notes.rst the switches. The
+figures below come from the same run, except the crossing, which is `make off-leakage` on
+36f0199 (ff, 85 C, 1.32 V).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff, 85 C, 1.32 V |
+|---|---|---|---|---|---|
+| Off current (uA), limit 1 | 0.063 | 0.079 | 0.002 | 0.116 | 1.16 (open) |
+| RFIN with EN low (mV) | 13 | 24 | 0.1 | 7 | 66 |
+| S11 with EN low, highest in the band (dB) | -0.10 | -0.09 | -0.09 | -0.11 | -0.12 |
+| Supply current under a 0 dBm antenna tone with EN low (uA) | 49 | 24 | 40 | 96 | 65 |
+| Wake-up after EN rises (us), limit 2 | 0.72 | 0.92 | 0.96 | 0.58 | |
+
+OUTP and OUTN sit at VDD and the detector outputs within 0.1 mV of 0 V with EN low at every
+corner. The startup row includes a 1 ns and a 10 us EN edge with the supply steady, both
+loops at 1.000 of their intended current.
 
 ## Crossings
 
@@ -128,8 +145,8 @@ doc/datasheet.rst says how to use it and what it leaves out.
 Each corner's parameters are a SystemVerilog include of localparam values,
 model/parameters/irinc_CORNER.svh, which the model takes at elaboration (`+define+IRINC_PARAMETERS`
 selects the corner). `make model-parameters` regenerates the four files from the model bench.
-The files in the repository were made with the core as its schematic, because the core's layout
-has no EN pin yet, and their first lines say so.
+The files in the repository were made on commit 39ce9a9 with the core extracted from its
+layout (capacitance only) and the other blocks as schematics, as their first lines say.
 
 The model bench (model/bench.tcl, a command bench of signoff/irinc.toml) takes its parameters
 from block simulations at each corner: the core with its bias and its real loads for the path
@@ -172,7 +189,7 @@ detectors as schematic), so it fails detector_settling.
 | TESTIN | input | Test tone from the tester's 50 ohm port. |
 | TEST_EN | input | High in test mode: injection switch closed, detectors biased. Static CMOS level. EN low overrides it. |
 | EN | input | High for normal operation, low to power the macro down with the trim code held. Static CMOS level. |
-| TRIM3..TRIM0 | input | CS current trim, static CMOS levels, 24 + code DAC units. The tester starts at code 8, and the typical extracted core balances near code 6. |
+| TRIM3..TRIM0 | input | CS current trim, static CMOS levels, 24 + code DAC units. The tester starts at code 8, where the typical extracted core balances. |
 | DETP, DETN, DETR | output | Detector DC outputs (OUTP, OUTN and the test-tone tap), valid in test mode. |
 | VDD, VSS | supply | 1.08 to 1.32 V. |
 
@@ -183,10 +200,10 @@ detectors as schematic), so it fails detector_settling.
 | CG stage | cells/cg_stage.spice | M_CG 300 um by 0.2 um, rppd load R_L near 280 ohm, degenerated NMOS sink at the source, gate bias from a 1/20 replica, 11 pF of gate decoupling in eight MIM units |
 | CS stage | cells/cs_stage.spice | M_CS 320 um by 0.13 um with an equal cascode, about 4.2 mA at code 8, 10 pF C_C from RFIN in eight MIM units, 10 kohm R_G from the 1/5 replica, three R_L units, 0.3 pF at OUTN to match the OUTP pole, own constant-gm loop of CS-type devices with its start-up |
 | Trim DAC | cells/trim_dac.spice | 24 fixed and 8, 4, 2, 1 switched PMOS units (24 + code) into the CS replica, gates from the CS loop, inverters inside |
-| Core | cells/nc_core.spice | CG stage, CS stage and trim DAC, drawn in layout/nc_core.tcl (doc/layout.rst) |
-| Bias | cells/bias.spice | Constant-gm cell (1:4 NMOS at 2 um, rppd resistor, cascoded), start-up, 25 uA units on VBP |
-| Test attenuator | cells/test_atten.spice | R_INJ of 1.36 kohm rppd, NMOS switch, DC block, 1/11 tap for the reference detector |
-| Detectors | cells/detectors.spice | Three AC-coupled NMOS source-follower envelope detectors in weak inversion with a hold capacitor and two RC sections, sharing one gate-bias replica and one sink reference, off when TEST_EN is low |
+| Core | cells/nc_core.spice | CG stage, CS stage and trim DAC with their power-down switches, drawn in layout/nc_core.tcl (doc/layout.rst) |
+| Bias | cells/bias.spice | Constant-gm cell (1:4 NMOS at 2 um, rppd resistor, cascoded), start-up, 25 uA units on VBP, power-down switches |
+| Test attenuator | cells/test_atten.spice | R_INJ of 1.36 kohm rppd, NMOS switch, DC block, 1/11 tap for the reference detector, the NAND that lets EN low override TEST_EN |
+| Detectors | cells/detectors.spice | Three AC-coupled NMOS source-follower envelope detectors in weak inversion with a hold capacitor and two RC sections, sharing one gate-bias replica and one sink reference, off when TEST_EN or EN is low, with a header on each detector's followers |
 | Top | cells/irinc.spice | The macro, with estimated wire loads between the blocks |
 
 The CS stage takes its bias from its own constant-gm loop rather than from the global bias.
@@ -237,8 +254,9 @@ ngspice as the tester would:
 4. Read the rises again at the chosen code. Reject the part if the residual imbalance
    exceeds 0.4 dB, or if the code is 0 or 15 and the imbalance still points outward.
 5. Estimate the gain as the injection ratio times the square root of the output rises over
-   the tap rise, so that the detector slope cancels, and read the baselines again. Reject the
-   part if a baseline has drifted by more than 10% of its typical rise.
+   the tap rise, so that the detector slope cancels, turn the tone off, wait 100 ns and read
+   the baselines again. Reject the part if a baseline has drifted by more than 10% of its
+   typical rise.
 
 The typical rises and injection ratio are in tester/typical.tcl, which `make
 tester-constants` generates at tt. doc/datasheet.rst gives the procedure in full, with each
@@ -268,7 +286,8 @@ signed off; SIGNOFF OPEN means that everything that fails is on the pending list
 | `make core-currents` | Branch currents of the core's schematic at ff, 85 C, 1.32 V and code 15, for the metal widths in doc/layout.rst |
 | `make tester-constants` | Regenerates tester/typical.tcl |
 | `make model-trim` | Tester's trim search on the Verilator-built model, self-checking |
-| `make model-parameters` | Regenerates model/parameters/irinc_*.svh from the model bench at the four corners, two at a time (core as schematic until its layout has EN) |
+| `make model-parameters` | Regenerates model/parameters/irinc_*.svh from the model bench at the four corners, two at a time, with the core extracted |
+| `make off-leakage` | Off bench at ff, 85 C and 1.32 V, the crossing where leakage is highest (run by `make test`; prints the figure and fails only when there is none) |
 | `make datasheet-plots` | Redraws doc/plots/*.png from the last `signoff run` (needs gnuplot, with `LABEL="..."` naming the run) |
 
 To run one bench at one corner while designing, use `signoff sim signoff/irinc.toml BENCH
@@ -289,7 +308,11 @@ extraction with resistance and capacitance, and the core_gain row.
 | power | benches/power.sp | power_mw |
 | iip3 | benches/iip3.sp | iip3_dbm |
 | whole | benches/whole.sp | gain_db of the whole macro from a supply ramp |
-| startup | benches/startup.sp | current_ratio of both constant-gm loops after fast and slow ramps |
+| startup | benches/startup.sp | current_ratio of both constant-gm loops after fast and slow supply ramps with EN tied to VDD, and after fast and slow EN edges with the supply steady |
+| off | benches/off.sp | off_current_ua 4 ms after EN falls (TEST_EN high, trim code changed and a test tone while off), the off levels of RFIN, the outputs and the detectors, the test tone reaching RFIN, the current under a 0 dBm antenna tone, S11 with EN low, test-mode power |
+| wakeup | benches/wakeup.sp | wake_time_us after EN rises until the gain at 1 GHz stays within 0.5 dB of the small-signal gain |
+| settling | benches/settling.sp | code_step_settling_ns of the imbalance that the tester reads after a code step from 0 to 15, tone_fall_settling_ns of the detectors, the residual at the tester's 100 ns baseline read |
+| outputs | benches/outputs.sp | output DC levels and offsets at codes 0, 8 and 15, output impedances, gain from VDD to the differential output from 1 MHz to 1 GHz |
 | trim | tester/trim.tcl trim | imbalance_db from the output amplitudes with the code held at the temperature and supply extremes, imbalance_untrimmed_db |
 | detector | tester/trim.tcl detector | gain_error_db of the detector estimate |
 | detector_match | benches/detector_match.sp | mismatch_pct of the three detectors |
@@ -305,8 +328,9 @@ benches/operating_point.spice lead the operating point to the intended state.
 
 ## Documents
 
-- doc/datasheet.rst: the user guide, with the results at each corner, the typical curves, the
-  trim and test procedure and the use of the model.
+- doc/datasheet.rst: the user guide, with the results and electrical characteristics at each
+  corner, power-down, integration, the typical curves, the trim and test procedure, the use of
+  the model and the open items.
 - doc/design_review.rst: the review of the plan, with each failing case, its fix and the
   test that covers it.
 - doc/design_notes.rst: each design failure met, with its cause and fix, and the cost of the
