@@ -37,12 +37,19 @@ unit:
 model-trim:
 	tclsh model/trim_search.tcl
 
-# Sign-off of every configuration
-signoff:
-	@status=0; for config in signoff/*.toml; do \
+# Sign-off of every configuration, the configurations side by side
+signoff: extract
+	@mkdir -p $(BUILD)
+	@pids=""; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
-		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config (log in $(BUILD)/signoff-$$name.log)"; \
+		$(SIGNOFF) run $$config > $(BUILD)/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; for entry in $$pids; do \
+		pid=$${entry%%:*}; name=$${entry#*:}; \
+		wait $$pid || status=1; \
+		echo "signoff run signoff/$$name.toml"; cat $(BUILD)/signoff-$$name.log; \
 	done; exit $$status
 
 # Items still open, the list that every CI run prints
@@ -86,7 +93,7 @@ crossings:
 
 # Off current at ff, 85 C and 1.32 V, the crossing where leakage is highest, printed by CI
 # The row's verdict is printed and gates nothing here; a run that gives no figure fails.
-off-leakage:
+off-leakage: extract
 	@mkdir -p $(BUILD)
 	@$(SIGNOFF) sim $(CONFIG) off --corner ff_cold --at temp=85 --out $(BUILD)/off-leakage > $(BUILD)/off-leakage.txt 2>&1; \
 		cat $(BUILD)/off-leakage.txt; \

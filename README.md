@@ -160,7 +160,7 @@ reads them. It also prints the model's main parameters, its NF and P1dB, the wak
 the detectors' settling time, on which the project's own row detector_settling holds the 50 ns
 that the tester waits.
 
-model/trim_search.tcl (`make model-trim`, before sign-off in `make test`) runs the tester's
+model/trim_search.tcl (`make model-trim`, part of `make test`) runs the tester's
 procedure, tester/procedure.tcl with its own waits, on the Verilator-built model through the
 harness model/harness.sv, with one model build and process per case so that the model's time
 runs through the whole test. Its cases (tests/cases/model_trim_cases.tcl) are the tt part,
@@ -264,7 +264,7 @@ wait, the rejection rules, the test time and the reading of the gain estimate.
 
 ## Building and testing
 
-You need ngspice (45), Tcl 8.6, make, Magic, Netgen, Verilator (5), KLayout with its Python
+You need ngspice (45), Tcl 8.6, make, Magic, Netgen, Verilator (5), Icarus Verilog (13), KLayout with its Python
 module (in `$PYTHON_EXE`, by default /opt/eda/bin/python3), the IHP SG13G2 kit under PDK_ROOT,
 gnuplot for `make datasheet-plots` only, and the
 sign-off command `signoff`, which is not part of this repository. `signoff` runs the benches at every
@@ -274,7 +274,7 @@ signed off; SIGNOFF OPEN means that everything that fails is on the pending list
 | Command | What it does |
 |---|---|
 | `make` | Draws and extracts the core, runs the main benches at tt on the macro with the extracted core and prints a table of their figures; it fails when a bench gives no figure |
-| `make test` | Unit tests of the tester code, the model and its fits and the benches' measurements, the model's trim search, the core layout, then `signoff run` on every configuration in signoff/ (the CI command) |
+| `make -j4 --output-sync=target test` | Unit tests of the tester code, the model and its fits and the benches' measurements, the model's trim search in Verilator and the model's tests in Icarus and Verilator, the core layout and extraction, then `signoff run` on every configuration in signoff/ side by side, and the off current at the hot fast crossing (the CI command; `make test` does the same one target at a time) |
 | `make layout` | Draws the core into build/gds/nc_core.gds |
 | `make extract` | Extracts the core with Magic through `signoff extract` and merges the fingers of each device (build/extracted/nc_core_merged.spice) |
 | `make layout-plot` | Redraws doc/nc_core_layout.png from the layout |
