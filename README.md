@@ -64,7 +64,10 @@ that code at the corner's temperature and supply.
 
 The figures come from `make signoff` on commit 36f0199, which ran `signoff run` on the macro
 and on the core (`signoff/nc_core.toml`, which also passed DRC, LVS and its planted layout
-fault). Both ended SIGNOFF PASS, the macro with its two planted circuit faults caught. The
+fault). Both ended SIGNOFF PASS, the macro with its two planted circuit faults caught.
+`.ci/run` on a clean clone of e5fc66f, which changed only documents and the order in which the
+targets run, with an empty HOME and nothing beside the clone, passed in 19 min 11 s on 8 cores
+with the configurations side by side. The
 imbalance after trim is judged with the code that the tester chose at 27 C and 1.2 V held at
 the corner; the ss_hot, ss_cold and ff_cold samples are one row (imbalance_corners). The
 macro's extracted core is Magic's extraction with the fingers of each device merged (see
