@@ -59,15 +59,20 @@ pending:
 
 test: unit model-trim pending layout extract signoff off-leakage
 
-# Core layout from its Magic script, with the rppd EXTBlock layer added
+# Drawn cells, each from its Magic script in its own run folder, with the rppd EXTBlock layer added
+LAYOUT_CELLS := nc_core
+LAYOUT_GDS := $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 layout:
-	@rm -rf $(BUILD)/layout $(BUILD)/gds/nc_core.gds
-	@mkdir -p $(BUILD)/layout $(BUILD)/gds
-	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/nc_core.tcl > magic.log 2>&1 || true
-	@grep -E "^(Error|layout:)" $(BUILD)/layout/magic.log || true
-	@test -s $(BUILD)/layout/nc_core.gds || { echo "layout: no GDS written, see $(BUILD)/layout/magic.log" >&2; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/nc_core.gds
-	cp $(BUILD)/layout/nc_core.gds $(BUILD)/gds/nc_core.gds
+	@rm -f $(LAYOUT_GDS)
+	@$(MAKE) --no-print-directory $(LAYOUT_GDS)
+
+$(BUILD)/gds/%.gds: layout/%.tcl layout/draw.tcl layout/write.tcl
+	@rm -rf $(BUILD)/layout/$* && mkdir -p $(BUILD)/layout/$* $(BUILD)/gds
+	cd $(BUILD)/layout/$* && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/write.tcl > magic.log 2>&1 || true
+	@grep -E "^(Error|layout:)" $(BUILD)/layout/$*/magic.log || true
+	@test -s $(BUILD)/layout/$*/$*.gds || { echo "layout: no GDS of $* written, see $(BUILD)/layout/$*/magic.log" >&2; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/$*/$*.gds
+	cp $(BUILD)/layout/$*/$*.gds $@
 
 # Magic's extraction of the core, matched to the schematic, with the fingers of each
 # device merged into one instance for the macro benches

@@ -1,7 +1,6 @@
 # Noise-cancelling core layout
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here draw.tcl]
 
 # blocks, each drawn as its own cell
 foreach block {trim_dac cs_stage cg_stage} {
@@ -198,9 +197,3 @@ foreach {net x y} [list vbpcs -3 $y_cs_vbpcs idac -5 $y_cs_idac] {
     box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $net c metal4
 }
-
-# write the GDS
-select top cell
-puts "layout: nc_core [lrange [box values] 0 3]"
-gds write nc_core.gds
-quit -noprompt

@@ -1,0 +1,12 @@
+# Write one cell's GDS
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here draw.tcl]
+source [file join $here $::env(CELL).tcl]
+
+# write the GDS of the cell just drawn
+load $::env(CELL)
+select top cell
+puts "layout: $::env(CELL) [lrange [box values] 0 3]"
+gds write $::env(CELL).gds
+quit -noprompt
