@@ -49,9 +49,4 @@ XMOFF5 st enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; start-up held off
 XC1 vbp vdd cap_cmim w=30u l=30u                      ; about 1.35 pF
 XC2 vpc vdd cap_cmim w=10u l=10u                      ; about 0.15 pF
 
-* wire load estimate
-C1 vbp vss 50f
-C2 vpc vss 10f
-C3 vgn vss 10f
-C4 enb vss 2f
 .ends
