@@ -28,9 +28,10 @@ BDESIGN design 0 V=(temper > 50) ? design_ss_hot : ((temper < 0) ? ((v(vdd) > 1.
 op
 let iu_op = -i(vcopy)*1e6
 let vgn = v(xbias.vgn)
+let vcas = v(xbias.vcas)
 let st = v(xbias.st)
 set iu_op = "$&iu_op"
-echo "operating point: copy $iu_op uA, vgn $&vgn V, st $&st V"
+echo "operating point: copy $iu_op uA, vgn $&vgn V, vcas $&vcas V, st $&st V"
 
 * hold the operating point for 2 us, so that a state that only looks converged drifts away
 tran 10n 2u

@@ -153,8 +153,8 @@ ring_spur dn1 [expr {$x_devices + 1.7}] 2
 ring_spur dn2 [expr {$pair_right - 1.7}] 2
 
 # MN1 and MN3 sources to their rings and straight down to the rail, MN2
-# sources down to nr. The ring alone left MN1 a few ohms of Metal1 above the
-# foot of R1, which raised I_U by 0.3%.
+# sources down to nr. Through the ring alone MN1's source sat on Metal1 above
+# the foot of R1, which raised I_U by 0.8% on the RC extraction.
 foreach name {mn1 mn3} {
     source_to_ring $name
     lassign [at $name S] xs
