@@ -26,11 +26,6 @@ XCF2 out vss cap_cmim w=7u l=7u                    ; 74 fF, 0.4 ns
 
 * off-state clamp
 XMOFF3 out enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-
-* wire load estimate
-CWGATE gate vss 3f
-CWSRC source vss 5f
-CWOUT out vss 10f
 .ends
 
 .subckt detectors outp outn tap detp detn detr test_en vbp vdd vss
@@ -47,7 +42,9 @@ XMR3 vbias vbias shift vss sg13_lv_nmos w=6u l=0.25u ng=1
 XMR4 vbias vbias shift vss sg13_lv_nmos w=6u l=0.25u ng=1
 XMR5 vbias vbias shift vss sg13_lv_nmos w=6u l=0.25u ng=1
 XRX shift vss vss rppd w=1u l=60u b=0              ; 16 kohm, 0.4 V: follower sources at 0.44 V, sinks 90 mV clear of saturation at ss_cold
-XCB vbias vss cap_cmim w=40u l=40u                 ; 2.4 pF, holds the shared bias against the three tones' onset; 0.9 pF left 0.4% unsettled at 50 ns
+* 2.4 pF holds the shared bias against the three tones' onset; 0.9 pF left 0.4% unsettled at 50 ns.
+XCB1 vbias vss cap_cmim w=28.3u l=28.3u            ; two units, a drawn MIM is at most 30 um a side
+XCB2 vbias vss cap_cmim w=28.3u l=28.3u
 
 * sink reference, shared so that its spread is the same in the three detectors
 XMU2 unit2 vbp vdd vdd sg13_lv_pmos w=1.6u l=1u ng=1    ; a fifth of the bias unit, 5 uA
@@ -63,12 +60,4 @@ XMOFF2 vsink enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XDETP outp detp vbias vsink enable_b vdd vss envelope_detector
 XDETN outn detn vbias vsink enable_b vdd vss envelope_detector
 XDETR tap detr vbias vsink enable_b vdd vss envelope_detector
-
-* wire load estimate
-CWIN1 outp vss 5f
-CWIN2 outn vss 5f
-CWIN3 tap vss 5f
-CWEN enable_b vss 5f
-CWVB vbias vss 20f
-CWVS vsink vss 20f
 .ends
