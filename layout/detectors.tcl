@@ -19,8 +19,10 @@ set sink_length 32
 set sink_box 33.4
 set sink_x0 [expr {$x_centre - $sink_box}]
 
-# Follower row, common centroid about the middle: D dummy, M replica
-set row_order {D P N R M M M M M R N P D}
+# Follower row, common centroid about the middle: D dummy, M replica. Every
+# follower sits between replicas or a dummy, never beside another detector's
+# follower, so that its gate stub sees the same neighbours.
+set row_order {D P M N M R M R M N M P D}
 set row_pitch 1.65
 set row_x0 [expr {$x_centre - [llength $row_order] * $row_pitch / 2.0}]
 set row_x1 [expr {$x_centre + [llength $row_order] * $row_pitch / 2.0}]
@@ -173,6 +175,9 @@ foreach letter $row_order {
     gate_pads $name
     if {$letter eq "D"} {
         tie_dummy $name
+        # a gate stub like a replica's, so that the end followers see one
+        lassign [at $name G] xg yg
+        rect metal2 [expr {$xg - 0.1}] $yg [expr {$xg + 0.1}] [expr {$drain_y(M) - 0.3}]
         incr k
         continue
     }
@@ -188,10 +193,12 @@ foreach letter $row_order {
     wire metal4 0.3 $xs $ys $xs $source_y($letter)
     via via3 $xs $source_y($letter)
 
-    # gate up on Metal2 to its track, the replica's to vbias
+    # Gate up on Metal2 to its track, the replica's to vbias. Every follower's
+    # stub runs up to the top gate track, so that all have one length.
     lassign [at $name G] xg yg
     set yt [expr {$letter eq "M" ? $drain_y(M) : $gate_y($letter)}]
-    rect metal2 [expr {$xg - 0.1}] $yg [expr {$xg + 0.1}] [expr {$yt + 0.15}]
+    set ye [expr {$letter eq "M" ? $drain_y(M) : $gate_y(R)}]
+    rect metal2 [expr {$xg - 0.1}] $yg [expr {$xg + 0.1}] [expr {$ye + 0.15}]
     via via2 $xg $yt 0
     incr k
 }
@@ -238,7 +245,8 @@ foreach detector {R P N} {
     via via4 [expr {$tx + 16.7}] $yj
     head_stack rb$detector R2 4
     wire metal4 0.3 [expr {$tx + 16.7}] $yj [expr {$tx + 19.31}] $yj
-    wire metal4 0.3 $xl $yj $xl $gate_y($detector)
+    # every lead runs down to the lowest gate track, so that all have one length
+    wire metal4 0.3 $xl $yj $xl $gate_y(P)
     via via3 $xl $gate_y($detector)
 
     # tie the resistor's ring down to the top shield
@@ -295,27 +303,26 @@ foreach detector {R P N} {
 set y_vbias_top [lindex [at rbN R1] 1]
 wire metal3 0.4 11.0 $y_enable [expr {$width - 2.0}] $y_enable
 
-# Inputs on TopMetal1: each tile's lead rises from its XCC to the top. The
-# outp and outn leads end in pads on the top edge; the tap lead turns left
-# and runs down to the left edge.
-set y_turn [expr {103.0 + $lift}]
-foreach detector {R P N} {
+# Inputs on TopMetal1. The outp and outn leads rise from their XCC to pads
+# on the top edge; the tap lead leaves its XCC to the left and drops to the
+# left edge. The tap lead is longer, so the other two carry a dangling stub
+# beside the lead that adds the same capacitance (set on the RC extraction).
+set stub_length 16.0
+foreach detector {P N} {
     set tx $tile_x($detector)
-    set x1 [expr {$tx + 12.5}]
-    set x2 [expr {$tx + 15.5}]
-    if {$detector eq "R"} {
-        rect metal6 [expr {$tx + 13}] [expr {$y_tile + 15}] [expr {$tx + 15}] [expr {$y_turn + 1}]
-    } else {
-        rect metal6 [expr {$tx + 13}] [expr {$y_tile + 15}] [expr {$tx + 15}] $height
-        rect metal6 $x1 [expr {$height - 3}] $x2 $height
-    }
+    rect metal6 [expr {$tx + 13}] [expr {$y_tile + 15}] [expr {$tx + 15}] $height
+    rect metal6 [expr {$tx + 12.5}] [expr {$height - 3}] [expr {$tx + 15.5}] $height
+    set y_stub [expr {$y_tile + 36}]
+    wire metal6 1.64 [expr {$tx + 14}] $y_stub [expr {$tx + 17.5}] $y_stub
+    wire metal6 1.64 [expr {$tx + 17.5}] $y_stub [expr {$tx + 17.5}] [expr {$y_stub - $stub_length}]
 }
 pin outp metal6 [expr {$tile_x(P) + 14}] [expr {$height - 1.5}]
 pin outn metal6 [expr {$tile_x(N) + 14}] [expr {$height - 1.5}]
-set y_tap 40
+set y_tap 52
 set x_tap_turn 3.0
-wire metal6 2 [expr {$tile_x(R) + 14}] $y_turn $x_tap_turn $y_turn
-wire metal6 2 $x_tap_turn $y_turn $x_tap_turn $y_tap
+set y_tap_lead [expr {$y_tile + 2}]
+wire metal6 1.64 [expr {$tile_x(R) + 2}] $y_tap_lead $x_tap_turn $y_tap_lead
+wire metal6 1.64 $x_tap_turn $y_tap_lead $x_tap_turn $y_tap
 via_array via5 [expr {$x_tap_turn - 0.6}] $y_tap [expr {$x_tap_turn + 0.6}] $y_tap
 rect metal5 0 [expr {$y_tap - 0.8}] [expr {$x_tap_turn + 0.8}] [expr {$y_tap + 0.8}]
 pin tap metal5 0.5 $y_tap
@@ -449,7 +456,7 @@ device rx rppd 28 6 w 1 l 60 bar 0
 lassign [head_stack rx R1 4] xh yh
 wire metal4 0.3 $xh $yh $xh $source_y(M)
 via via3 $xh $source_y(M)
-wire metal3 0.3 $xh $source_y(M) [expr {$row_x0 + 8.5 * $row_pitch}] $source_y(M)
+wire metal3 0.3 $xh $source_y(M) [expr {$row_x0 + 10.5 * $row_pitch}] $source_y(M)
 lassign [head_stack rx R2 4] xh yh
 wire metal4 0.4 $xh $yh $xh 2
 rect metal1 [expr {$xh - 0.3}] 1.8 [expr {$xh + 0.3}] 6.08
