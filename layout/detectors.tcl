@@ -173,19 +173,26 @@ foreach letter $row_order {
     set x [expr {$row_x0 + $k * $row_pitch}]
     device $name sg13_lv_nmos $x $y_row w 6 l 0.25 nf 1 guard 1
     gate_pads $name
-    if {$letter eq "D"} {
-        tie_dummy $name
-        # a gate stub like a replica's, so that the end followers see one
-        lassign [at $name G] xg yg
-        rect metal2 [expr {$xg - 0.1}] $yg [expr {$xg + 0.1}] [expr {$drain_y(M) - 0.3}]
-        incr k
-        continue
-    }
     straps $name 1 6
     lassign [at $name dbar] xd yd
     lassign [at $name sbar] - ys xs
     via via3 $xd $yd
     via via3 $xs $ys
+    if {$letter eq "D"} {
+        # Tie the dummy to its ring, but draw its stubs like a replica's
+        # without their vias, so that the end followers see the same neighbours
+        tie_dummy $name
+        lassign [at $name G] xg yg
+        rect metal2 [expr {$xg - 0.1}] $yg [expr {$xg + 0.1}] [expr {$drain_y(M) + 0.15}]
+        wire metal4 0.3 $xd $yd $xd $drain_y(M)
+        wire metal4 0.3 $xs $ys $xs $source_y(M)
+        # the drain riser also ties the shields
+        foreach key {S0 S1 S2 S3} {
+            via via3 $xd $gate_y($key)
+        }
+        incr k
+        continue
+    }
 
     # drains up to their track, sources down to their bus
     wire metal4 0.3 $xd $yd $xd $drain_y($letter)
@@ -211,20 +218,12 @@ foreach k {0 12} {
 
 # Draw the gate tracks between vss shields, all of one length
 foreach key {S0 S1 S2 S3} {
-    wire metal3 0.2 [expr {$gate_left - 1.0}] $gate_y($key) [expr {$gate_right + 1.8}] $gate_y($key)
+    wire metal3 0.2 [expr {$gate_left - 1.0}] $gate_y($key) [expr {$gate_right + 2.6}] $gate_y($key)
 }
 foreach key {P N R} {
     wire metal3 0.2 $gate_left $gate_y($key) $gate_right $gate_y($key)
 }
 
-# Take the shields down to the sink ring on Metal4 at both ends
-foreach x [list [expr {$gate_left - 0.8}] 102.0] {
-    foreach key {S0 S1 S2 S3} {
-        via via3 $x $gate_y($key)
-    }
-    wire metal4 0.3 $x [expr {$sink_top + 0.2}] $x $gate_y(S3)
-    stack 1 4 $x [expr {$sink_top + 0.2}]
-}
 
 # source buses, all of one length
 foreach key {P N R} {
@@ -250,10 +249,10 @@ foreach detector {R P N} {
     via via3 $xl $gate_y($detector)
 
     # tie the resistor's ring down to the top shield
-    set xv [expr {$tx + 19.31}]
+    set xv [expr {$tx + 19.9}]
     stack 1 4 $xv $y_tile
     wire metal4 0.3 $xv $y_tile $xv $gate_y(S3)
-    via via3 $xv $gate_y(S3)
+    via via3 $xv $gate_y(S3) 0
 }
 
 # Drain tracks, each across the row and all the follow leads
