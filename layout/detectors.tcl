@@ -307,6 +307,7 @@ wire metal3 0.4 11.0 $y_enable [expr {$width - 2.0}] $y_enable
 # left edge. The tap lead is longer, so the other two carry a dangling stub
 # beside the lead that adds the same capacitance (set on the RC extraction).
 set stub_length 16.0
+array set branch_length {P 22.0 N 15.3}
 foreach detector {P N} {
     set tx $tile_x($detector)
     rect metal6 [expr {$tx + 13}] [expr {$y_tile + 15}] [expr {$tx + 15}] $height
@@ -314,6 +315,15 @@ foreach detector {P N} {
     set y_stub [expr {$y_tile + 36}]
     wire metal6 1.64 [expr {$tx + 14}] $y_stub [expr {$tx + 17.5}] $y_stub
     wire metal6 1.64 [expr {$tx + 17.5}] $y_stub [expr {$tx + 17.5}] [expr {$y_stub - $stub_length}]
+    # the branches run left over the header, at most 12 um each
+    set rest $branch_length($detector)
+    foreach dy {32.4 36} {
+        set length [expr {min($rest, 12.0)}]
+        set rest [expr {$rest - $length}]
+        if {$length <= 0} continue
+        set y [expr {$y_tile + $dy}]
+        wire metal6 1.64 [expr {$tx + 14}] $y [expr {$tx + 13 - $length}] $y
+    }
 }
 pin outp metal6 [expr {$tile_x(P) + 14}] [expr {$height - 1.5}]
 pin outn metal6 [expr {$tile_x(N) + 14}] [expr {$height - 1.5}]
