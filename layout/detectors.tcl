@@ -25,7 +25,6 @@ set sink_x0 [expr {$x_centre - $sink_box}]
 set row_order {D P M N M R M R M N M P D}
 set row_pitch 1.65
 set row_x0 [expr {$x_centre - [llength $row_order] * $row_pitch / 2.0}]
-set row_x1 [expr {$x_centre + [llength $row_order] * $row_pitch / 2.0}]
 
 # Sink block, two columns of half sinks, rows from the bottom. K is the
 # reference MK1/MK2, so every group has its centroid at the block's centre.
@@ -304,8 +303,10 @@ wire metal3 0.4 11.0 $y_enable [expr {$width - 2.0}] $y_enable
 
 # Inputs on TopMetal1. The outp and outn leads rise from their XCC to pads
 # on the top edge; the tap lead leaves its XCC to the left and drops to the
-# left edge. The tap lead is longer, so the other two carry a dangling stub
-# beside the lead that adds the same capacitance (set on the RC extraction).
+# left edge. The outp and outn leads carry a dangling stub and branches that
+# balance the tap lead's longer run and the tap detector's 0.2 to 0.3 fF more
+# gate wiring. Their lengths were set on the RC extraction, at about 0.11 fF
+# an um; each fF on an input moves its rise by about 0.17%.
 set stub_length 16.0
 array set branch_length {P 22.0 N 15.3}
 foreach detector {P N} {
