@@ -3,8 +3,15 @@
 .subckt test_atten testin rfin tap test_en en test_on vdd vss
 * Junction areas are left to the kit model (as/ad unset).
 
-* injection resistor
-XRINJ testin inject vss rppd w=2u l=10.2u b=0      ; 1.36 kohm, -30 dBm at rfin with the switch and DC block
+* injection resistor, 2/3 of the tap's 2 kohm unit (1.34 kohm): three pairs in parallel
+* It takes the tap's unit so that both divide alike over the corners, 2% under the 1.36 kohm
+* that sets -30 dBm at rfin with the switch and DC block.
+XRINJ1A testin inject1 vss rppd w=1u l=7.5u b=0
+XRINJ1B inject1 inject vss rppd w=1u l=7.5u b=0
+XRINJ2A testin inject2 vss rppd w=1u l=7.5u b=0
+XRINJ2B inject2 inject vss rppd w=1u l=7.5u b=0
+XRINJ3A testin inject3 vss rppd w=1u l=7.5u b=0
+XRINJ3B inject3 inject vss rppd w=1u l=7.5u b=0
 
 * test mode only while EN is high, test_on = test_en and en
 XMNP1 test_onb test_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; static inputs, minimum NAND
@@ -29,9 +36,4 @@ XRT4 top3 top4 vss rppd w=1u l=7.5u b=0
 XRT5 top4 tap vss rppd w=1u l=7.5u b=0
 XRB1 tap vss vss rppd w=1u l=7.5u b=0
 XRB2 tap vss vss rppd w=1u l=7.5u b=0
-
-* wire load estimate
-CWTEST testin vss 20f
-CWINJ blocked vss 5f
-CWTAP tap vss 10f
 .ends
