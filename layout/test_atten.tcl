@@ -10,7 +10,7 @@ proc at {name port} { return $::port_at($name,$port) }
 
 # Draw the rails, VSS at the bottom and VDD at the top. The VSS rail leaves a
 # notch for the test_on pin, bridged on Metal3 under it.
-set x_test_on 66
+set x_test_on 67.5
 set notch_left [expr {$x_test_on - 2.5}]
 set notch_right [expr {$x_test_on + 2.5}]
 rect metal4 0 0 $notch_left 4
@@ -31,7 +31,7 @@ rect metal4 [expr {$x_trunk - 0.5}] 2 [expr {$x_trunk + 0.5}] [expr {$y_logic_vs
 # injection pairs (IA from testin, IB into inject), D a dummy. Every unit is
 # the same 1 um by 7.5 um rppd in the same orientation.
 set units {d1 rb2 rb1 rt5 rt4 rt3 rt2 rt1 ia1 ib1 ia2 ib2 ia3 ib3 d2}
-set x_row 6
+set x_row 18
 set y_row 5
 set pitch 3.12
 set x $x_row
@@ -40,28 +40,49 @@ foreach name $units {
     set x [expr {$x + $pitch}]
 }
 
-# tie every ring to the VSS rail
+# Raise a unit's head from Metal2 to metal "to" on a pad that reaches out past
+# the head, away from the body, with 2 by 2 via arrays. An injection branch
+# is 4 kohm against the 25 ohm load on rfin, so every ohm in it counts.
+proc head_stack {name port to} {
+    lassign [at $name $port] x y
+    set side [expr {$port eq "R1" ? 1 : -1}]
+    set y_near [expr {$y - $side * 0.185}]
+    set y_far [expr {$y + $side * 0.9}]
+    for {set level 2} {$level <= $to} {incr level} {
+        rect metal$level [expr {$x - 0.43}] $y_near [expr {$x + 0.43}] $y_far
+    }
+    for {set level 2} {$level < $to} {incr level} {
+        via_array via$level [expr {$x - 0.35}] [expr {$y_near + $side * 0.1}] [expr {$x + 0.35}] [expr {$y_far - $side * 0.1}]
+    }
+    return [list $x $y_near $y_far]
+}
+
+# Tie every ring to the VSS rail. RB1 and RB2 have their vss end at the
+# bottom, so both ends join the rail directly on one Metal2 plate and via
+# arrays. Through the rings they sat 13 ohm from the pin, 0.6% of the ratio.
 foreach name $units {
     lassign [at $name box] x1 y1 x2 y2
     set xc [expr {($x1 + $x2) / 2.0}]
     rect metal1 [expr {$xc - 0.3}] 1.8 [expr {$xc + 0.3}] [expr {$y1 + 0.08}]
-    stack 1 4 $xc 2
+    if {$name in {rb1 rb2}} {
+        via via1 $xc 2
+    } else {
+        stack 1 4 $xc 2
+    }
 }
+lassign [at rb2 R2] x_first y
+lassign [at rb1 R2] x_last y
+rect metal2 [expr {$x_first - 0.43}] 1.6 [expr {$x_last + 0.43}] [expr {$y + 0.185}]
+rect metal3 [expr {$x_first - 0.43}] 1.6 [expr {$x_last + 0.43}] 3.4
+via_array via2 [expr {$x_first - 0.35}] 1.7 [expr {$x_last + 0.35}] 3.3
+via_array via3 [expr {$x_first - 0.35}] 1.7 [expr {$x_last + 0.35}] 3.3
 
-# tie an end to the unit's own ring through its top edge
-proc to_ring {name port} {
-    lassign [at $name $port] x y
+# dummies: both ends on their own ring, through its top edge
+foreach name {d1 d2} {
+    lassign [at $name R2] x y
     lassign [at $name box] x1 y1 x2 y2
     rect metal2 [expr {$x - 0.25}] $y [expr {$x + 0.25}] $y2
     via via1 $x $y2
-}
-foreach name {d1 d2} {
-    lassign [at $name R2] x y
-    rect metal2 [expr {$x - 0.25}] $y [expr {$x + 0.25}] [lindex [at $name R1] 1]
-    to_ring $name R1
-}
-foreach name {rb1 rb2} {
-    to_ring $name R1
 }
 
 # join two heads on Metal2
@@ -70,51 +91,52 @@ proc join_heads {first second port} {
     lassign [at $second $port] x2 y
     wire metal2 0.4 $x1 $y $x2 $y
 }
-join_heads rb2 rt5 R2
-join_heads rt4 rt3 R2
-join_heads rt2 rt1 R2
+join_heads rb2 rt5 R1
+join_heads rt4 rt3 R1
+join_heads rt2 rt1 R1
+join_heads rt5 rt4 R2
+join_heads rt3 rt2 R2
 join_heads ia1 ib1 R2
 join_heads ia2 ib2 R2
 join_heads ia3 ib3 R2
-join_heads rt5 rt4 R1
-join_heads rt3 rt2 R1
 
-# tap down to the bottom edge on Metal5
-lassign [at rb2 R2] x_a y_tap
-lassign [at rb1 R2] x_b y_tap
+# tap from the tops of RB1, RB2 and RT5 down to the bottom edge on Metal5
+lassign [at rb2 R1] x_a y_tap
+lassign [at rb1 R1] x_b y_tap
 set x_tap [expr {($x_a + $x_b) / 2.0}]
 stack 2 5 $x_tap $y_tap
 rect metal5 [expr {$x_tap - 0.5}] 0 [expr {$x_tap + 0.5}] $y_tap
 pin tap metal5 $x_tap 0.5
 
-# testin on a Metal5 bus above the row, from the left edge
+# testin from the left edge on Metal5, then on a Metal4 bus above the row
 set y_testin_pin 8
-set y_testin 17.5
+set y_testin 18.1
 set x_testin_riser 1.5
+set x_testin_drop 5.5
 rect metal5 0 [expr {$y_testin_pin - 0.5}] [expr {$x_testin_riser + 0.5}] [expr {$y_testin_pin + 0.5}]
 rect metal5 [expr {$x_testin_riser - 0.5}] [expr {$y_testin_pin - 0.5}] [expr {$x_testin_riser + 0.5}] [expr {$y_testin + 0.5}]
+rect metal5 [expr {$x_testin_riser - 0.5}] [expr {$y_testin - 0.5}] [expr {$x_testin_drop + 0.5}] [expr {$y_testin + 0.5}]
+via_array via4 [expr {$x_testin_drop - 0.4}] [expr {$y_testin - 0.4}] [expr {$x_testin_drop + 0.4}] [expr {$y_testin + 0.4}]
 pin testin metal5 0.5 $y_testin_pin
-set x_end 0
-foreach name {rt1 ia1 ia2 ia3} {
-    lassign [at $name R1] x y
-    via via2 $x $y
-    via via3 $x $y
-    wire metal4 0.4 $x $y $x $y_testin
-    via via4 $x $y_testin
-    set x_end $x
+foreach name {ia1 ia2 ia3} {
+    lassign [head_stack $name R1 4] x y_near y_far
+    rect metal4 [expr {$x - 0.43}] $y_far [expr {$x + 0.43}] [expr {$y_testin + 0.5}]
 }
-rect metal5 [expr {$x_testin_riser - 0.5}] [expr {$y_testin - 0.5}] [expr {$x_end + 0.5}] [expr {$y_testin + 0.5}]
+rect metal4 [expr {$x_testin_drop - 0.7}] [expr {$y_testin - 0.5}] [expr {$x + 0.43}] [expr {$y_testin + 0.5}]
 
-# inject on a Metal3 bus below it, on to the switch
-set y_inject 16
+# RT1 takes testin at its bottom, up the unit on Metal3
+lassign [head_stack rt1 R2 3] x y_near y_far
+rect metal3 [expr {$x - 0.43}] $y_far [expr {$x + 0.43}] [expr {$y_testin + 0.5}]
+via_array via3 [expr {$x - 0.35}] [expr {$y_testin - 0.4}] [expr {$x + 0.35}] [expr {$y_testin + 0.4}]
+
+# inject on a 1.6 um Metal3 bus between the row and the testin bus
+set y_inject 16.2
+set inject_half 0.8
 foreach name {ib1 ib2 ib3} {
-    lassign [at $name R1] x y
-    wire metal2 0.4 $x $y $x $y_inject
-    via via2 $x $y_inject
+    lassign [head_stack $name R1 3] x y_near y_far
+    rect metal3 [expr {$x - 0.43}] $y_far [expr {$x + 0.43}] $y_inject
 }
-set x_inject 67.5
 lassign [at ib1 R1] x_first
-wire metal3 0.4 $x_first $y_inject $x_inject $y_inject
 
 # R_DC lies along the cell above the buses, turned so that its blocked end is
 # on the right under the DC block
@@ -149,29 +171,46 @@ lassign [at rdc R2] x_head y_head
 stack 2 5 $x_head $y_head
 rect metal5 [expr {$x_head - 0.45}] $y_head [expr {$x_head + 0.45}] [expr {$y_mim + 0.5}]
 
-# injection switch beside the DC block, drains on inject, the middle source on blocked
+# Injection switch beside the DC block. Every column has Metal3 along its
+# whole length: the drains run down into a bar under the switch, and the middle
+# source rises to a Metal4 and Metal5 plate that runs into the bottom plate.
 set x_sw [expr {$x_mim - 3.3}]
 set y_sw $y_mim
 device msw sg13_lv_nmos $x_sw $y_sw w 5 l 0.13 nf 2 guard 1 conn_gates 1
-straps msw 2 5 0.8
-lassign [at msw dbar] d1 y_drain d2
-lassign [at msw sbar] s1 y_source s2
+lassign [columns msw 2] x_d0 x_s1 x_d2
+set yc [lindex [at msw D0] 1]
+set y_low [expr {$yc - 2.365}]
+set y_high [expr {$yc + 2.365}]
+set bar_low [expr {$y_sw - 1.0}]
+set bar_high [expr {$y_sw - 0.2}]
+set x_sw_centre $x_s1
+foreach x [list $x_d0 $x_s1 $x_d2] {
+    via_array via2 $x [expr {$yc - 2.2}] $x [expr {$yc + 2.2}]
+}
+foreach x [list $x_d0 $x_d2] {
+    rect metal3 [expr {$x - 0.1}] $bar_low [expr {$x + 0.1}] $y_high
+}
+rect metal3 [expr {$x_s1 - 0.1}] $y_low [expr {$x_s1 + 0.1}] $y_high
+via_array via3 $x_s1 [expr {$yc - 2.2}] $x_s1 [expr {$yc + 2.2}]
+rect metal4 [expr {$x_d0 - 0.1}] $y_low [expr {$x_d2 + 0.1}] $y_high
+via_array via4 [expr {$x_d0 - 0.1}] [expr {$yc - 2.2}] [expr {$x_d2 + 0.1}] [expr {$yc + 2.2}]
+rect metal5 [expr {$x_d0 - 0.45}] [expr {$y_low - 0.2}] [expr {$x_mim + 0.5}] [expr {$y_high + 0.2}]
 
-# blocked from the source bar straight into the bottom plate
-set h 0.4
-via_array via3 [expr {$s1 - 0.1}] [expr {$y_source - $h}] [expr {$s2 + 0.1}] [expr {$y_source + $h}]
-rect metal4 [expr {$s1 - 0.15}] [expr {$y_source - $h}] [expr {$s2 + 0.15}] [expr {$y_source + $h}]
-via_array via4 [expr {$s1 - 0.1}] [expr {$y_source - $h}] [expr {$s2 + 0.1}] [expr {$y_source + $h}]
-rect metal5 [expr {$s1 - 0.45}] [expr {$y_source - 0.6}] [expr {$x_mim + 0.5}] [expr {$y_source + 0.6}]
+# inject bus along the row and up into the drain bar
+rect metal3 [expr {$x_sw_centre - $inject_half}] $bar_low [expr {$x_sw_centre + $inject_half}] $bar_high
+rect metal3 [expr {$x_sw_centre - $inject_half}] [expr {$y_inject - $inject_half}] [expr {$x_sw_centre + $inject_half}] $bar_high
+rect metal3 [expr {$x_first - 0.43}] [expr {$y_inject - $inject_half}] [expr {$x_sw_centre + $inject_half}] [expr {$y_inject + $inject_half}]
 
-# inject up into the drain bar
-wire metal3 0.4 $x_inject $y_inject $x_inject $y_drain
-wire metal3 0.8 $x_inject $y_drain $d1 $y_drain
-
-# tie the switch's ring down to R_DC's ring
+# Tie the switch's ring down to R_DC's ring and on to the rail beside the
+# notch. R_DC's long ring alone left the switch's body some hundred ohms from
+# the rail, which moved the ratio by about half a percent.
 lassign [at msw box] x1 y1 x2 y2
 set xc [expr {($x1 + $x2) / 2.0}]
 rect metal1 [expr {$xc - 0.3}] [expr {$rdc_top - 0.08}] [expr {$xc + 0.3}] [expr {$y1 + 0.08}]
+set x_body [expr {$x_mim - 0.8}]
+rect metal1 $xc [expr {$rdc_top - 0.5}] [expr {$x_body + 0.3}] [expr {$rdc_top - 0.08}]
+rect metal1 [expr {$x_body - 0.3}] 1.8 [expr {$x_body + 0.3}] [expr {$rdc_top - 0.08}]
+stack 1 4 $x_body 2
 
 # Logic at the top left: NAND of test_en and en, then the inverter for test_on
 set y_n 48
