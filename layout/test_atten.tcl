@@ -3,21 +3,21 @@
 load test_atten -silent
 set ::top_cell test_atten
 
-set width 101
+set width 89
 set height 60
 
 proc at {name port} { return $::port_at($name,$port) }
 
 # Draw the rails, VSS at the bottom and VDD at the top. The VSS rail leaves a
 # notch for the test_on pin, bridged on Metal3 under it.
-set x_test_on 67.5
+set x_test_on 55
 set notch_left [expr {$x_test_on - 2.5}]
 set notch_right [expr {$x_test_on + 2.5}]
 rect metal4 0 0 $notch_left 4
 rect metal4 $notch_right 0 $width 4
-rect metal3 [expr {$notch_left - 1.5}] 0.5 [expr {$notch_right + 1.5}] 3.5
-via_array via3 [expr {$notch_left - 1.4}] 0.6 [expr {$notch_left - 0.2}] 3.4
-via_array via3 [expr {$notch_right + 0.2}] 0.6 [expr {$notch_right + 1.4}] 3.4
+rect metal3 [expr {$notch_left - 1.2}] 0.5 [expr {$notch_right + 1.2}] 3.5
+via_array via3 [expr {$notch_left - 1.1}] 0.6 [expr {$notch_left - 0.2}] 3.4
+via_array via3 [expr {$notch_right + 0.2}] 0.6 [expr {$notch_right + 1.1}] 3.4
 rect metal4 0 [expr {$height - 4}] $width $height
 pin vss metal4 1 2
 pin vdd metal4 1 [expr {$height - 2}]
@@ -31,7 +31,7 @@ rect metal4 [expr {$x_trunk - 0.5}] 2 [expr {$x_trunk + 0.5}] [expr {$y_logic_vs
 # injection pairs (IA from testin, IB into inject), D a dummy. Every unit is
 # the same 1 um by 7.5 um rppd in the same orientation.
 set units {d1 rb2 rb1 rt5 rt4 rt3 rt2 rt1 ia1 ib1 ia2 ib2 ia3 ib3 d2}
-set x_row 18
+set x_row 6
 set y_row 5
 set pitch 3.12
 set x $x_row
@@ -138,25 +138,27 @@ foreach name {ib1 ib2 ib3} {
 }
 lassign [at ib1 R1] x_first
 
-# R_DC lies along the cell above the buses, turned so that its blocked end is
-# on the right under the DC block
+# R_DC in two series halves along the row above the buses, turned, joined at
+# their left ends. The upper half's right end is blocked, the lower half's
+# right end is tied to its own ring.
 set y_rdc 21
-device rdc rppd 1 $y_rdc w 0.5 l 96 bar 0
-turn_left rdc
-lassign [at rdc box] x1 y1 x2 y2
-set rdc_top $y2
-set rdc_bottom $y1
+set y_rdc_upper 23.5
+device rdc1 rppd 1 $y_rdc w 0.5 l 48 bar 0
+turn_left rdc1
+device rdc2 rppd 1 $y_rdc_upper w 0.5 l 48 bar 0
+turn_left rdc2
+lassign [at rdc1 R1] x y_low
+lassign [at rdc2 R1] x y_high
+wire metal2 0.3 $x $y_low $x $y_high
+lassign [at rdc1 R2] x y
+lassign [at rdc1 box] x1 y1 x2 y2
+wire metal2 0.3 $x $y $x2 $y
+via via1 $x2 $y
 
-# tie R_DC's left end and its ring to the VSS trunk
-lassign [at rdc R1] x y
-stack 2 4 $x $y
-wire metal4 0.4 $x $y $x_trunk $y
-stack 1 4 $x_trunk $rdc_top
-
-# tie R_DC's ring to the rail under the DC block as well
-foreach x {80 90} {
-    rect metal1 [expr {$x - 0.3}] 1.8 [expr {$x + 0.3}] [expr {$rdc_bottom + 0.08}]
-    stack 1 4 $x 2
+# tie both rings to the VSS trunk
+foreach name {rdc1 rdc2} {
+    lassign [at $name box] x1 y1 x2 y2
+    stack 1 4 $x_trunk $y2
 }
 
 # DC block in the top right corner, its top plate spread to both edges for rfin
@@ -166,10 +168,6 @@ device cdc cap_cmim $x_mim $y_mim w 26 l 26
 rect metal6 [expr {$x_mim + 0.8}] [expr {$y_mim + 0.8}] $width $height
 pin rfin metal6 [expr {$width - 3}] [expr {$height - 3}]
 
-# R_DC's blocked end up into the bottom plate
-lassign [at rdc R2] x_head y_head
-stack 2 5 $x_head $y_head
-rect metal5 [expr {$x_head - 0.45}] $y_head [expr {$x_head + 0.45}] [expr {$y_mim + 0.5}]
 
 # Injection switch beside the DC block. Every column has Metal3 along its
 # whole length: the drains run down into a bar under the switch, and the middle
@@ -196,20 +194,21 @@ rect metal4 [expr {$x_d0 - 0.1}] $y_low [expr {$x_d2 + 0.1}] $y_high
 via_array via4 [expr {$x_d0 - 0.1}] [expr {$yc - 2.2}] [expr {$x_d2 + 0.1}] [expr {$yc + 2.2}]
 rect metal5 [expr {$x_d0 - 0.45}] [expr {$y_low - 0.2}] [expr {$x_mim + 0.5}] [expr {$y_high + 0.2}]
 
+# R_DC's blocked end into the switch's Metal5 plate
+lassign [at rdc2 R2] x_head y_head
+stack 2 5 $x_head $y_head
+rect metal5 [expr {$x_head - 0.45}] [expr {$y_head - 0.45}] [expr {$x_d0 + 0.45}] [expr {$y_head + 0.45}]
+rect metal5 [expr {$x_d0 - 0.45}] [expr {$y_head - 0.45}] [expr {$x_d0 + 0.45}] [expr {$y_low - 0.2}]
+
 # inject bus along the row and up into the drain bar
 rect metal3 [expr {$x_sw_centre - $inject_half}] $bar_low [expr {$x_sw_centre + $inject_half}] $bar_high
 rect metal3 [expr {$x_sw_centre - $inject_half}] [expr {$y_inject - $inject_half}] [expr {$x_sw_centre + $inject_half}] $bar_high
 rect metal3 [expr {$x_first - 0.43}] [expr {$y_inject - $inject_half}] [expr {$x_sw_centre + $inject_half}] [expr {$y_inject + $inject_half}]
 
-# Tie the switch's ring down to R_DC's ring and on to the rail beside the
-# notch. R_DC's long ring alone left the switch's body some hundred ohms from
-# the rail, which moved the ratio by about half a percent.
+# tie the switch's ring straight down to the rail, right of the notch's bridge
 lassign [at msw box] x1 y1 x2 y2
-set xc [expr {($x1 + $x2) / 2.0}]
-rect metal1 [expr {$xc - 0.3}] [expr {$rdc_top - 0.08}] [expr {$xc + 0.3}] [expr {$y1 + 0.08}]
-set x_body [expr {$x_mim - 0.8}]
-rect metal1 $xc [expr {$rdc_top - 0.5}] [expr {$x_body + 0.3}] [expr {$rdc_top - 0.08}]
-rect metal1 [expr {$x_body - 0.3}] 1.8 [expr {$x_body + 0.3}] [expr {$rdc_top - 0.08}]
+set x_body [expr {$x2 + 0.16}]
+rect metal1 [expr {$x_body - 0.3}] 1.8 [expr {$x_body + 0.3}] [expr {$y1 + 0.08}]
 stack 1 4 $x_body 2
 
 # Logic at the top left: NAND of test_en and en, then the inverter for test_on
