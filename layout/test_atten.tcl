@@ -42,7 +42,7 @@ foreach name $units {
 
 # Raise a unit's head from Metal2 to metal "to" on a pad that reaches out past
 # the head, away from the body, with 2 by 2 via arrays. An injection branch
-# is 4 kohm against the 25 ohm load on rfin, so every ohm in it counts.
+# is 4 kohm against the 45 ohm load on rfin, so every ohm in it counts.
 proc head_stack {name port to} {
     lassign [at $name $port] x y
     set side [expr {$port eq "R1" ? 1 : -1}]
