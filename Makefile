@@ -8,7 +8,7 @@ CONFIG := signoff/irinc.toml
 MAIN_BENCHES := ac noise p1db power whole startup
 BUILD := build
 
-.PHONY: all typical test unit model-trim pending signoff layout extract layout-plot noise-share iip3 crossings off-leakage mismatch macro-rc core-currents model-parameters tester-constants datasheet-plots clean
+.PHONY: all typical test unit model-trim pending signoff layout antenna extract layout-plot noise-share iip3 crossings off-leakage mismatch macro-rc core-currents model-parameters tester-constants datasheet-plots clean
 
 all: typical
 
@@ -24,8 +24,7 @@ typical: extract
 		fi; \
 	done; \
 	echo; \
-	echo "Figures at tt (macro with the core extracted from its layout, capacitance only, fingers merged;"; \
-	echo "bias, test attenuator and detectors as schematic):"; \
+	echo "Figures at tt (the assembled macro extracted from its layout, capacitance only, fingers merged):"; \
 	for bench in $(MAIN_BENCHES); do grep -E "^$$bench tt:" $(BUILD)/typical.$$bench.txt | sed 's/^/  /'; done; \
 	exit $$status
 
@@ -57,14 +56,21 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit model-trim pending layout extract signoff off-leakage
+test: unit model-trim pending layout antenna extract signoff off-leakage
 
 # Drawn cells, each from its Magic script in its own run folder, with the rppd EXTBlock layer added
-LAYOUT_CELLS := nc_core
+# The macro's script draws every block again inside the macro, and writes the macro's
+# abstract with Magic's own lef write.
+LAYOUT_CELLS := nc_core bias test_atten detectors irinc
 LAYOUT_GDS := $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 layout:
-	@rm -f $(LAYOUT_GDS)
-	@$(MAKE) --no-print-directory $(LAYOUT_GDS)
+	@rm -f $(LAYOUT_GDS) $(BUILD)/lef/irinc.lef
+	@$(MAKE) --no-print-directory $(LAYOUT_GDS) $(BUILD)/lef/irinc.lef
+
+$(BUILD)/lef/irinc.lef: $(BUILD)/gds/irinc.gds
+	@mkdir -p $(BUILD)/lef
+	@test -s $(BUILD)/layout/irinc/irinc.lef || { echo "layout: no abstract of irinc written, see $(BUILD)/layout/irinc/magic.log" >&2; exit 1; }
+	cp $(BUILD)/layout/irinc/irinc.lef $@
 
 $(BUILD)/gds/%.gds: layout/%.tcl layout/draw.tcl layout/write.tcl
 	@rm -rf $(BUILD)/layout/$* && mkdir -p $(BUILD)/layout/$* $(BUILD)/gds
@@ -74,15 +80,24 @@ $(BUILD)/gds/%.gds: layout/%.tcl layout/draw.tcl layout/write.tcl
 	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/$*/$*.gds
 	cp $(BUILD)/layout/$*/$*.gds $@
 
-# Magic's extraction of the core, matched to the schematic, with the fingers of each
-# device merged into one instance for the macro benches
-extract: layout
-	$(SIGNOFF) extract $(CONFIG) nc_core -D core_extraction= --out $(BUILD)/signoff/extract --to $(BUILD)/extracted/magic
-	tclsh layout/merge_parallel.tcl $(BUILD)/extracted/magic/nc_core.spice $(BUILD)/extracted/nc_core_merged.spice
+# Antenna rules of the kit's KLayout deck on the assembled macro, which signoff does not check
+ANTENNA_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+antenna: layout
+	@rm -rf $(BUILD)/antenna && mkdir -p $(BUILD)/antenna
+	cd $(BUILD)/antenna && $(PYTHON_EXE) $(ANTENNA_DECK) --path=../gds/irinc.gds --topcell=irinc --antenna_only --mp=1 --run_dir=. > antenna.log 2>&1 || true
+	tclsh layout/antenna.tcl $(BUILD)/antenna/irinc_irinc_antenna.lyrdb
 
-# Picture of the core layout for the documents; rewrites doc/nc_core_layout.png
+# Magic's extraction of the core and of the assembled macro, matched to the schematic,
+# with the fingers of each device merged into one instance for the benches
+extract: layout
+	$(SIGNOFF) extract $(CONFIG) nc_core irinc -D core_extraction= -D macro_extraction= --out $(BUILD)/signoff/extract --to $(BUILD)/extracted/magic
+	tclsh layout/merge_parallel.tcl $(BUILD)/extracted/magic/nc_core.spice $(BUILD)/extracted/nc_core_merged.spice
+	tclsh layout/merge_parallel.tcl $(BUILD)/extracted/magic/irinc.spice $(BUILD)/extracted/irinc_merged.spice
+
+# Pictures of the core and the macro for the documents; rewrites doc/nc_core_layout.png and doc/irinc_layout.png
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/nc_core.gds doc/nc_core_layout.png
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/irinc.gds doc/irinc_layout.png
 
 # CG device's share of output noise at typical, schematic core
 noise-share:
@@ -117,9 +132,9 @@ mismatch:
 core-currents:
 	$(SIGNOFF) sim benches/currents.toml currents --corner ff_cold --at temp=85 --schematic
 
-# AC bench at tt with Magic's extraction of the core with resistance, outside CI
+# AC bench at tt with Magic's extraction of the assembled macro with resistance, outside CI
 macro-rc:
-	$(SIGNOFF) sim $(CONFIG) ac --corner tt -D core_extraction= -D core_parasitics=rc --out $(BUILD)/macro-rc
+	$(SIGNOFF) sim $(CONFIG) ac --corner tt -D macro_extraction= -D macro_parasitics=rc --out $(BUILD)/macro-rc
 
 # Model parameters at every corner from the model bench; rewrites model/parameters/irinc_*.svh
 # Two corners run at a time, with the core extracted from its layout (capacitance only).

@@ -1,21 +1,236 @@
-Layout of the core
-==================
+Layout
+======
 
-The noise-cancelling core (``nc_core``: the CG stage, the CS stage and the trim DAC) is the
-drawn part of Irinc. ``layout/nc_core.tcl`` draws it in Magic from the kit's device generators
-and wires it with explicit straps, using the few drawing procedures in ``layout/draw.tcl``.
-Each stage is drawn as its own cell by its own script (``layout/cg_stage.tcl``,
-``layout/cs_stage.tcl``, ``layout/trim_dac.tcl``), and the core script stacks the three cells,
-draws the load row and the routes between the cells, and labels the ports. ``make layout``
-writes ``build/gds/nc_core.gds`` and adds the EXTBlock layer that Magic leaves out around the
-rppd bodies (``layout/extblock.py``). ``make layout-plot`` draws ``doc/nc_core_layout.png``.
-The bias cell, the test attenuator and the detectors stay schematic, with estimated wire loads
-between the blocks in ``cells/irinc.spice``.
+Irinc is drawn in Magic from the kit's device generators, block by block, and assembled into
+one macro with explicit straps. ``layout/draw.tcl`` holds the few drawing procedures that the
+scripts share. Each block is a cell of its own, drawn by its own script: the noise-cancelling
+core (``layout/nc_core.tcl``, which places the CG stage, the CS stage and the trim DAC of
+``layout/cg_stage.tcl``, ``layout/cs_stage.tcl`` and ``layout/trim_dac.tcl``), the bias cell
+(``layout/bias.tcl``), the test attenuator (``layout/test_atten.tcl``) and the detectors
+(``layout/detectors.tcl``). ``layout/irinc.tcl`` draws the four blocks again inside the
+macro, places them, wires them and labels the macro's pins.
+
+``make layout`` runs each script through ``layout/write.tcl`` in its own folder under
+``build/layout``, writes ``build/gds/CELL.gds`` for every block and for the macro, adds the
+EXTBlock layer that Magic leaves out around the rppd bodies (``layout/extblock.py``), and
+copies the macro's abstract, which Magic's own ``lef write`` makes, to ``build/lef/irinc.lef``.
+``make layout-plot`` draws ``doc/irinc_layout.png`` and ``doc/nc_core_layout.png``.
+
+.. image:: irinc_layout.png
+
+The macro
+---------
+
+Floorplan
+~~~~~~~~~
+
+The macro is 544 um wide and 313.28 um tall (0.170 mm2). In its own coordinates the core keeps
+the origin of its cell, so the macro spans x = -124 to 420 um and y = -23 to 290.28 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Placed at (x, y of the lower left, um)
+   * - Core (``nc_core``)
+     - 264.1 by 280.3
+     - (-8.3, 0)
+   * - Test attenuator (``test_atten``)
+     - 89 by 60
+     - (-114, 113.9)
+   * - Bias cell (``bias``)
+     - 77.5 by 60
+     - (-102.5, 188.4)
+   * - Detectors (``detectors``)
+     - 140 by 114.2
+     - (270, 51.1)
+
+The core sits in the middle. The column at its left holds the test attenuator under the RFIN
+line and the bias cell 10 um above it, with their right edges 1.5 um from a 21 um channel
+along the core's left edge. The detectors sit right of the core, under the output lines, behind
+a 14 um channel. The supplies are two TopMetal1 bars 6 um tall across the whole width, VDD
+along the top edge and VSS along the bottom edge. A channel under the core, between it and
+the VSS bar, carries the lines from the left column to the detectors.
+
+The pads are on the left: RFIN, TESTIN and the static inputs leave at the left edge, and the
+outputs and the detector outputs at the right edge, toward the mixer.
+
+Pins
+~~~~
+
+Every pin is labelled on its metal in the macro's top cell and ends on the macro's edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Metal
+     - Position (um)
+   * - RFIN
+     - left
+     - TopMetal2, 2 um
+     - y = 176.4 to 178.4
+   * - TESTIN
+     - left
+     - Metal5, 0.6 um
+     - y = 121.9
+   * - TEST_EN
+     - left
+     - Metal3, 0.4 um
+     - y = 168.5
+   * - EN
+     - left
+     - Metal3, 0.4 um
+     - y = 4.5
+   * - TRIM3, TRIM2, TRIM1, TRIM0
+     - left
+     - Metal3, 0.4 um
+     - y = 3.22, 2.58, 1.94, 1.30
+   * - OUTP
+     - right
+     - TopMetal2, 2 um
+     - y = 175.82 to 177.82
+   * - OUTN
+     - right
+     - TopMetal2, 2 um
+     - y = 171.32 to 173.32
+   * - DETP, DETN, DETR
+     - right
+     - Metal4, 0.6 um
+     - y = 92.01, 79.71, 67.41
+   * - VDD
+     - top, whole width
+     - TopMetal1, 6 um
+     - y = 284.28 to 290.28
+   * - VSS
+     - bottom, whole width
+     - TopMetal1, 6 um
+     - y = -23 to -17
+
+OUTP and OUTN run side by side on TopMetal2 from the core to the right edge, 2.5 um apart.
+RFIN runs on 2 um of TopMetal2, the metal farthest from the substrate, from the left edge
+over the left column to the core's TopMetal1 strip, and drops through TopVia2 into the core's
+strip and into the attenuator's RFIN plate at the plate's corner. The line passes 2.5 um above
+the attenuator and 10 um below the bias cell. TESTIN enters 54.5 um below RFIN.
+
+Supplies
+~~~~~~~~
+
+VDD comes from the top bar down a 6 um TopMetal1 strap over the core's VDD trunk to the load
+plate, where 32 TopVia1 hand the loads' current to the trunk, and the trunk's top end is tied
+into the bar as well. The core's VSS return, already on TopMetal1, drops straight into the
+bottom bar on 6 um of TopMetal1, so the CS current crosses no via on its way to the pin. The
+left column's blocks reach the bars through two 3 um Metal5 straps in the left channel, one
+from each bar, with their Metal4 rails extended into the straps through Via4 arrays. The
+detectors' VSS rail drops into the bottom bar at both ends, and their VDD rail reaches a 3 um
+Metal5 strap at the right edge that rises to the top bar.
+
+Routes between the blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - From, to
+     - Drawn as
+   * - vbp
+     - bias cell to the core's vbp pin, and to the detectors
+     - Metal4 into the core at y = 227.28 um; down the left channel on Metal2 (x = -21 um),
+       under the core on Metal4 (y = -4 um) and up the right channel on Metal4 (x = 259 um)
+   * - test_on
+     - attenuator to the detectors' test_en
+     - Metal4 down from the attenuator, under the core at y = -8 um, up the right channel at
+       x = 267 um, Metal3 into the detectors
+   * - tap
+     - attenuator to the reference detector
+     - Metal5 down from the attenuator, TopMetal2 (2 um) under the core at y = -13 um and up
+       the right channel at x = 263 um, Metal5 into the detectors
+   * - en
+     - EN pin to the core, the attenuator and the bias cell
+     - the core's Metal3 line at y = 4.5 um out to the pin, a Metal4 riser at the left edge of
+       the column (x = -118 um), Metal3 into the attenuator and the bias cell
+   * - OUTP, OUTN
+     - core to the pins and the detectors' inputs
+     - TopMetal2 lines; OUTN leaves the core's Metal5 strip through TopVia1 and TopVia2 at
+       x = 235 um and turns up at x = 259 um. The detectors' inputs reach the lines on 2 um
+       TopMetal1 drops.
+
+test_on rises right of vbp in the right channel because its run under the core lies below
+vbp's. The inter-block nets vbp, tap and test_on are labelled in the macro's top cell, so that
+the flat extraction keeps their names.
+
+Antenna diodes
+~~~~~~~~~~~~~~
+
+EN, TEST_EN and TRIM3 to TRIM0 reach only gates inside the macro, and the chip's routing
+will hang long wires on them. Each has a diode next to its pin: the drain of a 1 um by 0.13 um
+NMOS held off, with its gate, source and ring on VSS (``XMD*`` in ``cells/irinc.spice``). The
+kit's antenna deck counts any N+ diffusion of more than 0.16 um2 on the net as protection.
+The kit's own ``dantenna`` device was tried first, but Magic's extraction merges its cathode
+with the substrate once the diode sits inside a hierarchy, so LVS saw every protected pin
+shorted to VSS. The diodes for the trim and EN pins stand in a row at y = 6.5 um above their
+lines, and the one for TEST_EN beside its pin.
+
+``make antenna`` runs the kit's antenna deck (``run_drc.py --antenna_only``) on the macro's
+GDS and reads its report with ``layout/antenna.tcl``. It fails on any violation, and also
+when the report is missing, cut short or names no antenna rule.
+
+Abstract
+~~~~~~~~
+
+``build/lef/irinc.lef`` is Magic's ``lef write -hide`` of the macro: CLASS BLOCK, 544 um by
+313.28 um, every pin on its own metal with its direction, VDD and VSS as POWER and GROUND pins
+over the whole bars, and obstructions over all other drawn metal on every layer.
+``signoff/irinc_macro.toml`` holds the macro's DRC, LVS and LEF checks and its one row.
+
+Wiring on the macro's nets
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the capacitance-only extraction of the macro (``make extract``), against the core's own:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Macro (fF)
+     - Core alone (fF)
+   * - RFIN
+     - 137.8
+     - 117.6
+   * - OUTP
+     - 111.3
+     - 82.6
+   * - OUTN
+     - 199.7
+     - 166.0
+   * - tap
+     - 61.3
+     -
+   * - vbp
+     - 103.3
+     - 17.9
+
+Of RFIN's 20 fF more, 12.7 fF is to VSS and 3.5 fF to VDD along the line and the attenuator's
+plate, and 3.7 fF is to the switch side of the DC block, which is part of the attenuator. TESTIN
+and tap have no extracted coupling to RFIN. OUTP and OUTN couple 10 fF to each other along
+their lines. A first route ran RFIN on 10 um of TopMetal1 over the attenuator's VDD rail and
+gave 33 fF more than the core alone, which took S11 at ss_hot to -8.05 dB.
+
+The noise-cancelling core
+-------------------------
+
+The core (``nc_core``) holds the CG stage, the CS stage and the trim DAC with their loads and
+power-down switches. ``layout/nc_core.tcl`` stacks the three stage cells, draws the load row
+and the routes between the cells, and labels the ports. ``signoff/nc_core.toml`` checks the
+core alone on its extraction with resistance.
 
 .. image:: nc_core_layout.png
 
 Floorplan
----------
+~~~~~~~~~
 
 The core is about 264 um wide and 280 um tall. The three stage cells are stacked from bottom
 to top (trim DAC, CS stage, CG stage), each with a 4 um Metal4 supply rail along its top and
@@ -40,7 +255,7 @@ the start-up devices fill the bottom of the cell. The nets vbpcs and idac are la
 their Metal4 risers at the left edge, so that the benches' node sets reach them.
 
 Power-down switches
--------------------
+~~~~~~~~~~~~~~~~~~~
 
 Each stage has its own minimum inverter for enb and its own switches, drawn as one-finger
 devices with single vias by ``small_mos`` in ``layout/draw.tcl``. The exception is MOFFR, the weak
@@ -89,7 +304,7 @@ R_L (0.62% of R_L), 0.82 ohm from the OUTN pin to the R_L/3 units (0.89% of R_L/
 from the C_C bottom plates to the M_CS gates and 0.7 ohm from C_VC to the cascode gates.
 
 Matching
---------
+~~~~~~~~
 
 - The CS row holds 21 two-finger units of the kit's NMOS without rings of their own: a dummy,
   three M_CS units, a replica unit, five M_CS units, a replica unit, five M_CS units, a replica
@@ -110,7 +325,7 @@ Matching
   4 um by 4 um, with dummies at the row ends, so R_L and R_L/3 share one centroid and width.
 
 Capacitance on RFIN
--------------------
+~~~~~~~~~~~~~~~~~~~
 
 The capacitance-only extraction gives 118 fF of wiring on RFIN (117 fF before the
 power-down switches were drawn, unchanged within 0.2 fF when MOFFR became the long hold),
@@ -118,7 +333,7 @@ power-down switches were drawn, unchanged within 0.2 fF when MOFFR became the lo
 on OUTP and 166 fF on OUTN, and 38 fF between RFIN and OUTP. No metal runs under the C_C array.
 
 Metal widths
-------------
+~~~~~~~~~~~~
 
 The kit allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1 and
 0.4 mA a via from Via1 to Via4. The notes give no figure for TopVia1, TopVia2 and TopMetal2,

@@ -365,7 +365,6 @@ proc macro_test_rises {} {
 .include $header
 .include $netlist
 .include [file join $root benches fixtures.spice]
-.include [file join $root cells irinc.spice]
 .include [file join $root benches operating_point.spice]
 VDD vdd 0 {vdd}
 EEN en 0 vdd 0 1
@@ -412,7 +411,6 @@ proc macro_gains {} {
 .include $header
 .include $netlist
 .include [file join $root benches fixtures.spice]
-.include [file join $root cells irinc.spice]
 .include [file join $root benches operating_point.spice]
 VDD vdd 0 {vdd}
 EEN en 0 vdd 0 1
@@ -603,11 +601,10 @@ set handle [open $netlist]
 set netlist_text [read $handle]
 close $handle
 if {[regexp -nocase -line {^\s*\.subckt\s+cg_stage\s} $netlist_text]} {
-    set view "core (nc_core) as schematic"
+    set view "every block as schematic"
 } else {
-    set view "core (nc_core) extracted from its layout"
+    set view "blocks each extracted from their own layout, macro extracted from the assembled layout"
 }
-append view ", bias, test_atten and detectors as schematics"
 set parameter_file [file normalize irinc_$corner.svh]
 parameters::write $parameter_file [list \
     "Irinc model parameters at $corner ($corner_vdd V, $corner_temp C)" \

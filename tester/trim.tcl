@@ -39,7 +39,6 @@ proc circuit {code} {
     set lines [list \
         ".include $header" \
         ".include $netlist" \
-        ".include [file join $root cells irinc.spice]" \
         ".include [file join $root benches fixtures.spice]" \
         ".include [file join $root benches operating_point.spice]" \
         "VDD vdd 0 {vdd}" \
