@@ -365,7 +365,7 @@ proc macro_test_rises {} {
 .include $header
 .include $netlist
 .include [file join $root benches fixtures.spice]
-.include [file join $root benches operating_point.spice]
+.include [ngspice::operating_point $root $netlist]
 VDD vdd 0 {vdd}
 EEN en 0 vdd 0 1
 ETEST_EN test_en 0 vdd 0 1
@@ -411,7 +411,7 @@ proc macro_gains {} {
 .include $header
 .include $netlist
 .include [file join $root benches fixtures.spice]
-.include [file join $root benches operating_point.spice]
+.include [ngspice::operating_point $root $netlist]
 VDD vdd 0 {vdd}
 EEN en 0 vdd 0 1
 VSRC src 0 dc 0 ac 1

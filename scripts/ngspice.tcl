@@ -54,3 +54,30 @@ proc ngspice::run {name body} {
     }
     return $text
 }
+
+# Write the benches' operating-point guide into the working folder with the macro's inner
+# nets named as the netlist names them, and return its path. signoff renames them in its
+# own decks; here the flat extraction of the assembled macro joins each block's instance
+# and net with an underscore (xdut.xbias.vpc becomes xdut.xbias_vpc).
+proc ngspice::operating_point {root netlist} {
+    set handle [open [file join $root benches operating_point.spice]]
+    set guide [read $handle]
+    close $handle
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    if {![regexp -nocase -line {^\s*\.subckt\s+irinc\s} $text]} {
+        error "netlist $netlist holds no irinc subcircuit"
+    }
+
+    # the macro is flat when its subcircuit instantiates none of the blocks
+    regexp -nocase {\.subckt\s+irinc\s.*?\n\s*\.ends} $text body
+    if {![regexp -nocase -line {^\s*x\S*\s.*\s(bias|nc_core)\s*$} $body]} {
+        set guide [regsub -all {xdut\.(x[a-z0-9]+)\.} $guide {xdut.\1_}]
+    }
+    set path [file normalize operating_point.spice]
+    set handle [open $path w]
+    puts -nonewline $handle $guide
+    close $handle
+    return $path
+}

@@ -40,7 +40,7 @@ proc circuit {code} {
         ".include $header" \
         ".include $netlist" \
         ".include [file join $root benches fixtures.spice]" \
-        ".include [file join $root benches operating_point.spice]" \
+        ".include [ngspice::operating_point $root $netlist]" \
         "VDD vdd 0 {vdd}" \
         "EEN en 0 vdd 0 1" \
         "XBOARD drive rfin rf_board" \

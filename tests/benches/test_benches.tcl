@@ -380,4 +380,60 @@ set coupled [run_bench outputs_coupled outputs known_switched_irinc.spice {{vdd 
 check "twice the coupling at 1 GHz" {[near [figure $coupled supply_to_output_1g_db] [supply_gain_db 1e9 0.2] 0.05]}
 check "twice the coupling at 1 MHz" {[near [figure $coupled supply_to_output_1m_db] [supply_gain_db 1e6 0.2] 0.05]}
 
+puts "case: detectors alone with slopes 1, 1.02 and 0.99"
+set rise [run_bench detector_rise detector_rise known_detectors.spice]
+check "block bench mismatch 3.03%" {[near [figure $rise mismatch_pct] 3.0303 0.01]}
+set rise [run_bench detector_rise_order detector_rise known_detectors.spice {{vdd 0 detectors} {vdd 0 detectors slope_p=0.99 slope_n=1 slope_r=1.02}}]
+check "block bench mismatch 3.03% in the other order" {[near [figure $rise mismatch_pct] 3.0303 0.01]}
+set rise [run_bench detector_rise_dead detector_rise known_detectors.spice {{vdd 0 detectors} {vdd 0 detectors slope_r=0}}]
+check "a dead tap detector gives no finite figure" {![string is double -strict [figure $rise mismatch_pct]] || [figure $rise mismatch_pct] > 1e6}
+
+puts "case: bias bench with a 24 kohm copy, 25 uA"
+set copy {{XMCOPY copy vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2} {RCOPY vdd copy 24k}}
+set bias [run_bench bias_current bias_current known_blocks.spice $copy]
+check "copy current 25 uA" {[near [figure $bias iu_ua] 25.0 0.01]}
+check "error against the tt design value 24.9718 uA" {[near [figure $bias iu_error_pct] 0.1129 0.005]}
+set bias [run_bench bias_current_ss_cold bias_current known_blocks.spice $copy -20 1.08]
+check "error against the ss_cold design value 16.7386 uA" {[near [figure $bias iu_error_pct] 49.355 0.01]}
+set bias [run_bench bias_current_ff_cold bias_current known_blocks.spice $copy -20 1.32]
+check "error against the ff_cold design value 24.0804 uA" {[near [figure $bias iu_error_pct] 3.8189 0.01]}
+set bias [run_bench bias_current_dead bias_current known_blocks.spice {{XMCOPY copy vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2} {RCOPY vdd copy 24meg}}]
+check "a loop with no current gives no figure" {[figure $bias iu_error_pct] eq "missing"}
+
+puts "case: injection bench on a 1 mS injector and a tenth tap"
+# RFIN is loaded by 50 ohm, by 50 ohm in series with 0.3 pF and by the stand-in's 20 fF
+proc injection_ratio {frequency} {
+    set omega [expr {2*acos(-1)*$frequency}]
+    # admittance of the three branches
+    set g [expr {1.0/50}]
+    set b [expr {$omega*20e-15}]
+    set xc [expr {-1.0/($omega*0.3e-12)}]
+    set denominator [expr {2500 + $xc*$xc}]
+    set g [expr {$g + 50/$denominator}]
+    set b [expr {$b - $xc/$denominator}]
+    expr {1e-3/hypot($g, $b)/0.1}
+}
+set expected [injection_ratio 1e9]
+puts "expected ratio $expected"
+set injection [run_bench injection injection known_blocks.spice]
+check "ratio of RFIN over TAP" {[near [figure $injection ratio] $expected 0.0005]}
+check "error against the tt design value 0.37996" {[near [figure $injection ratio_error_pct] [expr {100*abs($expected/0.37996 - 1)}] 0.05]}
+check "spread against the tt design value" {[near [figure $injection ratio_spread_pct] [expr {100*($expected/0.37996 - 1)}] 0.05]}
+check "normal-mode capacitance 20 fF" {[near [figure $injection rfin_cap_ff] 20.0 0.01]}
+set injection [run_bench injection_ss_hot injection known_blocks.spice {} 85 1.08]
+check "error against the ss_hot design value 0.34248" {[near [figure $injection ratio_error_pct] [expr {100*abs($expected/0.34248 - 1)}] 0.05]}
+set injection [run_bench injection_cap injection known_blocks.spice {{vdd 0 test_atten} {vdd 0 test_atten cin=40f}}]
+check "twice the capacitance reads 40 fF" {[near [figure $injection rfin_cap_ff] 40.0 0.02]}
+set injection [run_bench injection_dead injection known_blocks.spice {{vdd 0 test_atten} {vdd 0 test_atten tap_gain=0}}]
+check "a dead tap gives no finite ratio" {![string is double -strict [figure $injection ratio]] || [figure $injection ratio] > 1e6}
+
+puts "case: start-up bench on a macro that settles to its operating current"
+set startup [run_bench startup startup known_startup_irinc.spice]
+check "reference supply current 6 mA" {[near [figure $startup reference_supply_ma] 6.0 0.001]}
+check "current ratio 1 after every ramp and edge" {[near [figure $startup current_ratio] 1.0 0.001]}
+set startup [run_bench startup_half startup known_startup_irinc.spice {{vdd 0 irinc} {vdd 0 irinc settle=0.5}}]
+check "half the current after the ramps reads 0.5" {[near [figure $startup current_ratio] 0.5 0.001]}
+set startup [run_bench startup_dead startup known_startup_irinc.spice {{vdd 0 irinc} {vdd 0 irinc load=2000}}]
+check "a reference point with no core current gives no figure" {[figure $startup current_ratio] eq "missing"}
+
 finish
