@@ -83,18 +83,41 @@ this as a small capacitive load.
 Integration
 -----------
 
-Irinc is a hard macro without pads. The figures assume that the chip places the RFIN pad and
-its ESD protection within 200 fF of total capacitance to VSS, AC-couples RFIN on the board,
-and drives TESTIN from its own pad through the tester's 50 ohm. OUTP and OUTN drive the mixer
-switches on the same chip and must not leave it. EN, TEST_EN and TRIM3..TRIM0 reach only gates
-inside the macro, so they need the chip's ESD protection when they come from pads, and driving
-gates on long chip wires needs antenna diodes, which the macro does not yet contain. Decouple
-VDD to VSS at the macro, because the bias loops take their reference from VDD.
+Irinc is a hard macro without pads, 544 um wide and 313.28 um tall (0.170 mm2). The figures
+assume that the chip places the RFIN pad and its ESD protection within 200 fF of total
+capacitance to VSS, AC-couples RFIN on the board, and drives TESTIN from its own pad through
+the tester's 50 ohm. OUTP and OUTN drive the mixer switches on the same chip and must not leave
+it. EN, TEST_EN and TRIM3..TRIM0 reach only gates inside the macro, so they need the chip's ESD
+protection when they come from pads. Each of them has an antenna diode beside its pin inside
+the macro, so the chip may route them on long wires. Decouple VDD to VSS at the macro, because
+the bias loops take their reference from VDD.
 
-Only the noise-cancelling core (the CG and CS stages, their loads and the trim DAC, with the
-power-down switches) is drawn, extracted and checked in DRC and LVS. The bias cell, the test
-attenuator and the detectors are schematics with estimated wire loads, and the macro has no
-assembled layout, pins or LEF abstract yet (see Open items).
+Place the macro with its left edge toward the RFIN and TESTIN pads and its right edge toward
+the mixer. The abstract (``build/lef/irinc.lef``, which ``make layout`` writes) carries every
+pin on its metal and obstructions over all other metal.
+
+=================  =====  ===============  ===============================================
+Pin                Edge   Metal            Position, from the lower left corner (um)
+=================  =====  ===============  ===============================================
+RFIN               left   TopMetal2, 2 um  y = 199.4 to 201.4
+TESTIN             left   Metal5           y = 144.9
+TEST_EN            left   Metal3           y = 191.5
+EN                 left   Metal3           y = 27.5
+TRIM3..TRIM0       left   Metal3           y = 26.22, 25.58, 24.94, 24.30
+OUTP               right  TopMetal2, 2 um  y = 198.82 to 200.82
+OUTN               right  TopMetal2, 2 um  y = 194.32 to 196.32
+DETP, DETN, DETR   right  Metal4           y = 115.01, 102.71, 90.41
+VDD                top    TopMetal1, 6 um  the whole top edge
+VSS                bottom TopMetal1, 6 um  the whole bottom edge
+=================  =====  ===============  ===============================================
+
+The VDD and VSS pins are bars across the whole width. Connect each to the chip's grid at least
+above the core, between 365 and 380 um from the left edge, where the macro's current enters
+and leaves.
+
+Every block is drawn, extracted and checked in DRC and LVS on its own, and the assembled
+macro is checked in DRC, LVS, its abstract and the kit's antenna rules. Every macro figure
+below comes from the assembled macro's extraction.
 
 Results
 -------
@@ -202,9 +225,10 @@ model's square law for each detector.
 
 .. image:: plots/detector_transfer.png
 
-The drawn core, about 250 um by 280 um (``make layout-plot``):
+The assembled macro, 544 um by 313.28 um (``make layout-plot``), with the core in the middle,
+the test attenuator and the bias cell at the left and the detectors at the right:
 
-.. image:: nc_core_layout.png
+.. image:: irinc_layout.png
 
 Trim and test procedure
 -----------------------
@@ -376,6 +400,4 @@ The items below are open in ``signoff/pending``, which every CI run prints, or n
   which keeps margin for pad and package spread, is missed at ss_hot (see Results).
 - Off current at the hot fast crossing. The 1 uA limit is met at every corner, but not at
   ff, 85 C and 1.32 V, where leakage is highest (see Results).
-- Bias cell, test attenuator and detectors drawn, and the macro assembled with its pins,
-  antenna diodes on the gate-only inputs and a LEF abstract. Until then every macro figure
-  comes from the core's extraction with these blocks as schematics.
+

@@ -389,3 +389,181 @@ M_CS 6.84 mA, idac 1.26 mA, CS loop 1.03 mA.
      - up to 2.4 mA
      - 4 um Metal4 rails, 6 um Metal5 trunks, 77 Via4 a joint
      - at least 70%
+
+The bias cell
+-------------
+
+``layout/bias.tcl`` draws the constant-gm bias as a cell of 77.5 um by 60 um, with the VSS
+rail along the bottom edge and the VDD rail along the top edge (4 um of Metal4 each).
+``signoff/bias.toml`` checks it alone on its extraction with resistance, against the
+schematic's unit current at each corner.
+
+The lower right holds the loop's NMOS: the pair row with the cascode row on top, MS2 and MS3
+at the left end of the cascode row and MNC at its right end, and R1 upright 3.3 um right of
+the pair row. The NMOS power-down switches and the inverter's NMOS sit in a row above the
+pair. The mirror row (MP1, MP2, MP4) and MP3 sit under the VDD rail, with MOFF1, MS1, MINVP and
+MOFF2 in the top left. C1 (30 um) fills the lower left and C2 (10 um) the right edge above R1,
+with nothing drawn under either. A channel of seven Metal3 lines (en, enb, st, vbp, vcas, vgn,
+vpc) runs between the PMOS band and the rest, and every device reaches its line on a Metal4
+drop. vpc, vgn, vcas and st are labelled on their lines, so that the benches' node sets reach
+the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Edge
+     - Metal
+     - Position in the cell (um)
+   * - vbp
+     - right
+     - Metal4, 0.4 um
+     - y = 41.5
+   * - en
+     - left
+     - Metal3, 0.4 um
+     - y = 38.8
+   * - vdd, vss
+     - top, bottom
+     - Metal4 rails, 4 um
+     - full width
+
+Matching:
+
+- The pair row holds eight one-finger units of 4 um by 2 um with abutted rings, in the order
+  D A A B C A A D (B is MN1, C is MN3, A the MN2 copies, D the dummies). MN2's centroid is the
+  middle of the row, and MN1 and MN3 sit half a pitch on either side of it. MC1 and MC3 stand
+  directly over MN1 and MN3.
+- MP1, MP2 and MP4 are each two units of two 8 um fingers, in the order MP2 MP1 MP4 MP4 MP1
+  MP2, so that the three share one centroid. LVS merges each pair of units.
+- R1 stands 3.3 um clear of the pair row's last ring, with its own ring.
+- MN1 and MN3 take their sources straight down to the VSS rail on Metal4. With the ring as
+  MN1's only source path, the unit current was 0.8% higher on the RC extraction.
+
+MS1 (0.5 um by 20 um) is drawn without a ring, because the ringed device's gate contact is
+too narrow for a Via1. It lies between MOFF1 and MINVP in one N-well, and their rings are its
+taps. At ff, 85 C and 1.32 V the cell draws 156 uA, about 39 uA a branch, so every drawn path
+has at least 75% margin on the kit's current limits.
+
+The test attenuator
+-------------------
+
+``layout/test_atten.tcl`` draws the test attenuator as a cell of 89 um by 60 um with the same
+rails. ``signoff/test_atten.toml`` checks it alone on its extraction with resistance, with
+the injection ratio at 1 GHz judged against the schematic at each corner.
+
+The DC block C_DC (26 um) fills the top right corner. Its TopMetal1 top plate is widened to
+the top and right edges and is the rfin port, so that the macro's RFIN line lands on it
+directly. The injection switch M_SW stands just left of C_DC. Its source column rises on
+Metal3 to Metal5 along its whole length into C_DC's bottom plate, so the switch-side node
+(``blocked``) is short. R_DC is drawn as two 48 um halves in series beside the resistor row.
+The resistor row sits on the VSS rail: a dummy, RB2, RB1, RT5 to RT1, the three pairs of R_INJ
+and a dummy. TESTIN enters at the left edge on Metal5, 20 um below the rfin plate, and climbs
+to a Metal4 bus over the row. The NAND and the inverter are one-finger devices in the top left
+corner. test_on leaves under the VDD rail to M_SW's gate and drops to the bottom edge through
+a 5 um notch in the VSS rail, whose two pieces are joined on Metal3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Edge
+     - Metal
+     - Position in the cell (um)
+   * - rfin
+     - top right corner
+     - TopMetal1 plate
+     - x = 61.6 to 89, y = 28.8 to 60
+   * - testin
+     - left
+     - Metal5, 1 um
+     - y = 8
+   * - test_en, en
+     - left
+     - Metal3, 0.4 um
+     - y = 54.6, 55.4
+   * - tap
+     - bottom
+     - Metal5, 1 um
+     - x = 11.74
+   * - test_on
+     - bottom
+     - Metal4, 1 um
+     - x = 55
+   * - vdd, vss
+     - top, bottom
+     - Metal4 rails, 4 um
+     - full width
+
+R_INJ and the tap divider are built of one unit, the rppd of 1 um by 7.5 um (2 kohm), fifteen
+in one row at a 3.12 um pitch in the same orientation, with a dummy at each end. R_INJ is three
+parallel pairs of two units in series (1.33 kohm). The tap is RT1 to RT5 in series over RB1 and
+RB2 in parallel (1/11). The heads rise through 2 by 2 via arrays, the inject bus is 1.6 um of
+Metal3 and RB1 and RB2 reach the rail directly, because each ohm in series with an R_INJ
+branch moves the ratio by about 0.07%. In test mode about 0.22 mA peak flows through R_INJ,
+M_SW and C_DC, and every path has at least 45% margin.
+
+The detectors
+-------------
+
+``layout/detectors.tcl`` draws the three detectors and their shared bias as one flat cell of
+140 um by 114.2 um with the same rails. ``signoff/detectors.toml`` checks it alone on its
+extraction with resistance, with the three rises for one tone judged against each other at
+each corner.
+
+The matched devices sit in the middle, stacked from the bottom: the three hold caps XCH in
+a row (the tap detector's in the middle), the sink block, four Metal3 source buses, the
+follower row, three gate tracks between four VSS shields, and three input tiles (XCC, XRB,
+XCFOL and the header MHDR) drawn as translated copies. The bias replica, the sink reference,
+the enable inverter and the clamps sit at the left. XCB, drawn as two 28.3 um units because
+the kit's MIM generator stops at 30 um a side, and the three output filters fill the right
+column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Edge
+     - Metal
+     - Position in the cell (um)
+   * - outp, outn
+     - top
+     - TopMetal1 pads, 3 um
+     - x = 77.3, 100.3
+   * - tap
+     - left
+     - Metal5
+     - y = 52
+   * - test_en
+     - left
+     - Metal3, 0.4 um
+     - y = 99.18
+   * - vbp
+     - left
+     - Metal4, 0.6 um
+     - y = 106.18
+   * - detp, detn, detr
+     - right
+     - Metal4, 0.4 um
+     - y = 40.87, 28.57, 16.27
+   * - vdd, vss
+     - top, bottom
+     - Metal4 rails, 4 um
+     - full width
+
+Matching:
+
+- The follower row reads D P M N M R M R M N M P D (D dummy, M a replica, P, N and R the
+  detectors' followers), so every group has its centroid at the middle and no follower stands
+  beside another detector's.
+- The sinks are half units of 2 um by 32 um, two for each MS1 and four for MK1 and MK2, in two
+  columns and seven rows: D D, P N, R K, K K, K R, N P, D D (K the reference). LVS merges the
+  halves.
+- Every gate stub and gate lead has one length, and the gate tracks lie between VSS shields.
+  On the RC extraction 1 fF more on a gate lowers that detector's rise by 0.58%, and 1 fF on
+  an input by 0.17%. The tap lead is longer than the outp and outn leads, so these carry
+  TopMetal1 branches (22 um and 15.3 um) that balance it, set on the RC extraction.
+
+Each gate net carries about 19 fF of wiring where the schematic estimated 3 fF, so the rise
+at tt is 8.50 mV on the extraction against 9.37 mV on the schematic. The three lose the same
+share. At ff, 85 C and 1.32 V the block draws 61.7 uA, and every path has at least 84% margin.

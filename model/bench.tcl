@@ -6,6 +6,7 @@ source [file join $root scripts ngspice.tcl]
 source [file join $root model fit.tcl]
 source [file join $root model harness.tcl]
 source [file join $root model parameters.tcl]
+source [file join $root model wiring.tcl]
 namespace import ngspice::environment
 
 set work [environment SIGNOFF_DIR]
@@ -17,6 +18,18 @@ set corner_temp [environment SIGNOFF_TEMP]
 set pdk_root [environment PDK_ROOT]
 cd $work
 ngspice::write_spiceinit $pdk_root
+
+# The blocks run alone here, each on its own extraction, so each gets the wiring that the
+# assembled macro adds between the blocks on the nets that it shares, read from the macro's
+# extraction. The schematic macro has none.
+set handle [open $netlist]
+set netlist_text [read $handle]
+close $handle
+set route_tap [wiring::route $netlist_text tap {test_atten detectors}]
+set route_outp [wiring::route $netlist_text outp {nc_core detectors}]
+set route_outn [wiring::route $netlist_text outn {nc_core detectors}]
+puts "model: wiring between the blocks, tap [format %.1f [expr {$route_tap*1e15}]] fF,\
+    outp [format %.1f [expr {$route_outp*1e15}]] fF, outn [format %.1f [expr {$route_outn*1e15}]] fF"
 
 set tone_hz 1e9
 set codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
@@ -44,7 +57,7 @@ proc trim_sources {} {
 # Core with its bias, loaded as in the macro by the mixer switches and the detectors'
 # inputs, which are off in normal mode. Driven from the antenna source through the board.
 proc core_circuit {} {
-    global header netlist root
+    global header netlist root route_outp route_outn
     return ".include $header
 .include $netlist
 .include [file join $root benches fixtures.spice]
@@ -56,9 +69,10 @@ XCORE rfin outp outn trim3 trim2 trim1 trim0 en vbp vdd 0 nc_core
 * loads
 XLOADP outp 0 mixer_load
 XLOADN outn 0 mixer_load
-XDETLOADP outp detp_off bias_off bias_off vdd vdd 0 envelope_detector
-XDETLOADN outn detn_off bias_off bias_off vdd vdd 0 envelope_detector
-RBIAS_OFF bias_off 0 1k
+XDETLOAD outp outn tap_idle detp_off detn_off detr_off 0 vbp vdd 0 detectors
+RTAP_IDLE tap_idle 0 1k
+CROUTE_P outp 0 $route_outp
+CROUTE_N outn 0 $route_outn
 * antenna source, 50 ohm, and the pin current
 VSRC src 0 dc 0 ac 1 sin(0 0 1e9)
 RSRC src drive 50 noisy=0
@@ -173,7 +187,7 @@ proc characterise_settling {} {
 # Injection and tap ratios in test mode, with the core's input admittance on RFIN and the
 # detectors on the tap
 proc characterise_attenuator {yin} {
-    global header netlist root tone_hz
+    global header netlist root tone_hz route_tap
     lassign $yin conductance susceptance
     set capacitance [expr {$susceptance/(2*3.14159265358979*$tone_hz)}]
     set body "Irinc test attenuator
@@ -196,6 +210,7 @@ CCORE rfin 0 $capacitance
 XBIAS vbp en vdd 0 bias
 XDET outp_idle outp_idle tap detp detn detr test_en vbp vdd 0 detectors
 VIDLE outp_idle 0 {vdd-0.3}
+CROUTE_TAP tap 0 $route_tap
 XMETERS detp detn detr detector_meters
 .nodeset v(xbias.vpc)={vdd-0.53} v(xbias.vgn)=0.5 v(xbias.vcas)=0.65 v(vbp)={vdd-0.62}
 .control
@@ -239,7 +254,7 @@ proc transfer_lines {amplitudes} {
 # Detectors in test mode driven at given amplitudes through the impedances of the core
 # outputs and the tap; baselines, rises and the rise in time
 proc characterise_detectors {amplitudes} {
-    global header netlist root tone_hz
+    global header netlist root tone_hz route_tap route_outp route_outn
     lassign $amplitudes amplitude_p amplitude_n amplitude_r
     set body "Irinc detectors
 .include $header
@@ -258,6 +273,9 @@ VN sn 0 dc {vdd-0.35} sin({vdd-0.35} $amplitude_n $tone_hz 20n)
 RN sn outn 93
 VR sr 0 dc 0 sin(0 $amplitude_r $tone_hz 20n)
 RR sr tap 900
+CROUTE_P outp 0 $route_outp
+CROUTE_N outn 0 $route_outn
+CROUTE_TAP tap 0 $route_tap
 .nodeset v(xbias.vpc)={vdd-0.53} v(xbias.vgn)=0.5 v(xbias.vcas)=0.65 v(vbp)={vdd-0.62}
 .control
 tran 20p 170n 0 20p
@@ -597,9 +615,6 @@ if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
 } elseif {![catch {exec git -C $root status --porcelain --untracked-files=no} changes] && $changes ne ""} {
     append commit " with local changes"
 }
-set handle [open $netlist]
-set netlist_text [read $handle]
-close $handle
 if {[regexp -nocase -line {^\s*\.subckt\s+cg_stage\s} $netlist_text]} {
     set view "every block as schematic"
 } else {
