@@ -609,3 +609,98 @@ to the three detectors, so it hardly moves the ratios that the trim search reads
 read directly by the final baseline check. The tester now waits 100 ns after the tone stops,
 where the residual at ss_cold is 0.55% of a rise, and the row tone_fall_settling holds that
 wait.
+
+Source tie of the bias pair
+---------------------------
+
+In the first drawn bias cell, MN1 and MN3 had their sources tied only to their own guard
+rings, which reached the VSS rail through Metal1 spurs several microns away. The RC extraction
+gave the unit current 0.60% above the schematic at tt (0.38 to 0.72% over the four corners,
+``signoff run signoff/bias.toml``). The loop sets the current from Vgs(MN1) - Vgs(MN2) =
+I R1, so resistance under MN1's source subtracts from R1. MN1 and MN3 now also drop straight
+to the VSS rail on Metal4, which brought the current to 0.16% below the schematic at tt. With
+the resistors of one group of nets scaled by 1e-3 in a copy of the extraction, the nr wiring
+from the MN2 sources to R1 lowers the current by 1.2% and the supply wiring raises it by 0.7%,
+so widening nr would move the cell above the schematic rather than closer to it.
+
+Detector match on the drawn wiring
+----------------------------------
+
+The first drawn detectors matched within 2.37% (``signoff run signoff/detectors.toml``, RC
+extraction), against the 0.5% that the layout may take of the 1% budget. On the RC extraction
+1 fF more on a detector's gate lowers its rise by 0.58% and 1 fF on its input by 0.17%, and
+the first cut ran the tap lead up and along the cell's left edge, 11 fF more than the outp
+lead. The tap lead was shortened, every gate stub and gate lead was given one length, the
+replica was interleaved between the followers, and TopMetal1 branches on the outp and outn
+leads balance the rest. The match is now 0.12 to 0.14% at the four corners. Each gate net
+carries about 19 fF of wiring where the schematic estimated 3 fF, so every rise is about 9%
+lower on the extraction. The three lose the same share.
+
+Wiring resistance in the injection path
+---------------------------------------
+
+The first drawn test attenuator gave an injection ratio 4.6% below the schematic at tt on its
+RC extraction. Scaling the resistors of one net group at a time showed the inject net 1.4%,
+VSS 1.0%, the switch side 1.0%, TESTIN 0.5% and the tap 0.2%. Each Via1 to Via4 is about
+9 ohm in the extraction, and a single via in a 4 kohm injection branch costs about 0.07%. The
+resistor heads now rise through 2 by 2 via arrays, the inject bus is 1.6 um of Metal3, the
+switch is strapped along its whole columns, and the tap's bottom units reach the rail
+directly, which brought the error to 2.1% at tt. What is left is mostly capacitance on the
+switch side and the inject net.
+
+Injection ratio over the corners
+--------------------------------
+
+R_INJ and the tap divider were drawn as units of one rppd, so that the ratio of RFIN over
+TAP would hold over the corners. It does not: TAP is a ratio of units (1/11 of TESTIN), but
+RFIN is TESTIN times the 45 ohm of the antenna source and the CG input over R_INJ, so the
+ratio follows 1/R_INJ. On the schematic with a fixed 50 ohm in place of the CG input
+(``signoff sim signoff/test_atten.toml injection --schematic``) the ratio is 0.380 at tt,
+9.9% lower at ss_hot, 7.9% lower at ss_cold and 10.5% higher at ff_cold, and the ss_hot deck
+rerun with typical resistors gives -2.0%, so 7.9 points come from the rppd corner. The old
+single R_INJ gave the same spread. The block's row therefore judges the drawn block against
+the schematic at the same corner (at most 3%, met with 1.9 to 2.3%), and the spread is
+reported. In the macro the CG input's 1/gm follows the bias cell's rppd too, and what the
+spread costs the tester is in the detector gain row, which is met at every corner.
+
+Antenna diodes
+--------------
+
+The first assembly put the kit's ``dantenna`` beside each gate-only pin. LVS then found every
+protected pin shorted to VSS: Magic's extraction merges the diode's cathode with the
+substrate once the diode sits in a cell below the top (``merge "d1/D1" "sub!"`` in the
+extraction file, also in a test cell with one diode). Each diode is now the drain of a 1 um
+NMOS held off, with gate, source and ring on VSS, which Magic extracts as a transistor and
+the kit's antenna deck counts as a diode, because it takes any N+ diffusion of more than
+0.16 um2 on the net.
+
+RFIN line of the assembly
+-------------------------
+
+The first assembly ran RFIN from the left edge to the core on 10 um of TopMetal1 over the
+attenuator's VDD rail, which added 33 fF to RFIN over the core alone and took S11 at ss_hot
+to -8.05 dB against the -8 dB limit (ac bench on the assembled macro's extraction). The line
+is now 2 um of TopMetal2 with the attenuator 2.5 um below it and the bias cell 10 um above
+it, which adds 20 fF and gives -8.12 dB, the figure that the core alone gave with estimated
+wire loads.
+
+Model detector rises on the assembled macro
+-------------------------------------------
+
+With the blocks drawn, the model bench characterised each block on its own extraction, and
+the model's tap detector rose 19.8% above the assembled macro's at tt (16 to 24% over the
+corners). The tap runs about 400 um under the core to the detectors, and the route and its
+drops add 49 fF on the tap's 0.9 kohm, which the attenuator alone did not see. The model
+bench now reads the capacitance that the macro adds on each shared net (tap, OUTP, OUTN) from
+the assembled extraction, as the macro's total less each block's own, and loads the blocks
+with it. The error is then 2.8% at tt.
+
+Node sets on the flat macro
+---------------------------
+
+The tester and model command benches include the benches' operating-point guide, which names
+the bias cell's and the core's inner nets as the schematic does (``xdut.xbias.vpc``). signoff
+renames these in its own decks, but not in decks that a command bench writes, and ngspice
+stops with a syntax error on a node set whose first node is missing. The command benches now
+write the guide with the flat extraction's names (``xdut.xbias_vpc``) when the macro's
+subcircuit instantiates no block.

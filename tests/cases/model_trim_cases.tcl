@@ -32,6 +32,14 @@ set model_trim_cases {
         expect {reject 4 {residual * exceeds 0.40 dB}}
         window 1
         balance above
+        miss {with the parameters of the assembled macro, 0.85 of the CS gain leaves less than 0.40 dB at code 15, so the part is rejected as balanced beyond code 15 instead; residual_outward_15 sets the residual by the imbalance that it leaves}
+    }
+    {
+        name residual_outward_15
+        overrides {cs_gain {outward 15 0.8}}
+        expect {reject 4 {residual * exceeds 0.40 dB}}
+        window 1
+        balance above
     }
     {
         name balance_beyond_15

@@ -205,9 +205,9 @@ detectors as schematic), so it fails detector_settling.
 | Trim DAC | cells/trim_dac.spice | 24 fixed and 8, 4, 2, 1 switched PMOS units (24 + code) into the CS replica, gates from the CS loop, inverters inside |
 | Core | cells/nc_core.spice | CG stage, CS stage and trim DAC with their power-down switches, drawn in layout/nc_core.tcl (doc/layout.rst) |
 | Bias | cells/bias.spice | Constant-gm cell (1:4 NMOS at 2 um, rppd resistor, cascoded), start-up, 25 uA units on VBP, power-down switches |
-| Test attenuator | cells/test_atten.spice | R_INJ of 1.36 kohm rppd, NMOS switch, DC block, 1/11 tap for the reference detector, the NAND that lets EN low override TEST_EN |
+| Test attenuator | cells/test_atten.spice | R_INJ of three pairs of 2 kohm rppd units (1.33 kohm), NMOS switch, DC block, 1/11 tap of the same unit for the reference detector, the NAND that lets EN low override TEST_EN |
 | Detectors | cells/detectors.spice | Three AC-coupled NMOS source-follower envelope detectors in weak inversion with a hold capacitor and two RC sections, sharing one gate-bias replica and one sink reference, off when TEST_EN or EN is low, with a header on each detector's followers |
-| Top | cells/irinc.spice | The macro, with estimated wire loads between the blocks |
+| Top | cells/irinc.spice | The macro, with an antenna diode on each pin that reaches only gates |
 
 The CS stage takes its bias from its own constant-gm loop rather than from the global bias.
 The loop is built from slices of the CS device at the same length and current density, so the
@@ -215,32 +215,48 @@ CS transconductance follows an rppd resistor over temperature as the CG path's g
 a code trimmed at 27 C still holds at -20 and 85 C. The reasons for this and for n = 3 are in
 doc/design_notes.rst.
 
-## Layout of the core
+## Layout
 
-The core (both stages, their loads and the trim DAC) is drawn in Magic from the kit's device
-generators by `layout/nc_core.tcl`, which places the three stage cells that
-`layout/cg_stage.tcl`, `layout/cs_stage.tcl` and `layout/trim_dac.tcl` draw, and wires them
-with explicit straps. It is about 250 um by 280 um. `make layout` writes
-`build/gds/nc_core.gds`, which sign-off checks for DRC and LVS and extracts for every
-simulation of the core. The floorplan, the matching and the metal widths are in
-doc/layout.rst. The picture below is made from that GDS by `make layout-plot`
-(layout/plot.py).
+Every block is drawn in Magic from the kit's device generators by its own script, and
+`layout/irinc.tcl` assembles the macro from them with explicit straps: the core
+(`layout/nc_core.tcl`, which places the stage cells of `layout/cg_stage.tcl`,
+`layout/cs_stage.tcl` and `layout/trim_dac.tcl`), the bias cell (`layout/bias.tcl`), the test
+attenuator (`layout/test_atten.tcl`) and the detectors (`layout/detectors.tcl`). The macro is
+544 um by 313.28 um. RFIN, TESTIN and the static inputs leave at the left edge toward the
+pads, OUTP, OUTN and the detector outputs at the right edge toward the mixer, and VDD and VSS
+are TopMetal1 bars along the top and bottom edges. EN, TEST_EN and the trim pins, which reach
+only gates, each have an antenna diode beside the pin. `make layout` writes every block's GDS
+and the macro's (`build/gds/`) and the macro's LEF abstract (`build/lef/irinc.lef`, Magic's
+own `lef write`). The floorplan, the pin map, the matching and the metal widths are in
+doc/layout.rst. The pictures below are made from the GDS by `make layout-plot`
+(layout/plot.py): the macro, and the core alone.
+
+![Macro layout](doc/irinc_layout.png)
 
 ![Core layout](doc/nc_core_layout.png)
 
-The estimated wire loads are gone from the three drawn cells, and the extraction now gives
-them. The bias cell, the test attenuator and the detectors stay schematic.
-
 Magic writes every finger of a drawn transistor as its own instance. `make extract` takes
-Magic's extraction of the core (capacitance only, matched to the schematic by `signoff
-extract`) and writes the fingers that share their nets and geometry as one instance with m
-(layout/merge_parallel.tcl), and signoff/irinc.toml simulates the macro with that netlist.
-Without mismatch a detector reading at tt agrees with the per-finger netlist to 0.003%, and the
-trim bench runs about three times faster. The
-kit draws one length and width offset for each instance, so the merged netlist has the
-schematic's mismatch, which is wider than that of the per-finger netlist (see
-doc/design_notes.rst). `signoff sim signoff/irinc.toml BENCH -D core_extraction=` simulates
-Magic's per-finger netlist instead.
+Magic's extraction of the assembled macro and of the core (capacitance only, matched to the
+schematic by `signoff extract`) and writes the fingers that share their nets and geometry as
+one instance with m (layout/merge_parallel.tcl). signoff/irinc.toml simulates every macro row
+with the macro's merged netlist, so the wiring between the blocks is in every figure. Without
+mismatch a detector reading at tt agreed with the per-finger netlist to 0.003% when only the
+core was drawn, and the trim bench ran about three times faster. The kit draws one length and
+width offset for each instance, so the merged netlist has the schematic's mismatch, which is
+wider than that of the per-finger netlist (see doc/design_notes.rst). `signoff sim
+signoff/irinc.toml BENCH -D macro_extraction=` simulates Magic's per-finger netlist instead.
+
+| Configuration | Kind | Checks |
+|---|---|---|
+| signoff/irinc.toml | models | every row of the specification on the assembled macro's extraction, and the model |
+| signoff/irinc_macro.toml | analog | DRC, LVS and the LEF abstract of the assembled macro, and its gain at 1 GHz from a supply ramp at every corner |
+| signoff/nc_core.toml | analog | DRC and LVS of the core, its gain, balance and phase on its own extraction with resistance |
+| signoff/bias.toml | analog | DRC and LVS of the bias cell, its unit current against the schematic's at every corner, with resistance |
+| signoff/test_atten.toml | analog | DRC and LVS of the test attenuator, its injection ratio at 1 GHz against the schematic's at every corner, with resistance |
+| signoff/detectors.toml | analog | DRC and LVS of the detectors, the match of their three rises at every corner, with resistance |
+
+signoff checks no antennas, so `make antenna` runs the kit's antenna deck on the macro's GDS
+(`run_drc.py --antenna_only`) and fails on any violation or on a report that it can't read.
 
 ## Trim and test procedure
 
@@ -276,16 +292,17 @@ signed off; SIGNOFF OPEN means that everything that fails is on the pending list
 
 | Command | What it does |
 |---|---|
-| `make` | Draws and extracts the core, runs the main benches at tt on the macro with the extracted core and prints a table of their figures; it fails when a bench gives no figure |
-| `make -j4 --output-sync=target test` | Unit tests of the tester code, the model and its fits and the benches' measurements, the model's trim search in Verilator and the model's tests in Icarus and Verilator, the core layout and extraction, then `signoff run` on every configuration in signoff/ side by side, and the off current at the hot fast crossing (the CI command; `make test` does the same one target at a time) |
-| `make layout` | Draws the core into build/gds/nc_core.gds |
-| `make extract` | Extracts the core with Magic through `signoff extract` and merges the fingers of each device (build/extracted/nc_core_merged.spice) |
-| `make layout-plot` | Redraws doc/nc_core_layout.png from the layout |
+| `make` | Draws and extracts the macro, runs the main benches at tt on the assembled macro's extraction and prints a table of their figures; it fails when a bench gives no figure |
+| `make -j4 --output-sync=target test` | Unit tests of the tester code, the model and its fits and the benches' measurements, the model's trim search in Verilator and the model's tests in Icarus and Verilator, the layout, the antenna check and the extraction, then `signoff run` on every configuration in signoff/ side by side, and the off current at the hot fast crossing (the CI command; `make test` does the same one target at a time) |
+| `make layout` | Draws every block and the assembled macro into build/gds/, and writes the macro's abstract to build/lef/irinc.lef |
+| `make antenna` | Runs the kit's antenna deck on the macro's GDS and fails on any violation (run by `make test`) |
+| `make extract` | Extracts the macro and the core with Magic through `signoff extract` and merges the fingers of each device (build/extracted/irinc_merged.spice, nc_core_merged.spice) |
+| `make layout-plot` | Redraws doc/irinc_layout.png and doc/nc_core_layout.png from the layout |
 | `make noise-share` | CG device's share of output noise at tt, with the core as schematic |
 | `make iip3` | Two-tone intercept at tt |
 | `make crossings` | Shortest bench of each block at the crossings of the specification's ranges |
 | `make mismatch` | Trim bench with 100 mismatch samples at tt and ss_hot |
-| `make macro-rc` | ac bench at tt with the core extracted with resistance (Magic, per finger) |
+| `make macro-rc` | ac bench at tt with the macro extracted with resistance (Magic, per finger) |
 | `make core-currents` | Branch currents of the core's schematic at ff, 85 C, 1.32 V and code 15, for the metal widths in doc/layout.rst |
 | `make tester-constants` | Regenerates tester/typical.tcl |
 | `make model-trim` | Tester's trim search on the Verilator-built model, self-checking |
@@ -294,13 +311,10 @@ signed off; SIGNOFF OPEN means that everything that fails is on the pending list
 | `make datasheet-plots` | Redraws doc/plots/*.png from the last `signoff run` (needs gnuplot, with `LABEL="..."` naming the run) |
 
 To run one bench at one corner while designing, use `signoff sim signoff/irinc.toml BENCH
---corner tt`. signoff/irinc.toml simulates the macro with the core extracted from its layout
-(capacitance only) and the other blocks as schematics; add `--schematic` to simulate the core's
-schematic instead. signoff words a row of such a run as "met on the schematic" whenever any
-block of the run is a schematic, and the bias cell, the test attenuator and the detectors still
-are. The line under the figures names the blocks that ran as schematics ("Schematic of bias,
-test_atten, detectors"), and every block not named there ran as its extraction. signoff/nc_core.toml (kind analog) checks the drawn core alone: DRC, LVS, the
-extraction with resistance and capacitance, and the core_gain row.
+--corner tt`. signoff/irinc.toml simulates the assembled macro extracted from its layout
+(capacitance only); add `--schematic` to simulate the schematics instead. The block
+configurations (kind analog) check each drawn block alone: DRC, LVS, the extraction with
+resistance and capacitance, and one row on that block.
 
 | Bench | Deck or command | Figures |
 |---|---|---|
@@ -311,7 +325,7 @@ extraction with resistance and capacitance, and the core_gain row.
 | power | benches/power.sp | power_mw |
 | iip3 | benches/iip3.sp | iip3_dbm |
 | whole | benches/whole.sp | gain_db of the whole macro from a supply ramp |
-| startup | benches/startup.sp | current_ratio of both constant-gm loops after fast and slow supply ramps with EN tied to VDD, and after fast and slow EN edges with the supply steady |
+| startup | benches/startup.sp | current_ratio of the macro's supply current, which needs both constant-gm loops, after fast and slow supply ramps with EN tied to VDD, and after fast and slow EN edges with the supply steady |
 | off | benches/off.sp | off_current_ua 4 ms after EN falls (TEST_EN high, trim code changed and a test tone while off), the off levels of RFIN, the outputs and the detectors, the test tone reaching RFIN, the current under a 0 dBm antenna tone, S11 with EN low, test-mode power |
 | wakeup | benches/wakeup.sp | wake_time_us after EN rises until the gain at 1 GHz stays within 0.5 dB of the small-signal gain |
 | settling | benches/settling.sp | code_step_settling_ns of the imbalance that the tester reads after a code step from 0 to 15, tone_fall_settling_ns of the detectors, the residual at the tester's 100 ns baseline read |
@@ -320,6 +334,9 @@ extraction with resistance and capacitance, and the core_gain row.
 | detector | tester/trim.tcl detector | gain_error_db of the detector estimate |
 | detector_match | benches/detector_match.sp | mismatch_pct of the three detectors |
 | core | benches/core.sp, in signoff/nc_core.toml | gain_db of the drawn core alone at code 8, between the bias cell and the mixer load |
+| bias_current | benches/bias_current.sp, in signoff/bias.toml | iu_error_pct of the bias cell's unit current into one vbp copy against the schematic's at the corner |
+| injection | benches/injection.sp, in signoff/test_atten.toml | ratio of RFIN over TAP at 1 GHz in test mode and ratio_error_pct against the schematic's at the corner, the capacitance that the block adds to RFIN in normal mode |
+| detector_rise | benches/detector_rise.sp, in signoff/detectors.toml | the three detectors' rises for one tone and their mismatch_pct, without mismatch |
 | model | model/bench.tcl | gain_error_db of the model against the macro at 1 GHz, gain_error_band_db at 0.2, 1 and 1.5 GHz, balance_code_error, detector_rise_error_pct, wake_time_us, the model's parameters, NF and P1dB, detector_settling_ns |
 
 The benches of the whole macro (ac, noise, p1db, power, iip3 and whole) share the trim search
@@ -338,4 +355,5 @@ benches/operating_point.spice lead the operating point to the intended state.
   test that covers it.
 - doc/design_notes.rst: each design failure met, with its cause and fix, and the cost of the
   simulations.
-- doc/layout.rst: the drawn core, its floorplan, matching and metal widths.
+- doc/layout.rst: the assembled macro and every drawn block, with the floorplan, the pins,
+  the matching and the metal widths.
