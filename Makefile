@@ -87,12 +87,14 @@ antenna: layout
 	cd $(BUILD)/antenna && $(PYTHON_EXE) $(ANTENNA_DECK) --path=../gds/irinc.gds --topcell=irinc --antenna_only --mp=1 --run_dir=. > antenna.log 2>&1 || true
 	tclsh layout/antenna.tcl $(BUILD)/antenna/irinc_irinc_antenna.lyrdb
 
-# Magic's extraction of the core and of the assembled macro, matched to the schematic,
+# Magic's extraction of the assembled macro and of each block, matched to the schematic,
 # with the fingers of each device merged into one instance for the benches
+EXTRACTED_CELLS := irinc nc_core bias test_atten detectors
 extract: layout
-	$(SIGNOFF) extract $(CONFIG) nc_core irinc -D core_extraction= -D macro_extraction= --out $(BUILD)/signoff/extract --to $(BUILD)/extracted/magic
-	tclsh layout/merge_parallel.tcl $(BUILD)/extracted/magic/nc_core.spice $(BUILD)/extracted/nc_core_merged.spice
-	tclsh layout/merge_parallel.tcl $(BUILD)/extracted/magic/irinc.spice $(BUILD)/extracted/irinc_merged.spice
+	$(SIGNOFF) extract $(CONFIG) $(EXTRACTED_CELLS) -D macro_extraction= -D core_extraction= -D bias_extraction= -D atten_extraction= -D detectors_extraction= --out $(BUILD)/signoff/extract --to $(BUILD)/extracted/magic
+	@for cell in $(EXTRACTED_CELLS); do \
+		tclsh layout/merge_parallel.tcl $(BUILD)/extracted/magic/$$cell.spice $(BUILD)/extracted/$${cell}_merged.spice || exit 1; \
+	done
 
 # Pictures of the core and the macro for the documents; rewrites doc/nc_core_layout.png and doc/irinc_layout.png
 layout-plot: layout

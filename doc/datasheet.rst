@@ -122,59 +122,66 @@ below comes from the assembled macro's extraction.
 Results
 -------
 
-The figures below come from ``make signoff`` on commit 36f0199, in which ``signoff run``
-ended SIGNOFF PASS on the macro (``signoff/irinc.toml``) and on the core alone
-(``signoff/nc_core.toml``). The core is extracted from its layout (capacitance only, fingers
-merged) and the bias cell, the test attenuator and the detectors are schematics, except the
-core-alone rows, which use the core's extraction with resistance and capacitance. Ranges are
-over 20 fixed-seed mismatch samples. The model rows come from the model bench, which compares
-the model with the same macro; its NF and P1dB are printed beside the transistors' and gate
-nothing. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C)
-and ff_cold (1.32 V, -20 C), with worst-case passives at the slow corners and best-case at
-the fast one. Every bench trims at 27 C and 1.2 V with the corner's process, as the tester
-does, and holds that code at the corner.
+The figures below come from ``make signoff`` on commit 8bbf715, in which ``signoff run``
+ended SIGNOFF PASS on every configuration: the macro's rows (``signoff/irinc.toml``), the
+assembled macro's DRC, LVS and abstract (``signoff/irinc_macro.toml``), and each drawn block
+alone (``signoff/nc_core.toml``, ``bias.toml``, ``test_atten.toml``, ``detectors.toml``).
+Every macro figure comes from the assembled macro extracted from its layout (capacitance only,
+fingers merged). The core-alone rows use the core's extraction with resistance and
+capacitance. Ranges are over 20 fixed-seed mismatch samples. The model rows come from the
+model bench, which compares the model with the same macro; its NF and P1dB are printed beside
+the transistors' and gate nothing. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C),
+ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with worst-case passives at the slow
+corners and best-case at the fast one. Every bench trims at 27 C and 1.2 V with the corner's
+process, as the tester does, and holds that code at the corner.
 
 ==============================================  ==============  ==========  ==========  ==========  ==========
 Figure                                          Limit           tt          ss_hot      ss_cold     ff_cold
 ==============================================  ==============  ==========  ==========  ==========  ==========
-Gain, lowest from 0.2 to 1.5 GHz (dB)           at least 11     16.09       15.55       15.52       16.54
-Noise figure, highest in the band (dB)          at most 3.8     3.00        3.47        2.72        2.64
-S11, highest in the band (dB)                   at most -8      -8.83       -8.12       -8.54       -9.40
-Input 1 dB compression at 1 GHz (dBm)           at least -20    -7.31       -8.75       -8.58       -6.40
-Imbalance after trim, 20 samples (dB)           at most 0.5     0.09-0.28   0.01-0.23   0.11-0.35   0.01-0.10
-Imbalance at code 8, 20 samples (dB)            reported        0.03-0.87
-Detector gain estimate error (dB)               at most 1       0.17        0.29        0.01        0.55
-Power in normal mode (mW)                       at most 18      8.34
-IIP3 at 1 GHz (dBm, stretch)                    at least 0      +8.66
-Whole macro from a supply ramp, gain (dB)       at least 11     17.05       16.56       16.62       17.41
-Start-up, current over intended                 0.95 to 1.05    1.000       1.000       1.000       1.000
-Detector matching, 20 samples (%)               at most 1       0.04-0.25
-Off current, EN low (uA)                        at most 1       0.063       0.079       0.002       0.116
-Wake-up after EN rises (us)                     at most 2       0.72        0.92        0.96        0.58
-Read settled after a code step (ns)             at most 1000    490         660         540         390
-Detectors' fall after the tone (ns)             at most 100     50          63          73          35
-Detector settling to 1% (ns)                    at most 50      22          28          30          19
+Gain, lowest from 0.2 to 1.5 GHz (dB)           at least 11  15.81       15.25       15.20       16.36
+Noise figure, highest in the band (dB)          at most 3.8   3.03        3.50        2.75        2.64
+S11, highest in the band (dB)                   at most -8    -8.81       -8.12       -8.53       -9.34
+Input 1 dB compression at 1 GHz (dBm)           at least -20  -7.09       -8.43       -8.24       -6.33
+Imbalance after trim, 20 samples (dB)           at most 0.5   0.09-0.33   0.02-0.22   0.03-0.35   0.00-0.17
+Imbalance at code 8, 20 samples (dB)            reported      0.01-0.73
+Detector gain estimate error (dB)               at most 1     0.08        0.20        0.03        0.30
+Power in normal mode (mW)                       at most 18    8.19
+IIP3 at 1 GHz (dBm, stretch)                    at least 0    +7.40
+Whole macro from a supply ramp, gain (dB)       at least 11   16.85       16.37       16.41       17.31
+Start-up, current over intended                 0.95 to 1.05  1.000       1.000       1.000       1.000
+Detector matching, 20 samples (%)               at most 1     0.01-0.41
+Off current, EN low (uA)                        at most 1     0.063       0.079       0.002       0.116
+Wake-up after EN rises (us)                     at most 2     0.74        0.94        0.98        0.60
+Read settled after a code step (ns)             at most 1000  480         660         520         390
+Detectors' fall after the tone (ns)             at most 100   55          68          78          38
+Detector settling to 1% (ns)                    at most 50    23          30          31          20
 Core alone, gain at code 8 (dB, RC extraction)  at least 11     16.91       16.44       16.53       17.25
 Core imbalance, code 8 (dB, RC extraction)      at most 0.35    0.01        0.05        0.17        0.06
 Core phase error (deg, RC extraction)           at most 3       1.38        1.72        2.58        2.16
-Model gain error at 1 GHz (dB)                  at most 0.5     0.050       0.054       0.062       0.046
-Model gain error, 0.2 to 1.5 GHz (dB)           at most 0.5     0.19        0.24        0.24        0.16
-Model balance code less transistors'            at most 1       0           0           1           1
-Model detector rises less transistors' (%)      at most 10      3.7         3.9         5.0         3.6
-Model noise figure at 1 GHz (dB)                reported        2.78        3.22        2.52        2.44
-Transistors' noise figure at 1 GHz (dB)         reported        2.81        3.24        2.53        2.48
-Model input 1 dB compression (dBm)              reported        -6.68       -9.06       -8.49       -7.52
+Bias unit current less schematic's (%)          at most 2       0.16        0.22        0.18        0.14
+Injection ratio less schematic's (%)            at most 3       2.13        1.91        1.91        2.34
+Detector rise match, block alone (%)            at most 0.5     0.13        0.14        0.12        0.14
+Model gain error at 1 GHz (dB)                  at most 0.5   0.030       0.032       0.036       0.027
+Model gain error, 0.2 to 1.5 GHz (dB)           at most 0.5   0.20        0.25        0.25        0.17
+Model balance code less transistors'            at most 1     0           0           0           0
+Model detector rises less transistors' (%)      at most 10    2.8         3.0         4.0         2.8
+Model noise figure at 1 GHz (dB)                reported      2.80        3.23        2.54        2.45
+Transistors' noise figure at 1 GHz (dB)         reported      2.83        3.26        2.55        2.48
+Model input 1 dB compression (dBm)              reported      -5.55       -8.70       -7.80       -7.17
 ==============================================  ==============  ==========  ==========  ==========  ==========
 
 At ff, 85 C and 1.32 V, the crossing where leakage is highest, the off current is 1.16 uA
-(``make off-leakage`` on the same commit), above the 1 uA of the corners. It is listed under
-Open items.
+(the off bench at that crossing on the same commit, as ``make off-leakage`` runs it), above the
+1 uA of the corners. It is listed under Open items. The core alone on its RC extraction gives
+a gain 0.46 dB lower at tt than with its supply wiring ideal, and the macro's C-only rows read
+about 0.9 dB above its RC netlist at tt (review of the assembled macro), within the gain row's
+margin.
 
 Electrical characteristics
 --------------------------
 
 The table gives what an integrator needs beyond the rows above, from the outputs and off
-benches of the same run (macro with the core extracted, capacitance only). The outputs bench
+benches of the same run (assembled macro extracted, capacitance only). The outputs bench
 holds code 8 unless a code is named, and reads the output impedances without the mixer load.
 The input admittance comes from the ac bench of the same run, behind the pad (the pad's
 200 fF is the board's).
@@ -185,17 +192,21 @@ Figure                                          tt          ss_hot      ss_cold 
 OUTP DC level, every code (V)                   0.926       0.772       0.881       1.076
 OUTN DC level, codes 0, 8 and 15 (V)            0.91-0.74   0.80-0.63   0.85-0.71   1.03-0.86
 OUTP less OUTN at codes 0 and 15 (mV)           12 to 184   -23 to 145  34 to 174   44 to 218
-Impedance into OUTP, 0.2 / 1.5 GHz (ohm)        231 / 167   242 / 171   259 / 179   215 / 162
-Impedance into OUTN, 0.2 / 1.5 GHz (ohm)        88 / 74     97 / 80     97 / 80     80 / 69
-Input conductance at 1 GHz (mS)                 17.2        15.2        15.5        19.4
-Input capacitance at 1 GHz (pF)                 1.40        1.45        1.32        1.37
-VDD to differential output, 1 MHz (dB)          -20.2       -17.2       -19.2       -24.2
-VDD to differential output, highest (dB)        -15.0       -14.0       -14.4       -16.1
+Impedance into OUTP, 0.2 / 1.5 GHz (ohm)        231 / 163   242 / 166   259 / 173   215 / 158
+Impedance into OUTN, 0.2 / 1.5 GHz (ohm)        88 / 73     97 / 79     97 / 79     80 / 68
+Input conductance at 1 GHz (mS)                 17.3        15.4        15.6        19.5
+Input capacitance at 1 GHz (pF)                 1.43        1.47        1.34        1.39
+VDD to differential output, 1 MHz (dB)          -20.3       -17.2       -19.3       -24.5
+VDD to differential output, highest (dB)        -15.1       -14.1       -14.4       -16.2
 Power in test mode (mW)                         8.39        6.95        5.55        10.07
 RFIN with EN low (mV)                           13          24          0.1         7
 S11 with EN low, highest (dB)                   -0.10       -0.09       -0.09       -0.11
-VDD current, EN low, 0 dBm at RFIN (uA)         49          24          40          96
+VDD current, EN low, 0 dBm at RFIN (uA)         42          24          40          93
 ==============================================  ==========  ==========  ==========  ==========
+
+In normal mode the open injection switch passes TESTIN to RFIN 56 dB below the antenna path at
+1 GHz and 53 dB below it at 1.5 GHz (review of the assembled macro, tt), so keep TESTIN
+terminated and quiet outside test mode.
 
 The output DC offset moves with the trim code because OUTN's load carries the trimmed CS
 current, so couple the mixer's switches so that a DC offset of up to 0.25 V between the
@@ -207,10 +218,10 @@ Typical curves
 
 The curves below are drawn by ``make datasheet-plots`` (``scripts/datasheet_plots.tcl``) from
 the run folders of a sign-off run, and each names its run. Gain, noise figure, S11 and phase
-error are those of the ac and noise benches at the code that each bench trimmed, on the macro
-with the extracted core. The imbalance curve is the ac bench's search at 27 C and 1.2 V with
+error are those of the ac and noise benches at the code that each bench trimmed, on the
+assembled macro's extraction (``make signoff`` on commit 8bbf715). The imbalance curve is the ac bench's search at 27 C and 1.2 V with
 each corner's process, and the dashed line is the real-number model at tt. The detector
-transfer comes from the model bench's detector block at tt (schematic transistors), with the
+transfer comes from the model bench's detector block at tt (drawn block, extracted), with the
 model's square law for each detector.
 
 .. image:: plots/gain.png
@@ -248,11 +259,11 @@ Set-up
 - Drive EN and TEST_EN high and the trim pins to code 8.
 
 R_INJ puts about -30 dBm onto RFIN (10.6 mV peak), well below compression, which gives about
-37 mV peak at each output and 49 mV at the tap for the reference detector (model bench at tt
-of the run above, from the blocks' gains). Each detector's output settles within 1% in 50 ns of a tone step
-(model bench of the run above, detector block as schematic transistors, at most 30 ns at
-every corner), and returns within 1% of its baseline within 100 ns after the tone stops
-(settling bench, at most 73 ns).
+36 mV peak at each output and 40 mV at the tap for the reference detector (model bench at tt
+on the drawn blocks with the macro's wiring between them). Each detector's output settles
+within 1% in 50 ns of a tone step (model bench of the run above, drawn detector block, at most
+31 ns at every corner), and returns within 1% of its baseline within 100 ns after the tone
+stops (settling bench, at most 78 ns).
 
 Steps
 ~~~~~
@@ -261,7 +272,7 @@ Steps
    and DETR. These are the baselines.
 2. Turn the tone on, wait 50 ns and average each detector over 10 ns. The rises are the
    readings less the baselines. Reject the part if any rise is not positive or lies more than
-   3 dB from its typical value (``tester/typical.tcl``: 7.01 mV, 6.92 mV and 11.68 mV). The
+   3 dB from its typical value (``tester/typical.tcl``: 5.84 mV, 6.08 mV and 9.33 mV). The
    ratio of the OUTP and OUTN rises, 10 log10(rise_P/rise_N), is the untrimmed imbalance.
 3. Find the code by successive approximation from the MSB. For each bit, set the trial code,
    wait 1 us and read the rises as in step 2. Keep the bit if OUTP's rise is at least OUTN's,
@@ -295,7 +306,7 @@ Step 5 estimates the differential gain from the RFIN pin without a calibrated RF
 
     G_est = 20 log10( (sqrt(rise_P / rise_R) + sqrt(rise_N / rise_R)) / r_inj )
 
-where r_inj = 0.2034 is the ratio of the RFIN amplitude to the tap amplitude in test mode at tt
+where r_inj = 0.2253 is the ratio of the RFIN amplitude to the tap amplitude in test mode at tt
 (``tester/typical.tcl``). Because the three detectors are matched, their common slope cancels.
 The estimate lands within 1 dB of the gain measured at the outputs at every corner with the
 constants taken at tt (detector bench, results above). The procedure records the estimate and

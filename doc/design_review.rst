@@ -456,3 +456,77 @@ project.
      - low
      - An open-items section, and each figure names its run and view.
      - the datasheet's sources; ``signoff/pending``.
+
+Review of the assembled macro
+-----------------------------
+
+The assembled macro was reviewed on its C-only and RC extractions by working cases through
+the floorplan, the pin map and the matching: coupling from TESTIN and the outputs into RFIN,
+the supply drop at the highest current, the detectors' match, and what a chip integrator
+would meet in the pins and the abstract. The review ran on the first assembly, before the
+tester constants and the model parameters were regenerated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The tester's benches stopped at their first read on the assembled macro: the
+       operating-point guide names the bias cell's and the core's inner nets as the schematic
+       does, ngspice found no such node in the flat extraction and stopped on a node-set
+       syntax error, and the imbalance and detector rows were not measured.
+     - high
+     - The command benches write the guide with the flat extraction's names when the macro
+       instantiates no block (``ngspice::operating_point``), as signoff does in its own decks.
+     - ``tests/tester/test_operating_point.tcl``; rows imbalance, imbalance_corners and
+       detector_gain at every corner.
+   * - A2
+     - The detector gain estimate missed the 1 dB row at ff_cold (1.19 dB; 0.97 dB at tt)
+       with the tester's constants of the schematic blocks. The tap runs about 400 um under
+       the core with 56 fF to VSS on the divider's 0.9 kohm, so the tap falls 0.87 dB at
+       1 GHz and the injection ratio rises from 0.204 to 0.225.
+     - high
+     - The tester constants were regenerated on the assembled macro (``make
+       tester-constants``: ratio 0.2253), which brings the error to 0.08, 0.20, 0.03 and
+       0.30 dB. Moving the divider beside the detectors would shorten the 0.9 kohm node; it
+       was not done, because the row is met with 0.7 dB to spare.
+     - row detector_gain at every corner.
+   * - A3
+     - In normal mode TESTIN reaches RFIN 56 dB below the antenna path at 1 GHz (53 dB at
+       1.5 GHz), mostly through 4.9 fF across the open switch, where the switch-side plate
+       runs over the switch's drain columns. Match and noise are unaffected (NF +0.002 dB).
+     - medium
+     - Not changed. The datasheet asks for TESTIN terminated and quiet in normal mode and gives
+       the isolation. A shunt switch from the inject node to VSS and the plate moved off the
+       columns would raise it.
+     - none beyond the reviewer's run.
+   * - A4
+     - The abstract left TopMetal2 open above y = 179 um and every layer open in strips at
+       the edges, so a chip route over the outputs coupled 18 fF to OUTP and 7 fF to RFIN.
+     - medium
+     - Every metal is stacked at the four corners of the outline on the supply bars, so
+       Magic's obstruction of each layer spans the whole outline, leaving only the pins.
+     - lef check of ``signoff/irinc_macro.toml``.
+   * - A5
+     - At ff, 85 C, 1.32 V and code 15 (10.5 mA) the supply drops 22 mV on VDD and 18 mV on
+       VSS inside the core from the bars' single port points, and the TopVia1 array under the
+       VDD strap carries 0.34 mA a cut, 85% of the 0.4 mA used for it. On the RC extraction
+       the supply wiring costs 0.46 dB of gain at tt, and the C-only rows read about 0.9 dB
+       above the RC netlist.
+     - low
+     - The cut count in the layout notes is corrected (28). The gain row keeps more than
+       3.8 dB of margin on the RC netlist.
+     - ``make macro-rc``.
+   * - A6
+     - Output to input coupling and the detectors' match were worked through and showed no
+       fault: OUTP to RFIN is 38.10 fF in the macro against 38.05 fF in the core alone, and
+       the imbalance at the three detector gates follows the outputs within 0.01 dB, so the
+       trim is not biased.
+     - none
+     - None needed.
+     - ac bench; trim bench.

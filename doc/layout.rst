@@ -119,7 +119,8 @@ Supplies
 ~~~~~~~~
 
 VDD comes from the top bar down a 6 um TopMetal1 strap over the core's VDD trunk to the load
-plate, where 32 TopVia1 hand the loads' current to the trunk, and the trunk's top end is tied
+plate, where 28 TopVia1 hand the loads' current to the trunk (0.34 mA a cut at ff, 85 C,
+1.32 V and code 15), and the trunk's top end is tied
 into the bar as well. The core's VSS return, already on TopMetal1, drops straight into the
 bottom bar on 6 um of TopMetal1, so the CS current crosses no via on its way to the pin. The
 left column's blocks reach the bars through two 3 um Metal5 straps in the left channel, one
@@ -183,7 +184,10 @@ Abstract
 
 ``build/lef/irinc.lef`` is Magic's ``lef write -hide`` of the macro: CLASS BLOCK, 544 um by
 313.28 um, every pin on its own metal with its direction, VDD and VSS as POWER and GROUND pins
-over the whole bars, and obstructions over all other drawn metal on every layer.
+over the whole bars, and obstructions over all other drawn metal on every layer. Magic
+obstructs the extent of each layer's metal, so a stack of every metal sits at each corner of
+the outline on the supply bars, and each layer's obstruction then spans the whole outline
+apart from the pins.
 ``signoff/irinc_macro.toml`` holds the macro's DRC, LVS and LEF checks and its one row.
 
 Wiring on the macro's nets

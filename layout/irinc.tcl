@@ -155,6 +155,16 @@ rect metal6 $macro_left $vdd_bar_low $macro_right $vdd_bar_high
 macro_pin vss metal6 $macro_left $vss_bar_low $macro_right $vss_bar_high inout ground
 macro_pin vdd metal6 $macro_left $vdd_bar_low $macro_right $vdd_bar_high inout power
 
+# Stack every metal at the four corners of the outline on the bars. Magic's abstract
+# obstructs the extent of each layer's metal, so with metal at every corner the obstruction
+# covers the whole outline and the chip's router keeps off the outputs and RFIN on every
+# layer. The stacks sit on VDD and VSS, so they add no floating net.
+foreach {x y} [list [expr {$macro_left + 2.0}] [expr {$vss_bar_low + 2.0}] [expr {$macro_right - 2.0}] [expr {$vss_bar_low + 2.0}] \
+        [expr {$macro_left + 2.0}] [expr {$vdd_bar_high - 2.0}] [expr {$macro_right - 2.0}] [expr {$vdd_bar_high - 2.0}]] {
+    stack 1 6 $x $y
+    topvia2 [expr {$x - 1.25}] [expr {$y - 1.25}] [expr {$x + 1.25}] [expr {$y + 1.25}]
+}
+
 # Bring VDD on 6 um of TopMetal1 from the bar down over the core's VDD trunk (Metal5,
 # x 249.84 to 255.84 um) to the load plate, where the trunk takes the loads' 8.7 mA, and
 # tie the trunk's top end into the bar as well

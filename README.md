@@ -25,81 +25,85 @@ OpenROAD flow, no Icarus reset test and no logic fault. doc/datasheet.rst is its
 
 ## Results
 
-The core is drawn, and every figure of the macro below comes from the macro with the core
-extracted from its layout (capacitance only) and the bias cell, the test attenuator and the
-detectors as schematics. "signoff run" is `signoff run signoff/irinc.toml` with the corners tt
+Every block is drawn, and every figure of the macro below comes from the assembled macro
+extracted from its layout (capacitance only, fingers merged), so the wiring between the
+blocks is in every row. "signoff run" is `signoff run signoff/irinc.toml` with the corners tt
 (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C).
 Every bench trims at 27 C and 1.2 V with the corner's process, as the tester does, and holds
 that code at the corner's temperature and supply.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Gain, lowest from 0.2 to 1.5 GHz | at least 11 dB | 16.09 | 15.55 | 15.52 | 16.54 |
-| Noise figure, highest in the band | at most 3.8 dB | 3.00 | 3.47 | 2.72 | 2.64 |
-| S11, highest in the band | at most -8 dB | -8.83 | -8.12 | -8.54 | -9.40 |
-| Input 1 dB compression at 1 GHz | at least -20 dBm | -7.31 | -8.75 | -8.58 | -6.40 |
-| Imbalance after trim, 20 mismatch samples | at most 0.5 dB | 0.09 to 0.28 | 0.01 to 0.23 | 0.11 to 0.35 | 0.01 to 0.10 |
-| Imbalance at code 8, 20 mismatch samples | reported | 0.03 to 0.87 | | | |
-| Detector gain estimate error | at most 1 dB | 0.17 | 0.29 | 0.01 | 0.55 |
-| Power in normal mode | at most 18 mW at tt | 8.34 | | | |
-| Noise figure (stretch) | at most 3.0 dB at tt | 3.00 | | | |
-| IIP3 at 1 GHz (stretch) | at least 0 dBm at tt | +8.66 | | | |
-| Whole macro from a supply ramp, gain at 1 GHz | at least 11 dB | 17.05 | 16.56 | 16.62 | 17.41 |
-| Start-up, current after supply ramps and EN edges over intended | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
-| Detector matching, 20 mismatch samples | at most 1% | 0.04 to 0.25 | | | |
+| Gain, lowest from 0.2 to 1.5 GHz | at least 11 dB | 15.81 | 15.25 | 15.20 | 16.36 |
+| Noise figure, highest in the band | at most 3.8 dB | 3.03 | 3.50 | 2.75 | 2.64 |
+| S11, highest in the band | at most -8 dB | -8.81 | -8.12 | -8.53 | -9.34 |
+| Input 1 dB compression at 1 GHz | at least -20 dBm | -7.09 | -8.43 | -8.24 | -6.33 |
+| Imbalance after trim, 20 mismatch samples | at most 0.5 dB | 0.09 to 0.33 | 0.02 to 0.22 | 0.03 to 0.35 | 0.00 to 0.17 |
+| Imbalance at code 8, 20 mismatch samples | reported | 0.01 to 0.73 | | | |
+| Detector gain estimate error | at most 1 dB | 0.08 | 0.20 | 0.03 | 0.30 |
+| Power in normal mode | at most 18 mW at tt | 8.19 | | | |
+| Noise figure (stretch) | at most 3.0 dB at tt | 3.03 (missed) | | | |
+| IIP3 at 1 GHz (stretch) | at least 0 dBm at tt | +7.40 | | | |
+| Whole macro from a supply ramp, gain at 1 GHz | at least 11 dB | 16.85 | 16.37 | 16.41 | 17.31 |
+| Start-up, supply current after supply ramps and EN edges over intended | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
+| Detector matching, 20 mismatch samples | at most 1% | 0.01 to 0.41 | | | |
 | Off current with EN low (project row) | at most 1 uA | 0.063 | 0.079 | 0.002 | 0.116 |
-| Wake-up after EN rises, gain within 0.5 dB (project row) | at most 2 us | 0.72 | 0.92 | 0.96 | 0.58 |
-| Imbalance read settled after a code step 0 to 15 (project row) | at most 1000 ns | 490 | 660 | 540 | 390 |
-| Detectors within 1% of baseline after the tone stops (project row) | at most 100 ns | 50 | 63 | 73 | 35 |
-| Detector settling to 1% after the tone starts (project row) | at most 50 ns | 22 | 28 | 30 | 19 |
-| Model gain less transistors' gain at 1 GHz, codes 0, 8, 15 | at most 0.5 dB | 0.050 | 0.054 | 0.062 | 0.046 |
-| Model gain less transistors' at 0.2, 1 and 1.5 GHz, codes 0, 8, 15 (project row) | at most 0.5 dB | 0.19 | 0.24 | 0.24 | 0.16 |
-| Model's balance code less the transistors' (project row) | at most 1 | 0 (8, 8) | 0 (7, 7) | 1 (7, 6) | 1 (9, 8) |
-| Model's detector rises at code 8 less the transistors' (project row) | at most 10% | 3.7 | 3.9 | 5.0 | 3.6 |
-| Model noise figure at 1 GHz, beside the transistors' | reported | 2.78 (2.81) | 3.22 (3.24) | 2.52 (2.53) | 2.44 (2.48) |
-| Model input 1 dB compression, beside the transistors' | reported | -6.68 (-7.31) | -9.06 (-8.75) | -8.49 (-8.58) | -7.52 (-6.40) |
+| Wake-up after EN rises, gain within 0.5 dB (project row) | at most 2 us | 0.74 | 0.94 | 0.98 | 0.60 |
+| Imbalance read settled after a code step 0 to 15 (project row) | at most 1000 ns | 480 | 660 | 520 | 390 |
+| Detectors within 1% of baseline after the tone stops (project row) | at most 100 ns | 55 | 68 | 78 | 38 |
+| Detector settling to 1% after the tone starts (project row) | at most 50 ns | 23 | 30 | 31 | 20 |
+| Model gain less transistors' gain at 1 GHz, codes 0, 8, 15 | at most 0.5 dB | 0.030 | 0.032 | 0.036 | 0.027 |
+| Model gain less transistors' at 0.2, 1 and 1.5 GHz, codes 0, 8, 15 (project row) | at most 0.5 dB | 0.20 | 0.25 | 0.25 | 0.17 |
+| Model's balance code less the transistors' (project row) | at most 1 | 0 (7, 7) | 0 (7, 7) | 0 (6, 6) | 0 (8, 8) |
+| Model's detector rises at code 8 less the transistors' (project row) | at most 10% | 2.8 | 3.0 | 4.0 | 2.8 |
+| Model noise figure at 1 GHz, beside the transistors' | reported | 2.80 (2.83) | 3.23 (3.26) | 2.54 (2.55) | 2.45 (2.48) |
+| Model input 1 dB compression, beside the transistors' | reported | -5.55 (-7.09) | -8.70 (-8.43) | -7.80 (-8.24) | -7.17 (-6.33) |
+| Macro gain at 1 GHz from a supply ramp, irinc_macro.toml (rerun on the merged netlist) | at least 11 dB | 16.85 | 16.37 | 16.41 | 17.31 |
 | Core gain at 1 GHz, code 8, core alone (RC extraction) | at least 11 dB | 16.91 | 16.44 | 16.53 | 17.25 |
 | Core imbalance at 1 GHz, code 8 (RC extraction, project row) | at most 0.35 dB | 0.01 | 0.05 | 0.17 | 0.06 |
 | Core balun phase error, 0.2 to 1.5 GHz (RC extraction, project row) | at most 3 deg | 1.38 | 1.72 | 2.58 | 2.16 |
+| Bias unit current less the schematic's (RC extraction, project row) | at most 2% | 0.16 | 0.22 | 0.18 | 0.14 |
+| Injection ratio less the schematic's (RC extraction, project row) | at most 3% | 2.13 | 1.91 | 1.91 | 2.34 |
+| Detector rise match, block alone (RC extraction, project row) | at most 0.5% | 0.13 | 0.14 | 0.12 | 0.14 |
 
-The figures come from `make signoff` on commit 36f0199, which ran `signoff run` on the macro
-and on the core (`signoff/nc_core.toml`, which also passed DRC, LVS and its planted layout
-fault). Both ended SIGNOFF PASS, the macro with its two planted circuit faults caught.
-`.ci/run` on a clean clone of e5fc66f, which changed only documents and the order in which the
-targets run, with an empty HOME and nothing beside the clone, passed in 19 min 11 s on 8 cores
-with the configurations side by side. The
-imbalance after trim is judged with the code that the tester chose at 27 C and 1.2 V held at
-the corner; the ss_hot, ss_cold and ff_cold samples are one row (imbalance_corners). The
-macro's extracted core is Magic's extraction with the fingers of each device merged (see
-Layout of the core). The model's balance codes are given as (model, transistors).
+The figures come from `make signoff` on commit 8bbf715, which ran `signoff run` on every
+configuration in signoff/ side by side. All six ended SIGNOFF PASS: the macro with its two
+planted circuit faults caught, the core with its planted layout fault, the assembled macro
+with DRC, LVS and its abstract, and each block with DRC, LVS and its row. The whole run took
+about 36 minutes on 8 cores. The assembled macro's DRC, LVS and abstract checks, the antenna
+check and a tt and ss_hot ac run were repeated after the corner stacks that complete the
+abstract's obstructions were added, with the same figures. The imbalance after trim is judged
+with the code that the tester chose at 27 C and 1.2 V held at the corner; the ss_hot, ss_cold
+and ff_cold samples are one row (imbalance_corners). The model's balance codes are given as
+(model, transistors). The noise figure at tt rose from 3.00 to 3.03 dB when the drawn blocks
+replaced the estimated wire loads, so the 3.0 dB stretch goal is now missed by 0.03 dB; it
+gates nothing.
 
-The macro rows run on the C-only extraction of the core. `make macro-rc` (the ac bench at tt
-on the RC extraction, per finger) chose code 7 where the C-only run chooses code 8, with
-0.16 dB at code 8, a lowest gain of 15.63 dB, S11 of -8.99 dB and 2.08 degrees of phase
-error, before the power-down switches were added. The core's own rows on its RC extraction
-hold the code 8 imbalance within 0.35 dB and the phase error within 3 degrees at every corner.
-The -9 dB S11 aim and the off current at the hot fast crossing stay open in signoff/pending,
-which CI prints. The crossing and mismatch sweeps below ran before the wiring repairs and the
-power-down mode.
+The macro rows run on the C-only extraction. The review of the assembled macro found its RC
+netlist about 0.9 dB lower in gain at tt, 0.46 dB of which is the supply wiring, within the
+gain row's margin. The core's own rows on its RC extraction hold the code 8 imbalance within
+0.35 dB and the phase error within 3 degrees at every corner. The -9 dB S11 aim and the off
+current at the hot fast crossing stay open in signoff/pending, which CI prints. The crossing
+and mismatch sweeps below ran before the wiring repairs, the power-down mode and the assembly.
 
 ## Power-down
 
 EN low turns every current of the macro off, overrides TEST_EN and leaves the trim code on its
 pins; doc/datasheet.rst describes the states and doc/design_notes.rst the switches. The
-figures below come from the same run, except the crossing, which is `make off-leakage` on
-36f0199 (ff, 85 C, 1.32 V).
+figures below come from the same run, except the crossing, which is the off bench at ff,
+85 C and 1.32 V on 8bbf715 as `make off-leakage` runs it.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff, 85 C, 1.32 V |
 |---|---|---|---|---|---|
 | Off current (uA), limit 1 | 0.063 | 0.079 | 0.002 | 0.116 | 1.16 (open) |
 | RFIN with EN low (mV) | 13 | 24 | 0.1 | 7 | 66 |
 | S11 with EN low, highest in the band (dB) | -0.10 | -0.09 | -0.09 | -0.11 | -0.12 |
-| Supply current under a 0 dBm antenna tone with EN low (uA) | 49 | 24 | 40 | 96 | 65 |
-| Wake-up after EN rises (us), limit 2 | 0.72 | 0.92 | 0.96 | 0.58 | |
+| Supply current under a 0 dBm antenna tone with EN low (uA) | 42 | 24 | 40 | 93 | 65 |
+| Wake-up after EN rises (us), limit 2 | 0.74 | 0.94 | 0.98 | 0.60 | |
 
 OUTP and OUTN sit at VDD and the detector outputs within 0.1 mV of 0 V with EN low at every
-corner. The startup row includes a 1 ns and a 10 us EN edge with the supply steady, both
-loops at 1.000 of their intended current.
+corner. The startup row includes a 1 ns and a 10 us EN edge with the supply steady, with the
+macro's supply current, which needs both loops, at 1.000 of its intended value.
 
 ## Crossings
 
@@ -236,10 +240,11 @@ doc/layout.rst. The pictures below are made from the GDS by `make layout-plot`
 ![Core layout](doc/nc_core_layout.png)
 
 Magic writes every finger of a drawn transistor as its own instance. `make extract` takes
-Magic's extraction of the assembled macro and of the core (capacitance only, matched to the
+Magic's extraction of the assembled macro and of each block (capacitance only, matched to the
 schematic by `signoff extract`) and writes the fingers that share their nets and geometry as
 one instance with m (layout/merge_parallel.tcl). signoff/irinc.toml simulates every macro row
-with the macro's merged netlist, so the wiring between the blocks is in every figure. Without
+with the macro's merged netlist, so the wiring between the blocks is in every figure, and the
+model bench characterises the blocks on their own merged netlists. Without
 mismatch a detector reading at tt agreed with the per-finger netlist to 0.003% when only the
 core was drawn, and the trim bench ran about three times faster. The kit draws one length and
 width offset for each instance, so the merged netlist has the schematic's mismatch, which is
@@ -296,7 +301,7 @@ signed off; SIGNOFF OPEN means that everything that fails is on the pending list
 | `make -j4 --output-sync=target test` | Unit tests of the tester code, the model and its fits and the benches' measurements, the model's trim search in Verilator and the model's tests in Icarus and Verilator, the layout, the antenna check and the extraction, then `signoff run` on every configuration in signoff/ side by side, and the off current at the hot fast crossing (the CI command; `make test` does the same one target at a time) |
 | `make layout` | Draws every block and the assembled macro into build/gds/, and writes the macro's abstract to build/lef/irinc.lef |
 | `make antenna` | Runs the kit's antenna deck on the macro's GDS and fails on any violation (run by `make test`) |
-| `make extract` | Extracts the macro and the core with Magic through `signoff extract` and merges the fingers of each device (build/extracted/irinc_merged.spice, nc_core_merged.spice) |
+| `make extract` | Extracts the macro and each block with Magic through `signoff extract` and merges the fingers of each device (build/extracted/CELL_merged.spice) |
 | `make layout-plot` | Redraws doc/irinc_layout.png and doc/nc_core_layout.png from the layout |
 | `make noise-share` | CG device's share of output noise at tt, with the core as schematic |
 | `make iip3` | Two-tone intercept at tt |
