@@ -704,3 +704,16 @@ renames these in its own decks, but not in decks that a command bench writes, an
 stops with a syntax error on a node set whose first node is missing. The command benches now
 write the guide with the flat extraction's names (``xdut.xbias_vpc``) when the macro's
 subcircuit instantiates no block.
+
+Sign-off time of the assembled macro
+------------------------------------
+
+With every block drawn, ``make signoff`` on commit 8bbf715 took about 36 minutes on 8 cores
+against 19 minutes for the CI run before the assembly. The macro's own configuration ran its
+whole bench on signoff's per-finger extraction, 9.5 minutes for four corners, and the model
+bench characterised the blocks on their per-finger extractions. Both now take the netlists
+with the fingers merged (``make extract``), as the macro's rows do: the macro's check took
+1.1 minutes with the same gains, and the model's rows at tt were unchanged. ``.ci/run`` on a
+clean clone of afafbb7 then passed in 26 min 14 s. Each detector reading of the trim bench is
+a 60 ns transient at 20 ps steps, about 9 s of CPU on the extracted macro as on the
+schematic blocks, and 80 trim samples remain the largest share.

@@ -70,7 +70,10 @@ The figures come from `make signoff` on commit 8bbf715, which ran `signoff run` 
 configuration in signoff/ side by side. All six ended SIGNOFF PASS: the macro with its two
 planted circuit faults caught, the core with its planted layout fault, the assembled macro
 with DRC, LVS and its abstract, and each block with DRC, LVS and its row. The whole run took
-about 36 minutes on 8 cores. The assembled macro's DRC, LVS and abstract checks, the antenna
+about 36 minutes on 8 cores. `.ci/run` on a clean clone of afafbb7, with an empty HOME and
+nothing beside the clone, passed in 26 min 14 s on 8 cores, with every configuration ending
+SIGNOFF PASS; there the assembled macro's own check and the model bench's blocks run on the
+merged netlists, which took the macro's check from 9.5 to 1.1 minutes. The assembled macro's DRC, LVS and abstract checks, the antenna
 check and a tt and ss_hot ac run were repeated after the corner stacks that complete the
 abstract's obstructions were added, with the same figures. The imbalance after trim is judged
 with the code that the tester chose at 27 C and 1.2 V held at the corner; the ss_hot, ss_cold
