@@ -7,13 +7,16 @@ namespace eval procedure {
     variable residual_limit_db 0.4
     # a baseline may move this share of its typical rise between start and end
     variable baseline_tolerance 0.1
-    # waits of the tester: after a code change (the CS gate settles through R_G and C_C),
-    # after the tone starts (the detectors settle), after it stops (the shared detector bias
-    # recovers), then the length of a reading
+    # waits of the tester: after EN and TEST_EN rise with code 8 set, after a code change (the
+    # CS gate settles through R_G and C_C), after the tone starts (the detectors settle), after
+    # it stops (the shared detector bias recovers), then the lengths of a reading with the
+    # tone on and of a baseline
+    variable enable_wait_ns 1000
     variable code_wait_ns 1000
     variable tone_wait_ns 50
     variable fall_wait_ns 100
     variable read_ns 10
+    variable baseline_ns 10
 }
 
 # Parse the readings that a deck printed as "reading NAME = VALUE"

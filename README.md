@@ -340,6 +340,7 @@ resistance and capacitance, and one row on that block.
 | outputs | benches/outputs.sp | output DC levels and offsets at codes 0, 8 and 15, output impedances, gain from VDD to the differential output from 1 MHz to 1 GHz |
 | trim | tester/trim.tcl trim | imbalance_db from the output amplitudes with the code held at the temperature and supply extremes, imbalance_untrimmed_db |
 | detector | tester/trim.tcl detector | gain_error_db of the detector estimate |
+| read_noise | tester/trim.tcl noise | estimates from .noise of the detectors in test mode at the chosen code, with the procedure's read lengths and spacings: rise_noise_steps (DETP less DETN noise in a rise over one code step) and baseline_reject_pct (good parts that step 5 rejects on noise), with the test time |
 | detector_match | benches/detector_match.sp | mismatch_pct of the three detectors |
 | core | benches/core.sp, in signoff/nc_core.toml | gain_db of the drawn core alone at code 8, between the bias cell and the mixer load |
 | bias_current | benches/bias_current.sp, in signoff/bias.toml | iu_error_pct of the bias cell's unit current into one vbp copy against the schematic's at the corner |
