@@ -42,7 +42,7 @@ meas tran base_p avg v(detp) from=1.8u to=1.85u
 meas tran base_n avg v(detn) from=1.8u to=1.85u
 meas tran base_r avg v(detr) from=1.8u to=1.85u
 
-* imbalance as the tester reads it, 10 ns averages from the code step to the tone's fall
+* imbalance from 10 ns averages, the start of a tester read, from the code step to the tone's fall
 let windows = 149
 let reading = vector(149)
 let reading_end = vector(149)
@@ -99,7 +99,7 @@ let away = after*((away_p + away_n + away_r) gt 0)
 let fall_ns = (vecmax(away*time) - 1.6e-6)*1e9
 echo "tone_fall_settling_ns = $&fall_ns"
 
-* residual that the tester's baseline read sees, 10 ns average after its wait
+* residual at the start of the tester's baseline read, 10 ns average after its wait
 let read_window = (time ge 1.6e-6 + fall_wait) * (time lt 1.61e-6 + fall_wait)
 let residual_p = abs(mean(v(detp)*read_window)/mean(read_window) - base_p)/(rise_p_on - base_p)
 let residual_n = abs(mean(v(detn)*read_window)/mean(read_window) - base_n)/(rise_n_on - base_n)

@@ -134,6 +134,11 @@ the transistors' and gate nothing. The corners are tt (1.2 V, 27 C), ss_hot (1.0
 ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with worst-case passives at the slow
 corners and best-case at the fast one. Every bench trims at 27 C and 1.2 V with the corner's
 process, as the tester does, and holds that code at the corner.
+The rows on the baselines after the enables, the rise noise and step 5's noise come from the
+test_enable and read_noise benches at each corner (``signoff sim``, the same extracted netlist)
+on the commit that set the tester's read lengths. The read_noise figures are estimates from
+.noise at 27 C and 1.2 V with each corner's process, where the tester reads, so ss_hot and
+ss_cold give the same.
 
 ==============================================  ==============  ==========  ==========  ==========  ==========
 Figure                                          Limit           tt          ss_hot      ss_cold     ff_cold
@@ -155,6 +160,9 @@ Wake-up after EN rises (us)                     at most 2     0.74        0.94  
 Read settled after a code step (ns)             at most 1000  480         660         520         390
 Detectors' fall after the tone (ns)             at most 100   55          68          78          38
 Detector settling to 1% (ns)                    at most 50    23          30          31          20
+Baselines settled after the enables (us)        at most 5     1.79        2.13        2.11        1.46
+Rise noise, 10 us reads (code steps)            at most 0.1   0.065       0.069       0.069       0.061
+Good parts rejected by step 5 on noise (%)      at most 0.1   0.0061      0.0074      0.0074      0.0032
 Core alone, gain at code 8 (dB, RC extraction)  at least 11     16.91       16.44       16.53       17.25
 Core imbalance, code 8 (dB, RC extraction)      at most 0.35    0.01        0.05        0.17        0.06
 Core phase error (deg, RC extraction)           at most 3       1.38        1.72        2.58        2.16
@@ -255,7 +263,8 @@ Set-up
 - Terminate RFIN in 50 ohm through its AC coupling.
 - Connect a 50 ohm signal source to TESTIN, set to 1 GHz and 0 dBm available (0.632 V peak
   open-circuit), with its output switchable on and off.
-- Connect DC voltmeters of 1 Mohm or more to DETP, DETN and DETR.
+- Connect DC voltmeters of 1 Mohm or more to DETP, DETN and DETR, and take each read on the
+  three at the same time, so that the noise common to the detectors cancels in the imbalance.
 - Drive EN and TEST_EN high and the trim pins to code 8.
 
 R_INJ puts about -30 dBm onto RFIN (10.6 mV peak), well below compression, which gives about
@@ -263,14 +272,17 @@ R_INJ puts about -30 dBm onto RFIN (10.6 mV peak), well below compression, which
 on the drawn blocks with the macro's wiring between them). Each detector's output settles
 within 1% in 50 ns of a tone step (model bench of the run above, drawn detector block, at most
 31 ns at every corner), and returns within 1% of its baseline within 100 ns after the tone
-stops (settling bench, at most 78 ns).
+stops (settling bench, at most 78 ns). After EN and TEST_EN rise, every baseline settles
+within 0.1% of its rise in at most 2.13 us (test_enable bench, 1.46 to 2.13 us over the
+corners).
 
 Steps
 ~~~~~
 
-1. With the tone off and code 8 set, wait 1 us for the code to settle and read DETP, DETN
-   and DETR. These are the baselines.
-2. Turn the tone on, wait 50 ns and average each detector over 10 ns. The rises are the
+1. With the tone off and code 8 set, drive EN and TEST_EN high and wait 5 us for the bias and
+   the detectors to settle. Then average DETP, DETN and DETR over 50 us each. These are the
+   baselines.
+2. Turn the tone on, wait 50 ns and average each detector over 10 us. The rises are the
    readings less the baselines. Reject the part if any rise is not positive or lies more than
    3 dB from its typical value (``tester/typical.tcl``: 5.84 mV, 6.08 mV and 9.33 mV). The
    ratio of the OUTP and OUTN rises, 10 log10(rise_P/rise_N), is the untrimmed imbalance.
@@ -281,23 +293,36 @@ Steps
 4. At the chosen code, reject the part if the residual imbalance exceeds 0.4 dB, or if the
    code is 15 with OUTP still larger, or 0 with OUTN still larger (the balance lies beyond the
    range).
-5. Estimate the gain (below), turn the tone off, wait 100 ns for the detectors to fall and read
-   the baselines again at the chosen code. Reject the part if any baseline has moved by more
-   than 10% of its typical rise.
+5. Estimate the gain (below), turn the tone off, wait 100 ns for the detectors to fall and
+   average each detector over 50 us again at the chosen code. Reject the part if any baseline
+   has moved by more than 10% of its typical rise.
 
 A part that passes keeps the chosen code. The tester caches the readings of a code, so a
-typical part needs seven reads: the baselines, code 8 (which is also the first trial), three
-more trial codes, one neighbour not yet read, and the final baselines.
+typical part needs six or seven reads: the baselines, code 8 (which is also the first trial),
+three more trial codes, a neighbour not yet read where there is one, and the final baselines.
+
+The reads are long because of the detectors' own noise. The figures below are estimates from
+.noise of the detector outputs in test mode at the chosen code (read_noise bench, assembled
+macro extracted with capacitance only, 27 C and 1.2 V with each corner's process), because a
+transient simulation carries no device noise. At tt, DETP less DETN has about 32 nV/rtHz from
+1 to 10 MHz. Each detector alone has about 150 nV/rtHz at 1 MHz and 2.1 uV/rtHz at 1 kHz,
+mostly flicker noise of the bias currents that the shared gate bias passes to all three, so it
+cancels in the imbalance but not in the baselines that step 5 compares. Over 10 us, DETP less
+DETN in a rise carries 13 to 14 uV rms against a code step of 205 to 218 uV, at most 0.069 of
+a step, so an error of half a step in a rise lies beyond seven standard deviations. With 50 us
+baselines, each baseline moves 138 to 144 uV rms from step 1 to step 5 against the 584 uV that
+step 5 allows DETP, so noise alone makes step 5 reject at most 0.0074% of good parts. The
+flicker noise does not average away, because the change between two reads depends on the
+ratio of their spacing to their length.
 
 Test time
 ~~~~~~~~~
 
-The waits that the macro needs add up to 5.5 us for a part that needs six reads and 6.5 us
-for seven (``make model-trim`` on commit 36f0199, the tt and cs_gain_high cases, less the
-7.1 us of power-up that the bench waits first, with the tt parameter file that the model bench
-made on 39ce9a9 with the core extracted). A part that reads both neighbours needs eight. The time per part on a real tester
-is therefore set by its own source switching and its 18 to 24 DC readings (three for each
-read), not by the macro.
+The waits and reads add up to 148 to 149 us from EN and TEST_EN rising for a part that needs
+six reads and 159 to 160 us for seven (``make model-trim``, the tt, cs_gain_low and
+balance_below_0 cases, and the read_noise bench at tt, on the commit that set the read
+lengths). A part that reads both neighbours needs eight, about 171 us. The two 50 us baselines
+and the 10 us rises take most of that time. The tester's own source switching comes on top.
 
 Reading the gain estimate
 ~~~~~~~~~~~~~~~~~~~~~~~~~

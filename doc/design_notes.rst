@@ -717,3 +717,34 @@ with the fingers merged (``make extract``), as the macro's rows do: the macro's 
 clean clone of afafbb7 then passed in 26 min 14 s. Each detector reading of the trim bench is
 a 60 ns transient at 20 ps steps, about 9 s of CPU on the extracted macro as on the
 schematic blocks, and 80 trim samples remain the largest share.
+
+Read noise of the tester's detector reads
+-----------------------------------------
+
+ngspice's devices are silent in transient, so the trim, detector and settling benches read
+noiseless detectors, and the tester's procedure averaged each detector over 10 ns. The
+read_noise bench (``tester/trim.tcl noise``) estimates the noise of the procedure's own reads
+from .noise of the detector outputs in test mode at the chosen code, with the length and time
+of each read from the procedure's waits. With 10 ns reads (assembled macro extracted with
+capacitance only, 27 C and 1.2 V with each corner's process), DETP less DETN in a rise carried
+234 to 236 uV rms against a code step of 205 to 218 uV, and each baseline's change from step 1
+to step 5 carried 407 to 444 uV rms against the 584 to 933 uV that step 5 allows, so step 5
+could reject a third of good parts. DETP less DETN has about 32 nV/rtHz from 1 to 10 MHz. Each
+detector alone has about 150 nV/rtHz at 1 MHz and 2.1 uV/rtHz at 1 kHz, almost all flicker
+noise of the global bias cell's devices, the VBP mirror and the detectors' bias unit (.noise
+with its device contributions at tt). The 16 kohm level shift turns that current noise into a
+voltage on the shared gate bias, so it is common to the three detectors. The first baselines were also read 1 us after code 8 was set,
+while the baselines were still settling after TEST_EN rose (2.4% of a rise at tt).
+
+The reads are now 10 us with the tone on and 50 us for the baselines, and the first baseline
+waits 5 us after EN and TEST_EN rise. A rise then carries 0.061 to 0.069 of a code step, and
+noise alone makes step 5 reject at most 0.0074% of good parts (read_noise bench at each
+corner). The common flicker noise sets a floor on the baselines, because the change of a
+flicker-noise read depends on the ratio of the reads' spacing to their length, and longer
+baselines also lengthen the test. Lowering it at its source would need a level shift that does
+not pass the bias current through a resistor. The rows read_noise_rise and
+read_noise_baseline hold the estimates, and enable_settling holds the 5 us wait (1.46 to
+2.13 us over the corners, test_enable bench). The model trim case baseline_drift, a drift of
+500 V/s, is now rejected at step 2, because the drift adds about 15 mV to the rises before
+step 2 judges them. It stays as a listed miss, and baseline_drift_slow (20 V/s) is caught at
+step 5.

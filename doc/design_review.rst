@@ -530,3 +530,9 @@ tester constants and the model parameters were regenerated.
      - none
      - None needed.
      - ac bench; trim bench.
+   * - T1
+     - The 10 ns reads carried over a code step of noise, and step 5 could reject a
+       third of good parts.
+     - high
+     - 10 us reads, 50 us baselines after a 5 us wait.
+     - read_noise and test_enable benches.

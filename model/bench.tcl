@@ -375,8 +375,9 @@ proc characterise_wake {} {
     return [fit::wake_time $amplitudes 100.1e-9 2.3e-6 0.5]
 }
 
-# Detector readings of the whole macro in test mode at code 8, tone off and on, read as the
-# tester reads them (a 10 ns mean after 50 ns of tone)
+# Detector readings of the whole macro in test mode at code 8, tone off and on, as the tester
+# reads them after its 50 ns tone wait; the devices are silent, so a 10 ns mean stands for the
+# tester's longer read
 proc macro_test_rises {} {
     global header netlist root
     set body "Irinc detector rises in test mode

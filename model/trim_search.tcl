@@ -100,7 +100,8 @@ proc read_model {code tone} {
     if {$unsettled_db > $tie_db} {
         dict lappend session unsettled [format "code %d %s %.3f dB" $code $tone $unsettled_db]
     }
-    set measured [model "measure $procedure::read_ns $tone_hz"]
+    set length [expr {$tone eq "on" ? $procedure::read_ns : $procedure::baseline_ns}]
+    set measured [model "measure $length $tone_hz"]
     set reading [dict create]
     foreach name {detp detn detr} {
         dict set reading $name [dict get $measured $name]
@@ -167,16 +168,20 @@ proc run_case {case seed} {
         lappend cs_gains [dict get $values [format CS_GAIN_%02d $code]]
     }
 
-    # power up, then run the tester's procedure in test mode with the model's noise on
+    # power up at code 8, then run the tester's procedure in test mode with the model's noise on
     set session [dict create channel [harness::start $program $seed] code -1 ns 0 reads {} unsettled {} \
         test_amplitude [expr {$tone_open_circuit*[dict get $values TESTIN_RATIO]}] \
         gate_tau [dict get $values GATE_TAU] cs_gains $cs_gains \
         gate_gain [lindex $cs_gains 8] gate_target [lindex $cs_gains 8]]
+    model "trim 8"
+    dict set session code 8
     model "wait [expr {int(ceil(10*[dict get $values WAKE_TIME]*1e9))}]"
     model "test_en 1"
     model "noise 1"
+    set test_started_ns [dict get $session ns]
+    model "wait $procedure::enable_wait_ns"
     set result [procedure::run read_model $typical_rises $typical_injection_ratio]
-    set test_us [expr {[dict get $session ns]*1e-3}]
+    set test_us [expr {([dict get $session ns] - $test_started_ns)*1e-3}]
     set reads [dict get $session reads]
 
     # find the model's own balance

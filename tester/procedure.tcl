@@ -11,12 +11,12 @@ namespace eval procedure {
     # CS gate settles through R_G and C_C), after the tone starts (the detectors settle), after
     # it stops (the shared detector bias recovers), then the lengths of a reading with the
     # tone on and of a baseline
-    variable enable_wait_ns 1000
+    variable enable_wait_ns 5000
     variable code_wait_ns 1000
     variable tone_wait_ns 50
     variable fall_wait_ns 100
-    variable read_ns 10
-    variable baseline_ns 10
+    variable read_ns 10000
+    variable baseline_ns 50000
 }
 
 # Parse the readings that a deck printed as "reading NAME = VALUE"

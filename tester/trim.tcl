@@ -145,12 +145,11 @@ proc scheduled_read {code tone} {
     global schedule schedule_ns schedule_code
     if {[llength $schedule] == 0} {
         set schedule_ns [expr {double($procedure::enable_wait_ns)}]
-    } else {
-        if {$code != $schedule_code} {
-            set schedule_ns [expr {$schedule_ns + $procedure::code_wait_ns}]
-        }
-        set schedule_ns [expr {$schedule_ns + ($tone eq "on" ? $procedure::tone_wait_ns : $procedure::fall_wait_ns)}]
     }
+    if {$code != $schedule_code} {
+        set schedule_ns [expr {$schedule_ns + $procedure::code_wait_ns}]
+    }
+    set schedule_ns [expr {$schedule_ns + ($tone eq "on" ? $procedure::tone_wait_ns : $procedure::fall_wait_ns)}]
     set schedule_code $code
     set length [expr {$tone eq "on" ? $procedure::read_ns : $procedure::baseline_ns}]
     set reading [read_detectors $code $tone]

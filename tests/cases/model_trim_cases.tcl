@@ -69,6 +69,12 @@ set model_trim_cases {
         name baseline_drift
         overrides {det_drift 500}
         expect {reject 5 {det? baseline moved *}}
+        miss {with 10 us reads and 50 us baselines, a drift of 500 V/s adds about 15 mV to the rises at code 8, so the part is rejected at step 2 instead; baseline_drift_slow sets a drift that only step 5 can see}
+    }
+    {
+        name baseline_drift_slow
+        overrides {det_drift 20}
+        expect {reject 5 {det? baseline moved *}}
     }
     {
         name slow_gate

@@ -52,6 +52,9 @@ that code at the corner's temperature and supply.
 | Imbalance read settled after a code step 0 to 15 (project row) | at most 1000 ns | 480 | 660 | 520 | 390 |
 | Detectors within 1% of baseline after the tone stops (project row) | at most 100 ns | 55 | 68 | 78 | 38 |
 | Detector settling to 1% after the tone starts (project row) | at most 50 ns | 23 | 30 | 31 | 20 |
+| Baselines settled to 0.1% of a rise after EN and TEST_EN rise (project row) | at most 5 us | 1.79 | 2.13 | 2.11 | 1.46 |
+| Rise noise of DETP less DETN over one code step, 10 us reads (estimate from .noise, project row) | at most 0.1 | 0.065 | 0.069 | 0.069 | 0.061 |
+| Good parts rejected by step 5 on noise, 50 us baselines (estimate from .noise, project row) | at most 0.1% | 0.0061 | 0.0074 | 0.0074 | 0.0032 |
 | Model gain less transistors' gain at 1 GHz, codes 0, 8, 15 | at most 0.5 dB | 0.030 | 0.032 | 0.036 | 0.027 |
 | Model gain less transistors' at 0.2, 1 and 1.5 GHz, codes 0, 8, 15 (project row) | at most 0.5 dB | 0.20 | 0.25 | 0.25 | 0.17 |
 | Model's balance code less the transistors' (project row) | at most 1 | 0 (7, 7) | 0 (7, 7) | 0 (6, 6) | 0 (8, 8) |
@@ -81,6 +84,11 @@ and ff_cold samples are one row (imbalance_corners). The model's balance codes a
 (model, transistors). The noise figure at tt rose from 3.00 to 3.03 dB when the drawn blocks
 replaced the estimated wire loads, so the 3.0 dB stretch goal is now missed by 0.03 dB; it
 gates nothing.
+The rows on the baselines after the enables, the rise noise and step 5's noise come from the
+test_enable and read_noise benches at each corner (`signoff sim`, the same extracted netlist)
+on the commit that set the tester's read lengths. The read_noise figures are estimates from
+.noise at 27 C and 1.2 V with each corner's process, where the tester reads, so ss_hot and
+ss_cold give the same.
 
 The macro rows run on the C-only extraction. The review of the assembled macro found its RC
 netlist about 0.9 dB lower in gain at tt, 0.46 dB of which is the supply wiring, within the
@@ -175,7 +183,7 @@ procedure, tester/procedure.tcl with its own waits, on the Verilator-built model
 harness model/harness.sv, with one model build and process per case so that the model's time
 runs through the whole test. Its cases (tests/cases/model_trim_cases.tcl) are the tt part,
 imbalance of both signs at code 8, balance beyond code 15 and below code 0, a dead detector, no
-tone, baseline drift and a CS gate ten times slower than at tt. Each states the code, or the
+tone, a fast and a slow baseline drift and a CS gate ten times slower than at tt. Each states the code, or the
 rejection step and reason, that it expects. The bench checks each chosen code against the
 model's own code of least imbalance, swept with the gate settled for 20 time constants, and
 flags every read taken while the CS gain is more than 0.02 dB from its settled value, which the
@@ -272,9 +280,10 @@ In test mode the tester drives 0 dBm available at 1 GHz into TESTIN while RFIN i
 in 50 ohm. R_INJ puts about -30 dBm onto RFIN. tester/trim.tcl runs this procedure against
 ngspice as the tester would:
 
-1. Set TEST_EN high and code 8 with the tone off, and read DETP, DETN and DETR as baselines.
-2. Turn the tone on and read the three rises at code 8. Reject the part if any rise lies
-   outside 3 dB of its typical value.
+1. Set EN and TEST_EN high and code 8 with the tone off, wait 5 us, and average DETP, DETN
+   and DETR over 50 us each as baselines.
+2. Turn the tone on, wait 50 ns and average the three detectors over 10 us for their rises at
+   code 8. Reject the part if any rise lies outside 3 dB of its typical value.
 3. Find the code by successive approximation from the MSB, comparing the OUTP and OUTN
    rises, and check the neighbours of the result. Wait 1 us after every code change, because
    the CS gate settles through R_G and C_C.
@@ -282,8 +291,14 @@ ngspice as the tester would:
    exceeds 0.4 dB, or if the code is 0 or 15 and the imbalance still points outward.
 5. Estimate the gain as the injection ratio times the square root of the output rises over
    the tap rise, so that the detector slope cancels, turn the tone off, wait 100 ns and read
-   the baselines again. Reject the part if a baseline has drifted by more than 10% of its
-   typical rise.
+   the baselines again over 50 us. Reject the part if a baseline has drifted by more than 10%
+   of its typical rise.
+
+The reads are long because of the detectors' own noise, mostly flicker noise common to the
+three, which a transient simulation does not carry. ngspice's devices are silent, so
+tester/trim.tcl simulates each read as the mean of ten periods of the tone after the tone wait,
+and the read_noise bench estimates the noise of the full-length reads from .noise (results
+above).
 
 The typical rises and injection ratio are in tester/typical.tcl, which `make
 tester-constants` generates at tt. doc/datasheet.rst gives the procedure in full, with each
@@ -336,6 +351,7 @@ resistance and capacitance, and one row on that block.
 | startup | benches/startup.sp | current_ratio of the macro's supply current, which needs both constant-gm loops, after fast and slow supply ramps with EN tied to VDD, and after fast and slow EN edges with the supply steady |
 | off | benches/off.sp | off_current_ua 4 ms after EN falls (TEST_EN high, trim code changed and a test tone while off), the off levels of RFIN, the outputs and the detectors, the test tone reaching RFIN, the current under a 0 dBm antenna tone, S11 with EN low, test-mode power |
 | wakeup | benches/wakeup.sp | wake_time_us after EN rises until the gain at 1 GHz stays within 0.5 dB of the small-signal gain |
+| test_enable | benches/test_enable.sp | baseline_settling_us of the three detector baselines after EN and TEST_EN rise together at code 8, to 0.1% of each rise |
 | settling | benches/settling.sp | code_step_settling_ns of the imbalance that the tester reads after a code step from 0 to 15, tone_fall_settling_ns of the detectors, the residual at the tester's 100 ns baseline read |
 | outputs | benches/outputs.sp | output DC levels and offsets at codes 0, 8 and 15, output impedances, gain from VDD to the differential output from 1 MHz to 1 GHz |
 | trim | tester/trim.tcl trim | imbalance_db from the output amplitudes with the code held at the temperature and supply extremes, imbalance_untrimmed_db |
