@@ -21,8 +21,9 @@ Ports
 =================  =========  ==============================================================
 Port               Direction  Description
 =================  =========  ==============================================================
-RFIN               input      Antenna input, 50 ohm. It sits at 0.3 to 0.4 V DC, so the board
-                              must AC-couple it.
+RFIN               input      Antenna input, 50 ohm. It sits at 0.23 to 0.46 V DC over the
+                              process, supply and temperature ranges (Electrical
+                              characteristics), so the board must AC-couple it.
 OUTP, OUTN         output     Balanced output to the passive mixer. OUTP (CG side) is in phase
                               with RFIN.
 TESTIN             input      Test tone from the tester's 50 ohm port. Leave it terminated in
@@ -146,12 +147,12 @@ Figure                                          Limit           tt          ss_h
 Gain, lowest from 0.2 to 1.5 GHz (dB)           at least 11  15.81       15.25       15.20       16.36
 Noise figure, highest in the band (dB)          at most 3.8   3.03        3.50        2.75        2.64
 S11, highest in the band (dB)                   at most -8    -8.81       -8.12       -8.53       -9.34
-Input 1 dB compression at 1 GHz (dBm)           at least -20  -7.09       -8.43       -8.24       -6.33
+Input P1dB, first 8 ns of a tone (dBm)          at least -20  -7.09       -8.43       -8.24       -6.33
 Imbalance after trim, 20 samples (dB)           at most 0.5   0.09-0.33   0.02-0.22   0.03-0.35   0.00-0.17
 Imbalance at code 8, 20 samples (dB)            reported      0.01-0.73
 Detector gain estimate error (dB)               at most 1     0.08        0.20        0.03        0.30
 Power in normal mode (mW)                       at most 18    8.19
-IIP3 at 1 GHz (dBm, stretch)                    at least 0    +7.40
+IIP3, 0.96 and 1.04 GHz at -25 dBm (stretch)    at least 0    +7.40
 Whole macro from a supply ramp, gain (dB)       at least 11   16.85       16.37       16.41       17.31
 Start-up, current over intended                 0.95 to 1.05  1.000       1.000       1.000       1.000
 Detector matching, 20 samples (%)               at most 1     0.01-0.41
@@ -175,7 +176,7 @@ Model balance code less transistors'            at most 1     0           0     
 Model detector rises less transistors' (%)      at most 10    2.8         3.0         4.0         2.8
 Model noise figure at 1 GHz (dB)                reported      2.80        3.23        2.54        2.45
 Transistors' noise figure at 1 GHz (dB)         reported      2.83        3.26        2.55        2.48
-Model input 1 dB compression (dBm)              reported      -5.55       -8.70       -7.80       -7.17
+Model input P1dB, first 8 ns of a tone (dBm)    reported      -5.55       -8.70       -7.80       -7.17
 ==============================================  ==============  ==========  ==========  ==========  ==========
 
 At ff, 85 C and 1.32 V, the crossing where leakage is highest, the off current is 1.16 uA
@@ -184,6 +185,18 @@ At ff, 85 C and 1.32 V, the crossing where leakage is highest, the off current i
 a gain 0.46 dB lower at tt than with its supply wiring ideal, and the macro's C-only rows read
 about 0.9 dB above its RC netlist at tt (review of the assembled macro), within the gain row's
 margin.
+
+The compression point is read from the output 4 to 8 ns after a 1 GHz tone starts, and the
+intercept 5 to 30 ns after two tones at 0.96 and 1.04 GHz of -25 dBm each start, before RFIN's
+DC level has moved under the signal. A continuous tone raises RFIN further (by 58 mV at
+-8 dBm at tt, against 21 mV within the first 8 ns) and compresses the macro earlier: held for
+1 us and read over its last 8 ns, the tone compresses the gain by 1 dB at -8.56 dBm at tt and
+-9.18 dBm at ss_hot. The specification's -20 dBm holds either way. Two tones held for 1 us and
+read over their last 100 ns give an intercept of +7.76 dBm at tt with the tones of the row and
++7.57 dBm with tones at 0.99 and 1.01 GHz, at -25 dBm a tone, so closer tones give a slightly
+lower intercept. At -15 dBm a tone the intercept falls to +3.3 dBm with either pair (+3.29 and
++3.32 dBm), still above the 0 dBm stretch goal. These held-tone figures come from the p1db and
+iip3 decks run with longer tones on the same netlist (commit 0ec30c3).
 
 Electrical characteristics
 --------------------------
@@ -211,6 +224,12 @@ RFIN with EN low (mV)                           13          24          0.1     
 S11 with EN low, highest (dB)                   -0.10       -0.09       -0.09       -0.11
 VDD current, EN low, 0 dBm at RFIN (uA)         42          24          40          93
 ==============================================  ==========  ==========  ==========  ==========
+
+RFIN's DC level rises with temperature and supply. It is 0.32 V at tt, 0.37 V at ss_hot,
+0.23 V at ss_cold and 0.29 V at ff_cold, and 0.23 to 0.46 V over tt, ss and ff transistors at
+-20, 27 and 85 C and 1.08, 1.2 and 1.32 V, highest at 85 C and 1.32 V with fast transistors
+(operating points of the assembled macro extracted with capacitance only, at the code that
+the benches' trim search holds, on commit 0ec30c3).
 
 In normal mode the open injection switch passes TESTIN to RFIN 56 dB below the antenna path at
 1 GHz and 53 dB below it at 1.5 GHz (review of the assembled macro, tt), so keep TESTIN
@@ -404,7 +423,8 @@ rise of the pin's swing in compression is folded into its tanh limits. The noise
 flat over the band at its 1 GHz value. The one-pole paths are exact only at 1 GHz, and the
 model's gain lies within 0.25 dB of the transistors' at 0.2, 1 and 1.5 GHz at codes 0, 8 and 15
 (model_gain_band row). The tanh limit is softer than the transistors, so the model's P1dB
-differs from the transistors' by up to about 1 dB. The detectors are fitted at the tester's
+differs from the transistors' by up to about 1 dB. Both are fitted and read over the first
+8 ns of a tone, so the model does not carry the earlier compression of a continuous tone. The detectors are fitted at the tester's
 level, and at twice that amplitude the transistors rise 10 to 16% below the model's square
 law. The model draws no mismatch, has one parameter file for each corner and nothing between
 them, and carries no even-order distortion or supply dependence beyond the off threshold. To

@@ -37,13 +37,13 @@ that code at the corner's temperature and supply.
 | Gain, lowest from 0.2 to 1.5 GHz | at least 11 dB | 15.81 | 15.25 | 15.20 | 16.36 |
 | Noise figure, highest in the band | at most 3.8 dB | 3.03 | 3.50 | 2.75 | 2.64 |
 | S11, highest in the band | at most -8 dB | -8.81 | -8.12 | -8.53 | -9.34 |
-| Input 1 dB compression at 1 GHz | at least -20 dBm | -7.09 | -8.43 | -8.24 | -6.33 |
+| Input 1 dB compression at 1 GHz, read over the first 8 ns of a tone (a continuous tone compresses earlier, below) | at least -20 dBm | -7.09 | -8.43 | -8.24 | -6.33 |
 | Imbalance after trim, 20 mismatch samples | at most 0.5 dB | 0.09 to 0.33 | 0.02 to 0.22 | 0.03 to 0.35 | 0.00 to 0.17 |
 | Imbalance at code 8, 20 mismatch samples | reported | 0.01 to 0.73 | | | |
 | Detector gain estimate error | at most 1 dB | 0.08 | 0.20 | 0.03 | 0.30 |
 | Power in normal mode | at most 18 mW at tt | 8.19 | | | |
 | Noise figure (stretch) | at most 3.0 dB at tt | 3.03 (missed) | | | |
-| IIP3 at 1 GHz (stretch) | at least 0 dBm at tt | +7.40 | | | |
+| IIP3 at 1 GHz (stretch), tones at 0.96 and 1.04 GHz of -25 dBm each, read over their first 30 ns (closer and larger tones below) | at least 0 dBm at tt | +7.40 | | | |
 | Whole macro from a supply ramp, gain at 1 GHz | at least 11 dB | 16.85 | 16.37 | 16.41 | 17.31 |
 | Start-up, supply current after supply ramps and EN edges over intended | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
 | Detector matching, 20 mismatch samples | at most 1% | 0.01 to 0.41 | | | |
@@ -60,7 +60,7 @@ that code at the corner's temperature and supply.
 | Model's balance code less the transistors' (project row) | at most 1 | 0 (7, 7) | 0 (7, 7) | 0 (6, 6) | 0 (8, 8) |
 | Model's detector rises at code 8 less the transistors' (project row) | at most 10% | 2.8 | 3.0 | 4.0 | 2.8 |
 | Model noise figure at 1 GHz, beside the transistors' | reported | 2.80 (2.83) | 3.23 (3.26) | 2.54 (2.55) | 2.45 (2.48) |
-| Model input 1 dB compression, beside the transistors' | reported | -5.55 (-7.09) | -8.70 (-8.43) | -7.80 (-8.24) | -7.17 (-6.33) |
+| Model input 1 dB compression, beside the transistors', both read over the first 8 ns of a tone | reported | -5.55 (-7.09) | -8.70 (-8.43) | -7.80 (-8.24) | -7.17 (-6.33) |
 | Macro gain at 1 GHz from a supply ramp, irinc_macro.toml (rerun on the merged netlist) | at least 11 dB | 16.85 | 16.37 | 16.41 | 17.31 |
 | Core gain at 1 GHz, code 8, core alone (RC extraction) | at least 11 dB | 16.91 | 16.44 | 16.53 | 17.25 |
 | Core imbalance at 1 GHz, code 8 (RC extraction, project row) | at most 0.35 dB | 0.01 | 0.05 | 0.17 | 0.06 |
@@ -84,6 +84,18 @@ and ff_cold samples are one row (imbalance_corners). The model's balance codes a
 (model, transistors). The noise figure at tt rose from 3.00 to 3.03 dB when the drawn blocks
 replaced the estimated wire loads, so the 3.0 dB stretch goal is now missed by 0.03 dB; it
 gates nothing.
+
+The p1db bench reads the output 4 to 8 ns after the tone starts, and the iip3 bench 5 to 30 ns
+after the tones start, before RFIN's DC level has moved under the signal. A continuous tone
+raises RFIN further (by 58 mV at -8 dBm at tt, against 21 mV in the bench's window) and
+compresses the macro earlier: held for 1 us and read over its last 8 ns, the tone compresses
+the gain by 1 dB at -8.56 dBm at tt and -9.18 dBm at ss_hot. The specification's -20 dBm holds
+either way. Two tones held for 1 us and read over their last 100 ns give an intercept of
++7.76 dBm at tt with the bench's tones and +7.57 dBm with tones at 0.99 and 1.01 GHz, at
+-25 dBm a tone, so closer tones give a slightly lower intercept. At -15 dBm a tone the
+intercept falls to +3.3 dBm with either pair (+3.29 and +3.32 dBm), still above the 0 dBm
+stretch goal. These held-tone figures come from the p1db and iip3 decks run
+with longer tones on the assembled macro extracted with capacitance only (commit 0ec30c3).
 The rows on the baselines after the enables, the rise noise and step 5's noise come from the
 test_enable and read_noise benches at each corner (`signoff sim`, the same extracted netlist)
 on the commit that set the tester's read lengths. The read_noise figures are estimates from
@@ -163,8 +175,9 @@ doc/datasheet.rst says how to use it and what it leaves out.
 Each corner's parameters are a SystemVerilog include of localparam values,
 model/parameters/irinc_CORNER.svh, which the model takes at elaboration (`+define+IRINC_PARAMETERS`
 selects the corner). `make model-parameters` regenerates the four files from the model bench.
-The files in the repository were made on commit 39ce9a9 with the core extracted from its
-layout (capacitance only) and the other blocks as schematics, as their first lines say.
+The files in the repository were made by the model bench on commit 7c213c3 with local changes,
+with every block extracted from its own layout and the macro from the assembled layout, as
+their first lines say.
 
 The model bench (model/bench.tcl, a command bench of signoff/irinc.toml) takes its parameters
 from block simulations at each corner: the core with its bias and its real loads for the path
@@ -202,7 +215,7 @@ detectors as schematic), so it fails detector_settling.
 
 | Port | Direction | Description |
 |---|---|---|
-| RFIN | input | Antenna input, 50 ohm. It sits at 0.3 to 0.4 V DC, so the board must AC-couple it. |
+| RFIN | input | Antenna input, 50 ohm. It sits at 0.23 to 0.46 V DC over the process, supply and temperature ranges (doc/datasheet.rst), so the board must AC-couple it. |
 | OUTP, OUTN | output | Balanced output to the passive mixer. OUTP (CG side) is in phase with RFIN. |
 | TESTIN | input | Test tone from the tester's 50 ohm port. |
 | TEST_EN | input | High in test mode: injection switch closed, detectors biased. Static CMOS level. EN low overrides it. |
