@@ -22,6 +22,15 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
+# read a test input from tests/cases
+proc read_case {name} {
+    global root
+    set handle [open [file join $root tests cases $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # write a test input into a folder and return its path
 proc write_case {folder name text} {
     set path [file join $folder $name]

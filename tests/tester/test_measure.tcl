@@ -5,14 +5,6 @@ source [file join $root tester measure.tcl]
 
 source [file join $root tests check.tcl]
 
-proc read_case {name} {
-    global root
-    set handle [open [file join $root tests cases $name]]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # known answers: OUTP 2 against OUTN 1 is 6.02 dB, gain 3 over 0.1 is 29.54 dB
 set larger_p [dict create temp 27 vdd 1.2 outp 2.0 outn 1.0 differential 3.0 pin 0.1]
 set larger_n [dict create temp 85 vdd 1.08 outp 1.0 outn 1.5 differential 2.5 pin 0.1]

@@ -103,13 +103,6 @@ check "imbalance +3.01 dB for twice the OUTP rise" {[near [procedure::imbalance_
 check "imbalance -3.01 dB for twice the OUTN rise" {[near [procedure::imbalance_db {detp 1.0 detn 2.0 detr 1.0}] -3.0103 0.001]}
 
 # recorded ngspice output
-proc read_case {name} {
-    global root
-    set handle [open [file join $root tests cases $name]]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 puts "case: recorded readings"
 set values [procedure::parse_readings [read_case reading_good.log] {detp detn detr}]
 check "recorded detp 0.223855 V read" {[near [dict get $values detp] 0.223855 1e-9]}

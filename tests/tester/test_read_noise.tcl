@@ -5,14 +5,6 @@ source [file join $root tester read_noise.tcl]
 
 source [file join $root tests check.tcl]
 
-proc read_case {name} {
-    global root
-    set handle [open [file join $root tests cases $name]]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # spectrum of a density that goes as frequency to a power, 20 points a decade
 proc power_law {density_1hz exponent} {
     set points {}
