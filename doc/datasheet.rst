@@ -135,9 +135,11 @@ the transistors' and gate nothing. The corners are tt (1.2 V, 27 C), ss_hot (1.0
 ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with worst-case passives at the slow
 corners and best-case at the fast one. Every bench trims at 27 C and 1.2 V with the corner's
 process, as the tester does, and holds that code at the corner.
+
 The rows on the baselines after the enables, the rise noise and step 5's noise come from the
 test_enable and read_noise benches at each corner (``signoff sim``, the same extracted netlist)
-on the commit that set the tester's read lengths. The read_noise figures are estimates from
+on commit 0ec30c3, and ``.ci/run`` on a clean clone of bd39cb4 gave the same figures with every
+configuration ending SIGNOFF PASS. The read_noise figures are estimates from
 .noise at 27 C and 1.2 V with each corner's process, where the tester reads, so ss_hot and
 ss_cold give the same.
 
@@ -339,8 +341,7 @@ Test time
 
 The waits and reads add up to 148 to 149 us from EN and TEST_EN rising for a part that needs
 six reads and 159 to 160 us for seven (``make model-trim``, the tt, cs_gain_low and
-balance_below_0 cases, and the read_noise bench at tt, on the commit that set the read
-lengths). A part that reads both neighbours needs eight, about 171 us. The two 50 us baselines
+balance_below_0 cases, and the read_noise bench at tt, on commit 0ec30c3). A part that reads both neighbours needs eight, about 171 us. The two 50 us baselines
 and the 10 us rises take most of that time. The tester's own source switching comes on top.
 
 Reading the gain estimate

@@ -747,4 +747,8 @@ read_noise_baseline hold the estimates, and enable_settling holds the 5 us wait 
 2.13 us over the corners, test_enable bench). The model trim case baseline_drift, a drift of
 500 V/s, is now rejected at step 2, because the drift adds about 15 mV to the rises before
 step 2 judges them. It stays as a listed miss, and baseline_drift_slow (20 V/s) is caught at
-step 5.
+step 5. In the CI run of bd39cb4 the read_noise bench took 3 minutes for the four corners and
+test_enable 1.5 minutes, and the model's trim search, whose cases now simulate about 150 us
+of test each, took 11 minutes beside the other targets. The whole run took 53 min 56 s, of
+which the trim bench's 80 mismatch runs took 34 minutes, with one detector reading at 20 s of
+CPU on that machine.

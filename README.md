@@ -96,11 +96,15 @@ either way. Two tones held for 1 us and read over their last 100 ns give an inte
 intercept falls to +3.3 dBm with either pair (+3.29 and +3.32 dBm), still above the 0 dBm
 stretch goal. These held-tone figures come from the p1db and iip3 decks run
 with longer tones on the assembled macro extracted with capacitance only (commit 0ec30c3).
+
 The rows on the baselines after the enables, the rise noise and step 5's noise come from the
 test_enable and read_noise benches at each corner (`signoff sim`, the same extracted netlist)
-on the commit that set the tester's read lengths. The read_noise figures are estimates from
-.noise at 27 C and 1.2 V with each corner's process, where the tester reads, so ss_hot and
-ss_cold give the same.
+on commit 0ec30c3. The read_noise figures are estimates from .noise at 27 C and 1.2 V with
+each corner's process, where the tester reads, so ss_hot and ss_cold give the same. `.ci/run`
+on a clean clone of bd39cb4, with an empty HOME and nothing beside the clone, gave the same
+figures and passed in 53 min 56 s on 8 cores with every configuration ending SIGNOFF PASS.
+The trim bench's 80 mismatch runs took 34 minutes of it, and one detector reading of that
+bench took 20 s of CPU on this machine, against the 9 s that doc/design_notes.rst records.
 
 The macro rows run on the C-only extraction. The review of the assembled macro found its RC
 netlist about 0.9 dB lower in gain at tt, 0.46 dB of which is the supply wiring, within the
