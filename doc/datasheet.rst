@@ -47,7 +47,9 @@ Condition                    Value
 ===========================  ===============================================================
 Supply                       1.08 to 1.32 V
 Temperature                  -20 to 85 C
-Source                       50 ohm, AC-coupled, with 200 fF of pad capacitance on the board
+Source                       50 ohm, coupled to RFIN through 1 nF, with 200 fF of pad
+                             capacitance on the board. Every bench that drives RFIN uses
+                             this source.
 Load                         Each output drives the gates of a passive mixer's switches,
                              four sg13_lv_nmos of 16 um by 0.13 um
 Test port                    50 ohm into TESTIN, 0 dBm available at 1 GHz in test mode
@@ -195,10 +197,14 @@ DC level has moved under the signal. A continuous tone raises RFIN further (by 5
 1 us and read over its last 8 ns, the tone compresses the gain by 1 dB at -8.56 dBm at tt and
 -9.18 dBm at ss_hot. The specification's -20 dBm holds either way. Two tones held for 1 us and
 read over their last 100 ns give an intercept of +7.76 dBm at tt with the tones of the row and
-+7.57 dBm with tones at 0.99 and 1.01 GHz, at -25 dBm a tone, so closer tones give a slightly
-lower intercept. At -15 dBm a tone the intercept falls to +3.3 dBm with either pair (+3.29 and
-+3.32 dBm), still above the 0 dBm stretch goal. These held-tone figures come from the p1db and
-iip3 decks run with longer tones on the same netlist (commit 0ec30c3).
++7.57 dBm with tones at 0.99 and 1.01 GHz, at -25 dBm a tone. At -15 dBm a tone the intercept
+falls to +3.3 dBm with either pair (+3.29 and +3.32 dBm), still above the 0 dBm stretch goal.
+These intercepts hold for the 1 nF coupling of the operating conditions and tones 80 and
+20 MHz apart. RFIN's second-order product at the tones' difference frequency flows through
+the coupling capacitor and mixes back into the third-order products, so the intercept of close
+tones falls as the capacitor's impedance at the tones' spacing grows against 50 ohm: it is
+lower for closer tones or a smaller coupling capacitor. These held-tone figures come from the
+p1db and iip3 decks run with longer tones on the same netlist (commit 0ec30c3).
 
 Electrical characteristics
 --------------------------

@@ -92,9 +92,13 @@ compresses the macro earlier: held for 1 us and read over its last 8 ns, the ton
 the gain by 1 dB at -8.56 dBm at tt and -9.18 dBm at ss_hot. The specification's -20 dBm holds
 either way. Two tones held for 1 us and read over their last 100 ns give an intercept of
 +7.76 dBm at tt with the bench's tones and +7.57 dBm with tones at 0.99 and 1.01 GHz, at
--25 dBm a tone, so closer tones give a slightly lower intercept. At -15 dBm a tone the
-intercept falls to +3.3 dBm with either pair (+3.29 and +3.32 dBm), still above the 0 dBm
-stretch goal. These held-tone figures come from the p1db and iip3 decks run
+-25 dBm a tone. At -15 dBm a tone the intercept falls to +3.3 dBm with either pair (+3.29 and
++3.32 dBm), still above the 0 dBm stretch goal. These intercepts hold for the benches' 1 nF
+coupling of RFIN and tones 80 and 20 MHz apart. RFIN's second-order product at the tones'
+difference frequency flows through the coupling capacitor and mixes back into the third-order
+products, so the intercept of close tones falls as the capacitor's impedance at the tones'
+spacing grows against 50 ohm: it is lower for closer tones or a smaller coupling capacitor.
+These held-tone figures come from the p1db and iip3 decks run
 with longer tones on the assembled macro extracted with capacitance only (commit 0ec30c3).
 
 The rows on the baselines after the enables, the rise noise and step 5's noise come from the
