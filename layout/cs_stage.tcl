@@ -356,12 +356,14 @@ foreach kind {via3 via4} {
 rect metal5 [expr {$cc_right - 4.2}] [expr {$y_cs - 1.1}] [expr {$x_row - 0.6}] $y_gate_high
 
 # replica gate, bottom bars: Via2 onto a Metal3 pad, Via3 onto an idac line,
-# which runs down into the replica cascode's middle column
+# which runs down into the replica cascode's middle column. The line is 0.62 um
+# wide, for up to 0.53 mA, and keeps 0.24 um, the space beside a Metal4 line wider
+# than 0.39 um, from the unit's casr line and from the next run's OUTN band.
 lassign $ca_idac b1 b2
 foreach k $units(B) {
     rect metal3 [ux $k 0.15] [expr {$y_cs - 0.5}] [ux $k 1.17] [expr {$cs_gate_bottom + 0.3}]
     via_array via2 [ux $k 0.25] $cs_gate_bottom [ux $k 1.07] $cs_gate_bottom
-    rect metal4 [ux $k 0.76] $b1 [ux $k 1.4] [expr {$cs_gate_bottom + 0.3}]
+    rect metal4 [ux $k 0.77] $b1 [ux $k 1.39] [expr {$cs_gate_bottom + 0.3}]
     via_column via3 [ux $k 0.96] [expr {$y_cs - 0.5}] [expr {$cs_gate_bottom + 0.3}]
     via_column via3 [ux $k 1.0] $b1 $b2
 }
@@ -372,7 +374,7 @@ set idac_x [expr {$x_row - 2.0}]
 set last_b [lindex [lsort -integer $units(B)] end]
 rect metal5 [expr {$idac_x - 1.0}] [expr {$y_idac_bus - 1.0}] [ux $last_b 1.4] [expr {$y_idac_bus + 0.8}]
 foreach k $units(B) {
-    via_box via4 [ux $k 0.76] [expr {$y_idac_bus - 1.0}] [ux $k 1.4] [expr {$y_idac_bus + 0.8}]
+    via_box via4 [ux $k 0.77] [expr {$y_idac_bus - 1.0}] [ux $k 1.39] [expr {$y_idac_bus + 0.8}]
 }
 
 # vss: Via3, Via4 and TopVia1 along the whole outer band up to a TopMetal1 plane,
